@@ -1,0 +1,33 @@
+PYTHON ?= python3
+XSCHEM ?= xschem
+SIGNOFF ?= signoff
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists test check clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# an empty HOME has no .xschem, without which xschem can exit 1 with no netlist
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists test
+	@mkdir -p build
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config > $$log 2>&1; status=$$?; cat $$log; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+
+clean:
+	rm -rf build

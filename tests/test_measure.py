@@ -1,0 +1,189 @@
+import numpy as np
+import pytest
+
+from walkphase import dcsolve, figures
+from walkphase.fit import FitError, fit_sine
+from walkphase.rawfile import RawFileError, read_raw
+from tests.rawwrite import write_raw
+
+CARRIER = 800e6
+
+
+def carrier(amplitude, phase_deg, offset=0.0, cycles=8, step=2e-12, jitter=0.0):
+    time = np.arange(0, cycles / CARRIER, step)
+    if jitter:
+        time = time + jitter * step * np.sin(np.arange(time.size))
+        time[0] = 0.0
+    value = amplitude * np.cos(2 * np.pi * CARRIER * time + np.radians(phase_deg)) + offset
+    return time, value
+
+
+# sine fit
+
+@pytest.mark.parametrize("amplitude,phase", [(0.2, 37.0), (0.41, -123.0), (0.05, 179.0)])
+def test_fit_recovers_known_sine(amplitude, phase):
+    time, value = carrier(amplitude, phase, offset=1.3, jitter=0.3)
+    fitted_amplitude, fitted_phase, offset = fit_sine(time, value, CARRIER, 2 / CARRIER, 4)
+    assert fitted_amplitude == pytest.approx(amplitude, rel=1e-3)
+    assert figures.wrap(fitted_phase - phase) == pytest.approx(0.0, abs=0.05)
+    assert offset == pytest.approx(1.3, abs=1e-4)
+
+
+def test_fit_tells_a_sign_flip_and_a_half_period_shift():
+    time, value = carrier(0.3, 20.0)
+    _, phase, _ = fit_sine(time, value, CARRIER, 1 / CARRIER, 4)
+    _, flipped, _ = fit_sine(time, -value, CARRIER, 1 / CARRIER, 4)
+    assert figures.wrap(flipped - phase) == pytest.approx(180.0, abs=0.05) or \
+        figures.wrap(flipped - phase) == pytest.approx(-180.0, abs=0.05)
+
+    delayed = np.interp(time - 0.25 / CARRIER, time, value)
+    _, late, _ = fit_sine(time, delayed, CARRIER, 1 / CARRIER, 4)
+    assert figures.wrap(late - phase) == pytest.approx(-90.0, abs=0.2)
+
+
+def test_fit_window_must_be_whole_cycles():
+    time, value = carrier(0.3, 0.0)
+    with pytest.raises(FitError):
+        fit_sine(time, value, CARRIER, 1 / CARRIER, 3.5)
+
+
+def test_fit_window_must_lie_inside_the_data():
+    time, value = carrier(0.3, 0.0, cycles=4)
+    with pytest.raises(FitError):
+        fit_sine(time, value, CARRIER, 1 / CARRIER, 4)
+
+
+# figures
+
+def ideal_phases():
+    return figures.ideal_phase(np.arange(64)) + 17.0
+
+
+def test_ideal_states_have_no_error_and_are_monotonic():
+    phases = ideal_phases()
+    assert figures.rms_phase_error(phases) == pytest.approx(0.0, abs=1e-9)
+    assert figures.monotonic_steps(phases) == 64
+
+
+def test_swapped_iq_polarity_is_caught():
+    # the weights with Q's sign flipped walk the circle backwards
+    phases = []
+    for state in range(64):
+        ideal = np.radians(figures.ideal_phase(state) + 90.0)
+        weight_i, weight_q = np.sin(ideal), np.cos(ideal)
+        phases.append(figures.code_phase(weight_i, -weight_q))
+    assert figures.monotonic_steps(phases) == 0
+    assert figures.rms_phase_error(phases) > 30.0
+
+
+def test_code_phase_matches_the_decode_convention():
+    # wI = sin(theta), wQ = cos(theta) gives theta - 90 deg
+    assert figures.code_phase(np.sin(0.3), np.cos(0.3)) == pytest.approx(np.degrees(0.3) + 270.0)
+    assert figures.code_phase(15.5, -0.5) == pytest.approx(np.degrees(np.arctan2(15.5, -0.5)) - 90.0)
+    assert figures.code_phase(-15.5, 0.5) == pytest.approx(np.degrees(np.arctan2(-15.5, 0.5)) + 270.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_state_is_picked_in_both_orders(order):
+    phases = ideal_phases()
+    phases[5] += 1.2
+    phases[40] -= 2.9
+    if order < 0:
+        phases[5] -= 1.2 + 2.9
+        phases[40] += 2.9 + 1.2
+    state, error = figures.worst_state(phases)
+    expected = 40 if order > 0 else 5
+    assert state == expected
+    assert abs(error) == pytest.approx(2.9 * 63 / 64 + 1.2 / 64, abs=0.05)
+
+
+def test_amplitude_spread_is_order_free_and_exact():
+    amplitudes = np.full(64, 0.25)
+    amplitudes[9] = 0.5
+    assert figures.amplitude_spread_db(amplitudes) == pytest.approx(6.0206, abs=1e-3)
+    assert figures.amplitude_spread_db(amplitudes[::-1]) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_a_step_of_two_lsb_or_backwards_is_not_monotonic():
+    phases = ideal_phases()
+    phases[10] += 1.05 * figures.LSB_DEG
+    phases[30] -= 1.2 * figures.LSB_DEG
+    assert figures.monotonic_steps(phases) == 60
+
+
+# frozen-state solve
+
+def test_dc_solve_recovers_known_weights():
+    levels = dcsolve.frozen_levels(3.5, -12.5, gain=0.02)
+    weight_i, weight_q = dcsolve.solve_weights(levels)
+    assert weight_i == pytest.approx(0.07)
+    assert weight_q == pytest.approx(-0.25)
+
+
+def test_dc_solve_phases_agree_for_every_start_state_up_to_a_quarter_turn():
+    states = np.arange(64)
+    angles = np.radians(figures.ideal_phase(states) + 90.0)
+    reference = None
+    for start in range(4):
+        phases = []
+        for angle in angles:
+            levels = dcsolve.frozen_levels(np.sin(angle), np.cos(angle), start=start)
+            phases.append(figures.code_phase(*dcsolve.solve_weights(levels)))
+        phases = np.array(phases)
+        assert figures.rms_phase_error(phases) == pytest.approx(0.0, abs=1e-9)
+        offset = figures.wrap(phases - figures.ideal_phase(states))
+        assert np.ptp(figures.wrap(offset - offset[0])) == pytest.approx(0.0, abs=1e-9)
+        quarter = offset[0] / 90.0
+        assert quarter == pytest.approx(round(quarter), abs=1e-9)
+        if reference is not None:
+            assert (offset[0] - reference) % 90.0 == pytest.approx(0.0, abs=1e-9)
+        reference = offset[0]
+
+
+# raw files
+
+def sample_columns():
+    time, value = carrier(0.3, 10.0, cycles=2)
+    return {"time": time, "v(out_p,out_n)": value}
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_file_round_trip(tmp_path, binary):
+    path = tmp_path / "run.raw"
+    columns = sample_columns()
+    write_raw(path, columns, binary=binary)
+    data = read_raw(path)
+    assert np.allclose(data["time"], columns["time"], rtol=1e-14, atol=0)
+    assert np.allclose(data["v(out_p,out_n)"], columns["v(out_p,out_n)"], rtol=1e-14)
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, sample_columns())
+    data = path.read_bytes()
+    path.write_bytes(data[:-13])
+    with pytest.raises(RawFileError, match="data bytes"):
+        read_raw(path)
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, sample_columns(), binary=False)
+    text = path.read_text().replace("e-", "x-", 3)
+    path.write_text(text)
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_garbled_raw_header_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, sample_columns())
+    data = path.read_bytes().replace(b"No. Points", b"No. Pints", 1)
+    path.write_bytes(data)
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(RawFileError, match="cannot read"):
+        read_raw(tmp_path / "absent.raw")

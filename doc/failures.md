@@ -1,0 +1,3 @@
+# Design failures
+
+No block has been simulated to a failure yet.
