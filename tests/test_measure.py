@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from walkphase import dcsolve, figures
+from walkphase.carrier import LockError, carrier_phase
 from walkphase.fit import FitError, fit_sine
 from walkphase.rawfile import RawFileError, read_raw
 from tests.rawwrite import write_raw
@@ -187,3 +188,45 @@ def test_garbled_raw_header_fails(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(RawFileError, match="cannot read"):
         read_raw(tmp_path / "absent.raw")
+
+
+# carrier phase against the LO at the pins
+
+def modulator_waves(carrier_delay, divider_delay, carrier_phase_deg=30.0, lo_offset=0.0):
+    time = np.arange(0, 12 / CARRIER, 1e-12)
+    omega = 2 * np.pi * CARRIER
+    lo = 0.5 * np.sign(np.cos(2 * omega * time)) + lo_offset
+    divider = 0.6 * np.tanh(4 * np.cos(omega * (time - 150e-12 - divider_delay)))
+    out = 0.2 * np.cos(omega * (time - carrier_delay) + np.radians(carrier_phase_deg))
+    return time, lo, divider, out
+
+
+def test_a_delay_of_carrier_and_divider_against_the_lo_is_a_phase_error():
+    time, lo, divider, out = modulator_waves(0.0, 0.0)
+    _, phase = carrier_phase(time, lo, divider, out, 2 / CARRIER, 4)
+    time, lo, divider, out = modulator_waves(14e-12, 14e-12)
+    _, delayed = carrier_phase(time, lo, divider, out, 2 / CARRIER, 4)
+    assert figures.wrap(delayed - phase) == pytest.approx(-360 * CARRIER * 14e-12, abs=0.05)
+
+
+def test_the_divider_only_decides_the_half_turn():
+    time, lo, divider, out = modulator_waves(0.0, 0.0)
+    _, phase = carrier_phase(time, lo, divider, out, 2 / CARRIER, 4)
+    _, inverted = carrier_phase(time, lo, -divider, out, 2 / CARRIER, 4)
+    _, late = carrier_phase(time, lo, np.interp(time - 40e-12, time, divider), out, 2 / CARRIER, 4)
+    assert figures.wrap(inverted - phase) == pytest.approx(180.0, abs=0.05) or \
+        figures.wrap(inverted - phase) == pytest.approx(-180.0, abs=0.05)
+    assert late == pytest.approx(phase, abs=1e-9)
+
+
+def test_an_off_centre_lo_fails():
+    time, lo, divider, out = modulator_waves(0.0, 0.0, lo_offset=0.01)
+    with pytest.raises(LockError, match="mean differential"):
+        carrier_phase(time, lo, divider, out, 2 / CARRIER, 4)
+
+
+def test_a_divider_off_half_rate_fails():
+    time, lo, _, out = modulator_waves(0.0, 0.0)
+    free_running = np.cos(2 * np.pi * 0.93 * CARRIER * time)
+    with pytest.raises(LockError):
+        carrier_phase(time, lo, free_running, out, 2 / CARRIER, 4)

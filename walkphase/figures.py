@@ -53,3 +53,10 @@ def amplitude_spread_db(amplitudes):
 def code_phase(weight_i, weight_q):
     """Carrier phase of wI LO_I + wQ LO_Q, with LO_Q lagging LO_I by 90 deg."""
     return float(np.degrees(np.arctan2(weight_i, weight_q)) - 90.0) % 360.0
+
+
+def prediction_errors(predicted, measured):
+    """Difference of two phase sets for the same states, with their common offset removed."""
+    difference = wrap(np.asarray(predicted, dtype=float) - np.asarray(measured, dtype=float))
+    offset = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(difference)))))
+    return wrap(difference - offset)

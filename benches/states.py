@@ -1,0 +1,171 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from walkphase import bench, dcsolve, figures
+from walkphase.carrier import CARRIER, carrier_phase
+from walkphase.rawfile import read_raw
+
+SETTLE = 5e-9
+CYCLES = 4
+STOP = SETTLE + CYCLES / CARRIER
+SIGNALS = ["v(lo_p)", "v(lo_n)", "v(xdut.i_p)", "v(xdut.i_n)", "v(out_p)", "v(out_n)",
+           "v(xdut.sum_p)", "v(xdut.sum_n)", "i(vdd)", "i(vload)"]
+
+# with step static one latch is transparent, so each divider state is a DC
+# solution at one step level only
+STEP_LEVEL = {0: 1, 1: 0, 2: 1, 3: 0}
+
+
+def state_deck(corner, code, lo_options):
+    sources = [bench.cmos_source(pin, level, corner.vdd) for pin, level in bench.code_levels(code).items()]
+    sources.append(bench.cmos_source("tm", 0, corner.vdd))
+    sources.append(bench.cmos_source("tck", 0, corner.vdd))
+    saved = " ".join(SIGNALS)
+    return "\n".join([
+        f"walkphase state {code}",
+        corner.includes(),
+        bench.supply_and_load(corner.vdd),
+        bench.lo_source(**lo_options),
+        *sources,
+        bench.divider_nodeset(0, corner.vdd),
+        ".options method=gear",
+        ".control",
+        "set num_threads=1",
+        f"save {saved}",
+        f"tran 2p {STOP * 1.01:.4e} 0 2p",
+        f"write state{code}.raw {saved}",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def measure_state(corner, folder, code, lo_options):
+    bench.run(state_deck(corner, code, lo_options), folder, f"state{code}")
+    data = read_raw(folder / f"state{code}.raw")
+    time = data["time"]
+    lo = data["v(lo_p)"] - data["v(lo_n)"]
+    divider = data["v(xdut.i_p)"] - data["v(xdut.i_n)"]
+    out = data["v(out_p)"] - data["v(out_n)"]
+    try:
+        amplitude, phase = carrier_phase(time, lo, divider, out, SETTLE, CYCLES)
+    except Exception as error:
+        raise bench.SimulationError(f"state {code}: {error}") from error
+
+    window = (time >= SETTLE) & (time <= STOP)
+    span = time[window][-1] - time[window][0]
+    supply = -(data["i(vdd)"] + data["i(vload)"])
+    power = np.trapezoid(supply[window], time[window]) / span * corner.vdd
+    common = (data["v(xdut.sum_p)"] + data["v(xdut.sum_n)"]) / 2
+    adder_common = np.trapezoid(common[window], time[window]) / span
+    return amplitude, phase, power, adder_common
+
+
+def frozen_deck(corner, state):
+    lines = [
+        f"walkphase frozen state {state}",
+        corner.includes(),
+        bench.supply_and_load(corner.vdd),
+        bench.lo_source(),
+        *[bench.cmos_source(pin, 0, corner.vdd) for pin in bench.CODE_PINS],
+        bench.cmos_source("tm", 1, corner.vdd),
+        bench.cmos_source("tck", STEP_LEVEL[state], corner.vdd),
+        bench.divider_nodeset(state, corner.vdd).replace(".nodeset", ".ic"),
+        ".control",
+        "set num_threads=1",
+    ]
+    for code in range(figures.STATES):
+        for pin, level in bench.code_levels(code).items():
+            lines.append(f"alter v{pin} dc={corner.vdd * level}")
+        # an operating point from .nodeset can land on the balanced latch, so each
+        # code starts from the seeded state held by .ic and settles for 2 ns
+        lines += [
+            "tran 10p 2n",
+            "let last = length(time) - 1",
+            "let out = v(out_p)[last] - v(out_n)[last]",
+            "let cm = (v(out_p)[last] + v(out_n)[last]) / 2",
+            "let ii = v(xdut.i_p)[last] - v(xdut.i_n)[last]",
+            "let qq = v(xdut.q_p)[last] - v(xdut.q_n)[last]",
+            f"echo frozen {code} $&out $&cm $&ii $&qq",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_frozen(corner, folder, state):
+    log = bench.run(frozen_deck(corner, state), folder, f"frozen{state}")
+    levels = {}
+    expected = dcsolve.QUADRATURE[state]
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "frozen":
+            continue
+        if len(fields) != 6:
+            raise bench.SimulationError(f"frozen state {state}: unreadable line '{line}'")
+        code = int(fields[1])
+        out, common, i_level, q_level = (float(value) for value in fields[2:])
+        if np.sign(i_level) != expected[0] or np.sign(q_level) != expected[1] or \
+                min(abs(i_level), abs(q_level)) < 0.1:
+            raise bench.SimulationError(
+                f"frozen state {state}, code {code}: divider at I {i_level:.3f} V, Q {q_level:.3f} V")
+        levels[code] = (out, common)
+    if sorted(levels) != list(range(figures.STATES)):
+        raise bench.SimulationError(f"frozen state {state}: {len(levels)} of 64 operating points read")
+    return levels
+
+
+def main():
+    corner = bench.Corner()
+    folder = corner.folder / "states"
+    workers = int(os.environ.get("WALKPHASE_WORKERS", "4"))
+    codes = range(figures.STATES)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        frozen_jobs = [pool.submit(measure_frozen, corner, folder, state) for state in range(4)]
+        state_jobs = [pool.submit(measure_state, corner, folder, code, {}) for code in codes]
+        frozen = [job.result() for job in frozen_jobs]
+        results = [job.result() for job in state_jobs]
+
+    amplitudes = np.array([result[0] for result in results])
+    phases = np.array([result[1] for result in results])
+    power = np.array([result[2] for result in results])
+    adder_common = np.array([result[3] for result in results])
+
+    levels = np.array([[frozen[state][code][0] for state in range(4)] for code in codes])
+    dc_phases = np.array([figures.code_phase(*dcsolve.solve_weights(row)) for row in levels])
+    driver_range = max(2 * (corner.vdd - frozen[state][code][1]) for state in range(4) for code in codes)
+
+    errors = figures.phase_errors(phases)
+    prediction = figures.prediction_errors(dc_phases, phases)
+    for code in codes:
+        print(f"# state {code:2d} phase {phases[code]:8.3f} error {errors[code]:7.3f} "
+              f"amplitude {amplitudes[code] * 1e3:7.2f} mV dc {prediction[code]:7.3f} "
+              f"adder cm {adder_common[code]:.4f} V")
+    worst, worst_error = figures.worst_state(phases)
+    print(f"# worst state {worst} at {worst_error:.3f} deg")
+    print(f"# operating points checked in their divider state: {4 * len(codes)}")
+
+    print(f"monotonic_steps = {figures.monotonic_steps(phases)}")
+    print(f"rms_phase_error_deg = {figures.rms_phase_error(phases):.4f}")
+    print(f"amplitude_spread_db = {figures.amplitude_spread_db(amplitudes):.4f}")
+    print(f"min_swing_mv = {amplitudes.min() * 1e3:.2f}")
+    print(f"power_mw = {power.mean() * 1e3:.3f}")
+    print(f"dc_prediction_error_deg = {np.abs(prediction).max():.4f}")
+    print(f"frozen_level_of_range = {np.abs(levels).max() / driver_range:.4f}")
+    print(f"adder_cm_movement_mv = {np.ptp(adder_common) * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"states failed: {error}", file=sys.stderr)
+        sys.exit(1)

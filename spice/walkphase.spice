@@ -1,0 +1,35 @@
+* walkphase top level
+
+.subckt walkphase lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck out_p out_n vdd vss
+
+xweight code5 code4 code3 code2 code1 code0 tm
++ i_ph i_nh i_p0 i_n0 i_d0 i_p1 i_n1 i_d1 i_p2 i_n2 i_d2 i_p3 i_n3 i_d3
++ q_ph q_nh q_p0 q_n0 q_d0 q_p1 q_n1 q_d1 q_p2 q_n2 q_d2 q_p3 q_n3 q_d3
++ ref_i ref_q ibias_lo ibias_div ibias_drv vdd vss ref_weighting
+
+* tck drives the step input until the sequencer sits between the pins and the blocks
+xlo lo_p lo_n tm tck ibias_lo clk_p clk_n vdd vss lo_buffer
+xdiv clk_p clk_n ibias_div i_p i_n q_p q_n vdd vss divider
+
+xdaci i_ph i_nh i_p0 i_n0 i_d0 i_p1 i_n1 i_d1 i_p2 i_n2 i_d2 i_p3 i_n3 i_d3
++ ref_i tail_ip tail_in dump vss dac
+xdacq q_ph q_nh q_p0 q_n0 q_d0 q_p1 q_n1 q_d1 q_p2 q_n2 q_d2 q_p3 q_n3 q_d3
++ ref_q tail_qp tail_qn dump vss dac
+
+xadd i_p i_n q_p q_n tail_ip tail_in tail_qp tail_qn dump tm sum_p sum_n vdd vss adder
+xdrv sum_p sum_n ibias_drv out_p out_n vdd vss output_driver
+
+* wire estimates between blocks
+cw_clk_p clk_p vss 15f
+cw_clk_n clk_n vss 15f
+cw_i_p i_p vss 20f
+cw_i_n i_n vss 20f
+cw_q_p q_p vss 20f
+cw_q_n q_n vss 20f
+cw_sum_p sum_p vss 15f
+cw_sum_n sum_n vss 15f
+cw_ref_i ref_i vss 30f
+cw_ref_q ref_q vss 30f
+cw_dump dump vss 40f
+
+.ends walkphase

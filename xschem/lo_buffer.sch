@@ -1,0 +1,144 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=lo_p}
+C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=lo_n}
+C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=tm}
+C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=step}
+C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=ibias}
+C {devices/opin.sym} -300 200 0 0 {name=p6 lab=clk_p}
+C {devices/opin.sym} -300 240 0 0 {name=p7 lab=clk_n}
+C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=12 L=0.68 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=lo_p}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
+T {about 50 ohm, wide for low contact share} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2 W=12 L=0.68 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l4 sig_type=std_logic lab=lo_n}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l5 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vss}
+T {matched termination} 340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R3 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l8 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l9 sig_type=std_logic lab=vss}
+T {string top, 60 uA} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R4 W=1 L=49.08 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l10 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l11 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {string middle, ref about 1.2 V} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R5 W=1 L=10.13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=vss}
+T {string bottom} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l17 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l18 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l19 sig_type=std_logic lab=vdd}
+T {follower, 1/gm about 300 ohm} 1540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R6 W=2 L=12.19 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l21 sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {follower pull-up, about 300 uA} 1840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l23 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l24 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {diode, 50 uA at Vov 0.2 V} 2140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l27 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l28 sig_type=std_logic lab=tm}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l30 sig_type=std_logic lab=vdd}
+T {inverter for tm} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 270 0 0 {name=l31 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l32 sig_type=std_logic lab=tm}
+C {devices/lab_pin.sym} 320 330 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {inverter for tm} 340 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l35 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l36 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l37 sig_type=std_logic lab=bias_lo}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {pass, LO tail on when tm=0} 640 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 270 0 0 {name=l39 sig_type=std_logic lab=bias_lo}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l40 sig_type=std_logic lab=tm}
+C {devices/lab_pin.sym} 920 330 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 300 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {clamp, LO tail off when tm=1} 940 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l43 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l44 sig_type=std_logic lab=tm}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l45 sig_type=std_logic lab=bias_test}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {pass, test tail on when tm=1} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l47 sig_type=std_logic lab=bias_test}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l48 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {clamp, test tail off when tm=0} 1540 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M9 L=0.5 W=192 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 270 0 0 {name=l51 sig_type=std_logic lab=tail_lo}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l52 sig_type=std_logic lab=bias_lo}
+C {devices/lab_pin.sym} 1820 330 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 300 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {tail 48x diode, 2.4 mA} 1840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M10 L=0.5 W=192 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 270 0 0 {name=l55 sig_type=std_logic lab=tail_test}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l56 sig_type=std_logic lab=bias_test}
+C {devices/lab_pin.sym} 2120 330 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 300 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {test tail 48x diode} 2140 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M11 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l59 sig_type=std_logic lab=clk_n}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l60 sig_type=std_logic lab=lo_p}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l61 sig_type=std_logic lab=tail_lo}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {LO pair, lvt for headroom} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=M12 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l63 sig_type=std_logic lab=clk_p}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l64 sig_type=std_logic lab=lo_n}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l65 sig_type=std_logic lab=tail_lo}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {LO pair} 340 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=M13 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l67 sig_type=std_logic lab=clk_n}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l68 sig_type=std_logic lab=step}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l69 sig_type=std_logic lab=tail_test}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {test pair, CMOS step drive} 640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 600 0 0 {name=M14 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l71 sig_type=std_logic lab=clk_p}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l72 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l73 sig_type=std_logic lab=tail_test}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {test pair, ref side} 940 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R7 W=3 L=1.14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=l75 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=l76 sig_type=std_logic lab=clk_p}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l77 sig_type=std_logic lab=vss}
+T {about 250 ohm, 0.6 V swing} 1240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=R8 W=3 L=1.14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 570 0 0 {name=l78 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1500 630 0 0 {name=l79 sig_type=std_logic lab=clk_n}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {matched load} 1540 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R9 W=6 L=1.14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 570 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 630 0 0 {name=l82 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {about 125 ohm, drops clk CM to 1.2 V} 1840 640 0 0 0.2 0.2 {}
