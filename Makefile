@@ -5,9 +5,10 @@ SIGNOFF ?= signoff
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists test check clean
+.PHONY: all netlists test check check-lo-pulse check-lo-lock clean
 
 all: netlists
+	$(SIGNOFF) sim signoff/walkphase.toml states --corner tt
 
 netlists: $(NETLISTS)
 
@@ -28,6 +29,13 @@ check: netlists test
 	  $(SIGNOFF) run $$config > $$log 2>&1; status=$$?; cat $$log; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# the states bench must refuse a pulse LO and a divider that has lost lock
+check-lo-pulse: netlists
+	$(PYTHON) benches/lo_checks.py pulse build/lo_checks/pulse
+
+check-lo-lock: netlists
+	$(PYTHON) benches/lo_checks.py lock build/lo_checks/lock
 
 clean:
 	rm -rf build

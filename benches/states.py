@@ -34,11 +34,11 @@ def state_deck(corner, code, lo_options):
         bench.lo_source(**lo_options),
         *sources,
         bench.divider_nodeset(0, corner.vdd),
-        ".options method=gear",
+        ".options method=gear klu",
         ".control",
         "set num_threads=1",
         f"save {saved}",
-        f"tran 2p {STOP * 1.01:.4e} 0 2p",
+        f"tran 5p {STOP * 1.01:.4e} 0 5p",
         f"write state{code}.raw {saved}",
         "quit",
         ".endc",
@@ -78,6 +78,7 @@ def frozen_deck(corner, state):
         bench.cmos_source("tm", 1, corner.vdd),
         bench.cmos_source("tck", STEP_LEVEL[state], corner.vdd),
         bench.divider_nodeset(state, corner.vdd).replace(".nodeset", ".ic"),
+        ".options klu",
         ".control",
         "set num_threads=1",
     ]
@@ -87,7 +88,7 @@ def frozen_deck(corner, state):
         # an operating point from .nodeset can land on the balanced latch, so each
         # code starts from the seeded state held by .ic and settles for 2 ns
         lines += [
-            "tran 10p 2n",
+            "tran 40p 2n",
             "let last = length(time) - 1",
             "let out = v(out_p)[last] - v(out_n)[last]",
             "let cm = (v(out_p)[last] + v(out_n)[last]) / 2",

@@ -1,3 +1,15 @@
 # Design failures
 
-No block has been simulated to a failure yet.
+Each entry gives the run that showed the failure, its cause and the fix.
+
+## Output swing at slow_cold
+
+The states bench at slow_cold on the schematic gave a smallest carrier of 118 mV against the 200 mV that the specification asks for, while tt gave 201 mV (signoff sim, states, slow_cold and tt). The supply current fell from 20.5 mA at tt to 12.5 mA at slow_cold and rose to 37 mA at fast_hot. The master reference is a beta multiplier on a high_po resistor, so its current goes as 1/(mobility x R^2), and every CML stage, the driver included, follows it. The driver was also degenerated to a gain near 0.5. The fix in the driver raises its tail from 5.8 mA to 8.7 mA per side and cuts the degeneration resistor to a quarter, which gave 225 mV at slow_cold and 47 mW at tt in single-state runs (states 5 and 40). The spread of the master reference is still 2.6 to 1 across the corners and is the next thing to mend.
+
+## Frozen states from operating points
+
+The first frozen-state run at tt seeded each divider state by .nodeset and took an operating point per code. For some codes the operating point converged to the balanced latch, with I and Q at 0 V, and the check after the operating point stopped the run. Each code now starts from the seeded state held by .ic (without uic) and settles for 2 ns of transient, which held the divider state in all 256 readings at tt and slow_cold.
+
+## Period check of the divider
+
+The first states run failed every state with "4 divider periods in 7 LO periods". Rising crossings were counted inside a window of exactly four carrier cycles, so a crossing at either end of the window was counted or not by chance. Each divider period is now compared with two mean LO periods (within 1 %), and the count of divider edges may differ from the window's length by one edge at most.
