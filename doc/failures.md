@@ -13,3 +13,7 @@ The first frozen-state run at tt seeded each divider state by .nodeset and took 
 ## Period check of the divider
 
 The first states run failed every state with "4 divider periods in 7 LO periods". Rising crossings were counted inside a window of exactly four carrier cycles, so a crossing at either end of the window was counted or not by chance. Each divider period is now compared with two mean LO periods (within 1 %), and the count of divider edges may differ from the window's length by one edge at most.
+
+## Settling of the references
+
+The settling bench at tt and slow_cold (signoff sim, settling) first printed a residual of 1.7 deg, but the worst steps were still moving by 1.1 to 1.75 deg over the last 5 ns of their 15 ns segments, so the end of the segment was not a settled phase. Against 10 ns static runs of the same codes the error 8 ns after the step was 4.9 to 5.4 deg at tt and about 6 deg at slow_cold. The DAC's reference node has a single W/L 10/2 diode driving the gates of all 31 units, which gives a time constant of 10 to 15 ns, and weight_bias in the reference-weighting block carries 4.4 pF of long-channel branch gates and is kicked by about 20 mV when a branch switches off. The bench now fails a run whose phase moves by more than 0.25 deg over the last 5 ns of a segment. The circuit fix is a DAC diode of several units fed with a proportionally larger reference, shorter units, and weighting branches with equal lengths that are steered rather than switched off.
