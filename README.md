@@ -11,18 +11,30 @@ walkphase is a 6-bit vector-sum phase modulator IP on SKY130 for the 2.4 GHz tra
 
 ## Results
 
-No figure of the circuit has been measured yet. Every row of the specification is open and listed in signoff/pending with its reason, and CI prints that list.
+Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads) simulated as the whole circuit in ngspice. Each was printed by `signoff sim signoff/walkphase.toml BENCH --corner CORNER` on the committed netlist. No layout is drawn yet, so no figure comes from an extracted layout, and the RMS phase error row, which the specification asks of the extracted core, is met on the schematic only.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+| --- | --- | --- | --- | --- | --- |
+| Monotonic steps | 64 | 64 | 64 | 64 | states |
+| RMS phase error, 64 states | at most 3.0 deg | 0.88 deg | 0.74 deg | 1.09 deg | states |
+| Amplitude spread | at most 2.0 dB | 0.77 dB | 0.66 dB | 1.15 dB | states |
+| Smallest carrier, peak differential | at least 200 mV | 376 mV | 224 mV | 503 mV | states |
+| Test-mode DC prediction | within 1.5 deg | 0.94 deg | 0.90 deg | 1.39 deg | states |
+| Power | at most 54 mW at tt | 46.9 mW | 25.9 mW | 84.5 mW | states |
+| Phase DNL with mismatch | at most 0.5 LSB | open | open | open | dnl, not built yet |
+| Settling after a worst-case step | 2.8 deg within 8 ns | fails | fails | not run | settling |
+| Start-up after a 100 ns ramp | at most 500 ns | open | open | open | startup, not built yet |
+
+The settling bench fails its runs because the phase still moves at the end of the 15 ns segments (doc/failures.md). The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.39, 0.37 and 0.38 at tt, slow_cold and fast_hot) and the movement of the adder's output common mode over the states (46, 27 and 86 mV). Open rows and parts are listed in signoff/pending.
+
+### Simulation cost
+
+CPU time of each bench on the schematic, summed over its ngspice runs, with the runs sharing 8 cores with other work.
+
+| Bench | tt | slow_cold | Content |
 | --- | --- | --- | --- |
-| RMS phase error, 64 states, extracted core | at most 3.0 deg | open | states bench, not built yet |
-| Phase DNL with mismatch | at most 0.5 LSB | open | dnl bench, not built yet |
-| Amplitude spread | at most 2.0 dB | open | states bench, not built yet |
-| Settling after a worst-case step | 2.8 deg within 8 ns | open | settling bench, not built yet |
-| Output swing, slow and cold | at least 200 mV | open | states bench, not built yet |
-| Test-mode DC prediction | within 1.5 deg | open | states bench, not built yet |
-| Power at typical | at most 54 mW | open | states bench, not built yet |
-| Start-up after a 100 ns ramp | at most 500 ns | open | startup bench, not built yet |
+| states | 25.5 CPU-min | 25.6 CPU-min | 64 transients of 10.1 ns and 256 frozen-state settles of 2 ns, in four workers |
+| settling | 6.5 CPU-min | 6.8 CPU-min | one transient of 200 ns, 43,663 time points |
 
 ## Layout of the repository
 
