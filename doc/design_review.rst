@@ -20,11 +20,11 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - A pulse LO source charges the board capacitors to its first level, which skews the clock duty cycle and the quadrature by about 13 deg.
      - Each LO source starts at its mean, the termination's centre tap is held by a follower, and every RF run fails when the pins' mean differential exceeds 5 mV.
-     - ``make check-lo-pulse`` runs one tt state with a pulse source, which the states bench must refuse (open).
+     - ``make check-lo-pulse`` runs state 5 at tt with a pulse source. The bench refused it: the pins' mean differential was -18.9 mV over the fit window (schematic).
    * - R3
      - serious
      - The CPU estimates did not follow from the simulation rate, and a frozen-state transient through every code would take hours.
-     - dnl takes the frozen states from short settles per code plus 20 ns of LO, and startup runs 800 ns after the ramp.
+     - dnl takes the frozen states from one transient with PWL codes plus 20 ns of LO, and startup runs 800 ns after the ramp.
      - Each bench's CPU time at tt and slow_cold, recorded in the README.
    * - R4
      - serious
@@ -35,7 +35,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - A phase taken against the divider's own output hides a divider that does not run at half the LO.
      - Every RF run checks that each divider period spans two LO periods within 1 % over its window.
-     - pytest case with a divider running at 0.93 of half the LO, and ``make check-lo-lock``, one slow_cold state with the LO lowered until the divider loses lock (open).
+     - A pytest case with a divider at 0.93 of half the LO, and ``make check-lo-lock``, state 5 at slow_cold with the LO lowered from 500 mV. The bench measured the state at 500 mV and refused it at 200 mV, where one divider period in the window spanned 2.043 LO periods (schematic, before the driver change of the swing fix).
    * - R6
      - minor
      - The adder's tail total moves by 35 % over the states, so its output common mode moves by about 80 mV.
@@ -75,7 +75,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - Operating points seeded by .nodeset cannot show a step edge that advances the divider by more than one state.
      - The steps bench drives the transistor divider through two codes in test mode and counts every edge that does not advance exactly one quadrature state.
-     - steps at every corner (open).
+     - steps at every corner, a row of the project's own (divider_steps). It missed no state at tt, slow_cold or fast_hot (schematic). dnl also walks the divider through its four states with step edges and checks every reading.
    * - R14
      - minor
      - With no reset and no agreed count the sequencer may start at any code or count both tck edges.
@@ -90,7 +90,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - With step static only two of the four divider states are DC solutions, so seeding all four at one step level collapses half the frozen states.
      - Each frozen state is solved with step at its own level, and its divider state is checked after it settles.
-     - states at tt prints the count of frozen readings whose divider state was checked (256 of 256). dnl does the same (open).
+     - states and dnl print the count of frozen readings whose divider state was checked, 256 of 256 in every run so far (schematic).
    * - R17
      - minor
      - An asynchronous clear released near a tck edge can let the step flop and the code counter disagree.
