@@ -16,7 +16,7 @@ The first states run failed every state with "4 divider periods in 7 LO periods"
 
 ## Settling of the references
 
-The settling bench at tt and slow_cold (signoff sim, settling) first printed a residual of 1.7 deg, but the worst steps were still moving by 1.1 to 1.75 deg over the last 5 ns of their 15 ns segments, so the end of the segment was not a settled phase. Against 10 ns static runs of the same codes the error 8 ns after the step was 4.9 to 5.4 deg at tt and about 6 deg at slow_cold. The DAC's reference node has a single W/L 10/2 diode driving the gates of all 31 units, which gives a time constant of 10 to 15 ns, and weight_bias in the reference-weighting block carries 4.4 pF of long-channel branch gates and is kicked by about 20 mV when a branch switches off. The bench now fails a run whose phase moves by more than 0.25 deg over the last 5 ns of a segment. The circuit fix is a DAC diode of several units fed with a proportionally larger reference, shorter units, and weighting branches with equal lengths that are steered rather than switched off.
+The settling bench at tt and slow_cold (signoff sim, settling) first printed a residual of 1.7 deg, but the worst steps were still moving by 1.1 to 1.75 deg over the last 5 ns of their 15 ns segments, so the end of the segment was not a settled phase. Against 10 ns static runs of the same codes the error 8 ns after the step was 4.9 to 5.4 deg at tt and about 6 deg at slow_cold. The DAC's reference node has a single W/L 10/2 diode driving the gates of all 31 units, which gives a time constant of 10 to 15 ns, and weight_bias in the reference-weighting block carries 4.4 pF of long-channel branch gates and is kicked by about 20 mV when a branch switches off. The bench now fails a run whose phase moves by more than 0.25 deg over the last 5 ns of a segment. The fix makes the DAC diode eight units of W/L 5/1 (the units went from 10/2 to 5/1) fed with eight times the reference current, and sets every weighting branch at L = 0.5 um with its ratio in W, with eight times the current in weight_bias. Both nodes now have time constants near 0.6 ns. The settling bench at slow_cold then gave a residual of 0.02 deg with every segment settled, and the dnl bench at tt gave the same figure with 30 ns holds per code as with 120 ns holds.
 
 ## Step level in functional mode
 
@@ -24,4 +24,4 @@ The first dnl runs (signoff sim, dnl, tt) fitted a quadrature skew of 1.5 deg wh
 
 ## Test-mode levels from operating points
 
-Operating points for the 256 frozen states, taken one per code or as DC sweeps, failed now and then under the hspice compatibility mode that signoff sets, and ngspice then restarted from scratch and landed on the balanced latch. The dnl bench therefore runs one transient in which the codes are stepped by PWL, 120 ns apart, and a step edge after each block of 64 codes walks the divider to its next state, so every reading also checks that the divider advanced. The hold is long because the references settle slowly (see the settling of the references). A 10 ns hold gave 0.09 LSB where the settled levels give about 0.3 LSB.
+Operating points for the 256 frozen states, taken one per code or as DC sweeps, failed now and then under the hspice compatibility mode that signoff sets, and ngspice then restarted from scratch and landed on the balanced latch. The dnl bench therefore runs one transient in which the codes are stepped by PWL, 120 ns apart, and a step edge after each block of 64 codes walks the divider to its next state, so every reading also checks that the divider advanced. Before the references were made fast, a 10 ns hold gave 0.09 LSB where the settled levels gave about 0.3 LSB, and 120 ns was needed. With the fast references 30 ns suffices.
