@@ -1,0 +1,55 @@
+walkphase master reference start-up from its zero-current state
+.include $ROOT/spice/walkphase.spice
+
+vdd vdd 0 DC {vdd}
+vload vload 0 DC {vdd}
+rload_p out_p vload 50
+rload_n out_n vload 50
+cload_p out_p 0 0.3p
+cload_n out_n 0 0.3p
+xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck out_p out_n vdd 0 walkphase
+
+* code 0, tm and tck low
+vcode5 code5_src 0 DC 0
+rcode5 code5_src code5 100
+vcode4 code4_src 0 DC 0
+rcode4 code4_src code4 100
+vcode3 code3_src 0 DC 0
+rcode3 code3_src code3 100
+vcode2 code2_src 0 DC 0
+rcode2 code2_src code2 100
+vcode1 code1_src 0 DC 0
+rcode1 code1_src code1 100
+vcode0 code0_src 0 DC 0
+rcode0 code0_src code0 100
+vtm tm_src 0 DC 0
+rtm tm_src tm 100
+vtck tck_src 0 DC 0
+rtck tck_src tck 100
+
+* lo sources at rest, still 50 ohm per side through the board capacitors
+vlo_p lo_src_p 0 DC 0
+vlo_n lo_src_n 0 DC 0
+rlo_p lo_src_p lo_board_p 50
+rlo_n lo_src_n lo_board_n 50
+clo_p lo_board_p lo_p 20p
+clo_n lo_board_n lo_n 20p
+
+* zero-current state, held during the transient's operating point only
+.ic v(xdut.xweight.vbn)=0 v(xdut.xweight.vbp)={vdd}
+
+.options method=gear
+
+.control
+set num_threads=1
+save v(xdut.xweight.core_source) v(xdut.xweight.vbp) v(xdut.xweight.start)
+
+* normal current: a plain operating point, which does not apply .ic
+op
+write bias_normal.raw v(xdut.xweight.core_source) v(xdut.xweight.vbp) v(xdut.xweight.start)
+
+tran 1n 1u
+write bias_start.raw v(xdut.xweight.core_source) v(xdut.xweight.vbp) v(xdut.xweight.start)
+rusage time traniter tranpoints trantime
+.endc
+.end

@@ -1,0 +1,48 @@
+walkphase start-up under a supply ramp with the LO running
+.include $ROOT/spice/walkphase.spice
+
+* supply and load supply ramp from 0 to vdd in 100 ns
+vdd vdd 0 PWL(0 0 100n {vdd})
+vload vload 0 PWL(0 0 100n {vdd})
+rload_p out_p vload 50
+rload_n out_n vload 50
+cload_p out_p 0 0.3p
+cload_n out_n 0 0.3p
+xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck out_p out_n vdd 0 walkphase
+
+* code 0 with tm and tck low, so every cmos driver stays at ground through the ramp
+vcode5 code5_src 0 DC 0
+rcode5 code5_src code5 100
+vcode4 code4_src 0 DC 0
+rcode4 code4_src code4 100
+vcode3 code3_src 0 DC 0
+rcode3 code3_src code3 100
+vcode2 code2_src 0 DC 0
+rcode2 code2_src code2 100
+vcode1 code1_src 0 DC 0
+rcode1 code1_src code1 100
+vcode0 code0_src 0 DC 0
+rcode0 code0_src code0 100
+vtm tm_src 0 DC 0
+rtm tm_src tm 100
+vtck tck_src 0 DC 0
+rtck tck_src tck 100
+
+* lo from 50 ohm per side through the board capacitors, each side starting at its mean
+vlo_p lo_src_p 0 PWL(0 0 25p 0.5 287.5p 0.5 337.5p -0.5 600p -0.5 650p 0.5) r=25p
+vlo_n lo_src_n 0 PWL(0 0 25p -0.5 287.5p -0.5 337.5p 0.5 600p 0.5 650p -0.5) r=25p
+rlo_p lo_src_p lo_board_p 50
+rlo_n lo_src_n lo_board_n 50
+clo_p lo_board_p lo_p 20p
+clo_n lo_board_n lo_n 20p
+
+.options method=gear
+
+.control
+set num_threads=1
+save v(lo_p) v(lo_n) v(xdut.i_p) v(xdut.i_n) v(out_p) v(out_n) v(xdut.xweight.core_source)
+tran 5p 900n 0 5p
+write startup.raw v(lo_p) v(lo_n) v(xdut.i_p) v(xdut.i_n) v(out_p) v(out_n) v(xdut.xweight.core_source)
+rusage time traniter tranpoints trantime
+.endc
+.end
