@@ -30,7 +30,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - The listed settling steps start close to their final phase, so a slow reference node would pass unseen.
      - The settling bench includes 48 to 38, 48 to 57, 16 to 6 and 47 to 25, which start 12.4 deg off.
-     - settling at every corner (open).
+     - settling at every corner, with a run failing when a segment still moves by more than 0.25 deg over its last 5 ns. Residuals of 0.015, 0.019 and 0.017 deg at tt, slow_cold and fast_hot (schematic), after the reference nodes were made fast (doc/failures.md).
    * - R5
      - minor
      - A phase taken against the divider's own output hides a divider that does not run at half the LO.
@@ -39,8 +39,8 @@ The plan was reviewed before any design work, and each finding below was recompu
    * - R6
      - minor
      - The adder's tail total moves by 35 % over the states, so its output common mode moves by about 80 mV.
-     - The dumped DAC current is returned equally to both adder loads through a cascode pair, so the load current stays nearly constant.
-     - states prints adder_cm_movement_mv at every corner.
+     - The dumped DAC current is returned equally to both adder loads through a cascode pair. The complementary current from ref_weighting is not in the circuit (doc/failures.md).
+     - states prints adder_cm_movement_mv at every corner. The dump return alone leaves 54 mV at tt, 32 mV at slow_cold and 100 mV at fast_hot (schematic), above the 30 mV of the plan, and is listed in signoff/pending.
    * - R7
      - minor
      - The test-mode budget left out the I and Q switching-gain difference at RF.
@@ -50,7 +50,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - A start-up run judged against its own still-rising end passes falsely.
      - ready_ns is taken against the amplitude over the last 20 ns, and a run still drifting by more than 1 % over its last 100 ns fails.
-     - startup at every corner (open).
+     - startup at every corner. It gave 165 ns at tt and 265 ns at slow_cold with drifts of 0.001 % and 0.013 % over the last 100 ns, before the reference nodes were made fast (schematic).
    * - R9
      - minor
      - The sequencer as standard cells would add about 450 transistors to every run.
@@ -70,7 +70,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - A 100 ns supply ramp couples enough charge into the master reference to start it even when its start-up branch never conducts.
      - bias_start starts the master reference from its zero-current state with the supply static at every corner.
-     - bias_start at every corner (open).
+     - bias_start at every corner, a row of the project's own (master_reference_start). It gave 1.000 at tt, slow_cold and fast_hot, and 3e-9 at slow_cold with the start-up device removed (schematic).
    * - R13
      - serious
      - Operating points seeded by .nodeset cannot show a step edge that advances the divider by more than one state.
@@ -85,7 +85,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - bias_start with uic steps vdd in the first time step, which kicks the reference on.
      - The zero-current state is held by .ic during the operating point, without uic.
-     - bias_start at every corner, and a circuit fault that cuts the start-up branch open (open).
+     - bias_start holds the zero-current state by .ic without uic. The planted fault startup_branch_cut removes the start-up device, and signoff's faults check must see master_reference_start fail with it.
    * - R16
      - serious
      - With step static only two of the four divider states are DC solutions, so seeding all four at one step level collapses half the frozen states.

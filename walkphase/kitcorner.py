@@ -25,6 +25,8 @@ class KitCorner(Corner):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
+        # ngspice reads .spiceinit from here too, so runs in subfolders see it
+        os.environ["SPICE_USERINIT_DIR"] = str(self.folder)
         kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
         parts = [
             f"continuous/parameters_fet_{process}.spice",

@@ -11,30 +11,35 @@ walkphase is a 6-bit vector-sum phase modulator IP on SKY130 for the 2.4 GHz tra
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads) simulated as the whole circuit in ngspice. Each was printed by `signoff sim signoff/walkphase.toml BENCH --corner CORNER` on the committed netlist. No layout is drawn yet, so no figure comes from an extracted layout, and the RMS phase error row, which the specification asks of the extracted core, is met on the schematic only.
+Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads) simulated as the whole circuit in ngspice, and was printed by `signoff sim signoff/walkphase.toml BENCH --corner CORNER` on the netlist of this commit, with no mismatch unless the row says so. No layout is drawn yet, so no figure comes from an extracted layout, and the RMS phase error row, which the specification asks of the extracted core, is met on the schematic only.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
 | Monotonic steps | 64 | 64 | 64 | 64 | states |
-| RMS phase error, 64 states | at most 3.0 deg | 0.88 deg | 0.74 deg | 1.09 deg | states |
-| Amplitude spread | at most 2.0 dB | 0.77 dB | 0.66 dB | 1.15 dB | states |
-| Smallest carrier, peak differential | at least 200 mV | 376 mV | 224 mV | 503 mV | states |
-| Test-mode DC prediction | within 1.5 deg | 0.94 deg | 0.90 deg | 1.39 deg | states |
-| Power | at most 54 mW at tt | 46.9 mW | 25.9 mW | 84.5 mW | states |
-| Phase DNL with mismatch | at most 0.5 LSB | open | open | open | dnl, not built yet |
-| Settling after a worst-case step | 2.8 deg within 8 ns | fails | fails | not run | settling |
-| Start-up after a 100 ns ramp | at most 500 ns | open | open | open | startup, not built yet |
+| RMS phase error, 64 states | at most 3.0 deg | 0.83 deg | 0.73 deg | 1.08 deg | states |
+| Amplitude spread | at most 2.0 dB | 0.52 dB | 0.47 dB | 0.86 dB | states |
+| Smallest carrier, peak differential | at least 200 mV | 383 mV | 227 mV | 517 mV | states |
+| Test-mode DC prediction | within 1.5 deg | 0.80 deg | 0.76 deg | 1.32 deg | states |
+| Power | at most 54 mW at tt | 48.4 mW | 26.6 mW | 86.8 mW | states |
+| Phase DNL, no mismatch | at most 0.5 LSB | 0.29 LSB | | | dnl |
+| Settling from 8 ns after a step | at most 2.8 deg | 0.015 deg | 0.019 deg | 0.017 deg | settling |
+| Divider steps missed in test mode | 0 | 0 | 0 | 0 | steps |
+| Master reference start from zero current | at least 0.9 | 1.000 | 1.000 | 1.000 | bias_start |
 
-The settling bench fails its runs because the phase still moves at the end of the 15 ns segments (doc/failures.md). The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.39, 0.37 and 0.38 at tt, slow_cold and fast_hot) and the movement of the adder's output common mode over the states (46, 27 and 86 mV). Open rows and parts are listed in signoff/pending.
+Start-up after the 100 ns supply ramp took 165 ns at tt and 265 ns at slow_cold (limit 500 ns), measured before the DAC reference nodes were made fast, which set most of that time. The DNL row of the specification is judged with 20 mismatch samples at each corner in CI. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.40, 0.38 and 0.39 at tt, slow_cold and fast_hot) and the movement of the adder's output common mode over the states (54, 32 and 100 mV). Open rows and parts are listed in signoff/pending, and each design failure met so far is in doc/failures.md.
 
 ### Simulation cost
 
-CPU time of each bench on the schematic, summed over its ngspice runs, with the runs sharing 8 cores with other work.
+CPU time of each bench on the schematic, from ngspice's own totals or the shell's, with the runs sharing 8 cores with other work.
 
 | Bench | tt | slow_cold | Content |
 | --- | --- | --- | --- |
 | states | 25.5 CPU-min | 25.6 CPU-min | 64 transients of 10.1 ns and 256 frozen-state settles of 2 ns, in four workers |
-| settling | 6.5 CPU-min | 6.8 CPU-min | one transient of 200 ns, 43,663 time points |
+| dnl | 57 to 64 s per run | 78 s per run | 20 ns of LO and one 7.7 us frozen transient; 60 runs in CI |
+| settling | 5.3 to 6.5 CPU-min | 6.3 to 6.8 CPU-min | one transient of 200 ns, 43,663 time points |
+| startup | 21.6 CPU-min | 20.0 CPU-min | one transient of 900 ns, 195,856 time points |
+| steps | 6 s | 4 s | one transient of 45 ns, about 630 time points |
+| bias_start | 11 s | 7 s | one transient of 1 us, about 1,040 time points |
 
 ## Layout of the repository
 
@@ -43,8 +48,8 @@ CPU time of each bench on the schematic, summed over its ngspice runs, with the 
 | xschem/ | leaf schematics and symbols, and an xschemrc that sources the kit's |
 | spice/ | the hand-written top level |
 | benches/ | ngspice decks and their post scripts |
-| walkphase/ | measurement code: raw-file reading, the sine fit, the frozen-state solve, the figures |
-| tests/ | pytest cases, with own inputs in tests/cases/ |
+| walkphase/ | measurement code: raw-file reading, the sine fit, the carrier phase against the LO, the frozen-state solve, the figures, and corners for runs outside signoff |
+| tests/ | pytest cases, and in tests/faults/ the planted faults that signoff applies to a copy |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | the design review table and the record of design failures |
 
@@ -52,4 +57,4 @@ CPU time of each bench on the schematic, summed over its ngspice runs, with the 
 
 The project needs ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run signoff/walkphase.toml` is signed off.
 
-`make` netlists the leaf schematics into build/. The test command is `make check`, which runs the pytest cases and then `signoff run` on every configuration in signoff/. `bash .ci/run` installs a pinned Python environment, runs `make check` and prints signoff/pending.
+`make` netlists the leaf schematics into build/ and runs the states bench at tt. `make check-lo-pulse` and `make check-lo-lock` run one state with a pulse LO source at tt and with a falling LO amplitude at slow_cold, and pass when the states bench refuses them. The test command is `make check`, which runs the pytest cases and then `signoff run` on every configuration in signoff/. `bash .ci/run` installs a pinned Python environment, runs `make check` and prints signoff/pending.

@@ -25,3 +25,7 @@ The first dnl runs (signoff sim, dnl, tt) fitted a quadrature skew of 1.5 deg wh
 ## Test-mode levels from operating points
 
 Operating points for the 256 frozen states, taken one per code or as DC sweeps, failed now and then under the hspice compatibility mode that signoff sets, and ngspice then restarted from scratch and landed on the balanced latch. The dnl bench therefore runs one transient in which the codes are stepped by PWL, 120 ns apart, and a step edge after each block of 64 codes walks the divider to its next state, so every reading also checks that the divider advanced. Before the references were made fast, a 10 ns hold gave 0.09 LSB where the settled levels gave about 0.3 LSB, and 120 ns was needed. With the fast references 30 ns suffices.
+
+## Complementary current into the adder loads
+
+The adder's output common mode moved by 46 mV over the states at tt and 86 mV at fast_hot (signoff sim, states), because the DAC references change with the code, and r(cI) + r(cQ) varies by about 9 %. A first fix steered every weighting branch that a code turns off into a complementary node instead of switching it off, and mirrored that current 31 to 8 into the dump node, whose current the adder returns equally to both loads. The load current was then constant, and the movement fell to 13 mV at tt and 47 mV at fast_hot over five states. The constant current is the largest sum, so the common mode dropped by about 0.12 V at fast_hot, the quads compressed more, and the states bench at fast_hot (own run with the kit's models outside signoff) gave 1.94 deg of test-mode prediction error against the 1.5 deg limit. The change was taken out. The movement stays open with the master reference's spread across the corners, which sets the adder current at fast_hot.
