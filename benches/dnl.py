@@ -23,6 +23,7 @@ MAX_STEP = 20e-9
 READINGS = 4 * figures.STATES
 FROZEN_STOP = READINGS * HOLD
 DIVIDER_LIMIT = 0.1
+SEED_SWING = 1.0
 LO_REST_LIMIT = 1e-3
 
 # with step static one latch is transparent, so each divider state is a DC
@@ -38,6 +39,16 @@ MISMATCH = ["@m.xdut.xdiv.xm11.msky130_fd_pr__nfet_01v8_lvt[delvto]",
 
 SIGNALS = ["v(lo_p)", "v(lo_n)", "v(out_p)", "v(out_n)",
            "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.q_p)", "v(xdut.q_n)"]
+
+
+def seed(state, vdd):
+    # a seed well beyond the latch's own swing, so that the release of .ic cannot flip it
+    sign_i, sign_q = dcsolve.QUADRATURE[state]
+    level = {1: (vdd, vdd - SEED_SWING), -1: (vdd - SEED_SWING, vdd)}
+    i_p, i_n = level[sign_i]
+    q_p, q_n = level[sign_q]
+    return (f".ic v(xdut.i_p)={i_p:.3f} v(xdut.i_n)={i_n:.3f} "
+            f"v(xdut.q_p)={q_p:.3f} v(xdut.q_n)={q_n:.3f}")
 
 
 def read_times():
@@ -84,7 +95,7 @@ def deck(corner):
         bench.cmos_source("tm", 0, vdd),
         # tck is ignored with tm low, so its test-mode wave can run from the start
         bench.cmos_source("tck", 0, vdd, step_wave()),
-        bench.divider_nodeset(FIRST_STATE, vdd).replace(".nodeset", ".ic"),
+        seed(FIRST_STATE, vdd),
         ".options method=gear",
         ".control",
         "set num_threads=1",

@@ -9,7 +9,7 @@ from walkphase.bench import SimulationError
 from walkphase.kitcorner import KitCorner
 
 CODE = 5
-AMPLITUDES = [0.5, 0.2, 0.1, 0.05, 0.02, 0.01]
+AMPLITUDES = [0.5, 0.35, 0.25, 0.2, 0.15, 0.1, 0.05]
 
 
 def refused(corner, folder, lo_options):

@@ -25,7 +25,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - The CPU estimates did not follow from the simulation rate, and a frozen-state transient through every code would take hours.
      - dnl takes the frozen states from one transient with PWL codes plus 20 ns of LO, and startup runs 800 ns after the ramp.
-     - Each bench's CPU time at tt and slow_cold, recorded in the README.
+     - Each bench's CPU time at tt and slow_cold and the CI wall time, recorded in the README.
    * - R4
      - serious
      - The listed settling steps start close to their final phase, so a slow reference node would pass unseen.
@@ -50,7 +50,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - A start-up run judged against its own still-rising end passes falsely.
      - ready_ns is taken against the amplitude over the last 20 ns, and a run still drifting by more than 1 % over its last 100 ns fails.
-     - startup at every corner. It gave 165 ns at tt and 265 ns at slow_cold with drifts of 0.001 % and 0.013 % over the last 100 ns, before the reference nodes were made fast (schematic).
+     - startup at every corner: 82 ns at tt, 121 ns at slow_cold and 57 ns at fast_hot in the CI run (schematic).
    * - R9
      - minor
      - The sequencer as standard cells would add about 450 transistors to every run.
@@ -75,7 +75,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - Operating points seeded by .nodeset cannot show a step edge that advances the divider by more than one state.
      - The steps bench drives the transistor divider through two codes in test mode and counts every edge that does not advance exactly one quadrature state.
-     - steps at every corner, a row of the project's own (divider_steps). It missed no state at tt, slow_cold or fast_hot (schematic). dnl also walks the divider through its four states with step edges and checks every reading.
+     - steps at every corner, a row of the project's own (divider_steps). It missed no state at tt, slow_cold or fast_hot (schematic, no mismatch). dnl also walks the divider through its four states with step edges and checks every reading, and with mismatch at slow_cold it found a falling edge that moves the divider back one state in 12 of 20 samples. That case is open in signoff/pending.
    * - R14
      - minor
      - With no reset and no agreed count the sequencer may start at any code or count both tck edges.

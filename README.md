@@ -11,7 +11,7 @@ walkphase is a 6-bit vector-sum phase modulator IP on SKY130 for the 2.4 GHz tra
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads) simulated as the whole circuit in ngspice, and was printed by `signoff sim signoff/walkphase.toml BENCH --corner CORNER` on the netlist of this commit, with no mismatch unless the row says so. No layout is drawn yet, so no figure comes from an extracted layout, and the RMS phase error row, which the specification asks of the extracted core, is met on the schematic only.
+Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads) simulated as the whole circuit in ngspice. The table is the CI run of `bash .ci/run` on a clean clone of the commit that planted the cut start-up branch, which ran `signoff run signoff/walkphase.toml` whole. Rows without mismatch unless the row says so. No layout is drawn yet, so no figure comes from an extracted layout, and the RMS phase error row, which the specification asks of the extracted core, is met on the schematic only.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -21,23 +21,24 @@ Every figure below comes from the schematic (xschem leaves with junction areas a
 | Smallest carrier, peak differential | at least 200 mV | 383 mV | 227 mV | 517 mV | states |
 | Test-mode DC prediction | within 1.5 deg | 0.80 deg | 0.76 deg | 1.32 deg | states |
 | Power | at most 54 mW at tt | 48.4 mW | 26.6 mW | 86.8 mW | states |
-| Phase DNL, no mismatch | at most 0.5 LSB | 0.29 LSB | | | dnl |
+| Phase DNL, 20 mismatch samples | at most 0.5 LSB | 0.37 LSB | open, 8 samples at most 0.45 LSB | 0.27 LSB in 15 samples | dnl |
 | Settling from 8 ns after a step | at most 2.8 deg | 0.015 deg | 0.019 deg | 0.017 deg | settling |
+| Start-up after a 100 ns ramp | at most 500 ns | 82 ns | 121 ns | 57 ns | startup |
 | Divider steps missed in test mode | 0 | 0 | 0 | 0 | steps |
 | Master reference start from zero current | at least 0.9 | 1.000 | 1.000 | 1.000 | bias_start |
 
-Start-up after the 100 ns supply ramp took 165 ns at tt and 265 ns at slow_cold (limit 500 ns), measured before the DAC reference nodes were made fast, which set most of that time. The DNL row of the specification is judged with 20 mismatch samples at each corner in CI. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.40, 0.38 and 0.39 at tt, slow_cold and fast_hot) and the movement of the adder's output common mode over the states (54, 32 and 100 mV). Open rows and parts are listed in signoff/pending, and each design failure met so far is in doc/failures.md.
+The DNL row is open. At slow_cold with mismatch a falling step edge in test mode moved the divider back one state in 12 of 20 samples, and at fast_hot 5 of 20 samples failed through the bench's seed of the divider, which has since been raised (doc/failures.md). The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.40, 0.38 and 0.39 at tt, slow_cold and fast_hot) and the movement of the adder's output common mode over the states (54, 32 and 100 mV). Open rows and parts are listed in signoff/pending, and each design failure met so far is in doc/failures.md.
 
 ### Simulation cost
 
-CPU time of each bench on the schematic, from ngspice's own totals or the shell's, with the runs sharing 8 cores with other work.
+The CI run took 44.5 minutes of wall time on 8 cores and 241 CPU-minutes, against an aim of 30 minutes. The three startup runs start after the command benches and take about 25 minutes each, which sets the length. CPU time of each bench on the schematic, from ngspice's own totals or the shell's:
 
 | Bench | tt | slow_cold | Content |
 | --- | --- | --- | --- |
 | states | 25.5 CPU-min | 25.6 CPU-min | 64 transients of 10.1 ns and 256 frozen-state settles of 2 ns, in four workers |
-| dnl | 57 to 64 s per run | 78 s per run | 20 ns of LO and one 7.7 us frozen transient; 60 runs in CI |
+| dnl | 57 to 64 s per run | 78 s per run | 20 ns of LO and one 7.7 us frozen transient, 60 runs in CI |
 | settling | 5.3 to 6.5 CPU-min | 6.3 to 6.8 CPU-min | one transient of 200 ns, 43,663 time points |
-| startup | 21.6 CPU-min | 20.0 CPU-min | one transient of 900 ns, 195,856 time points |
+| startup | 25.7 CPU-min | 24.6 CPU-min | one transient of 900 ns, 195,856 time points |
 | steps | 6 s | 4 s | one transient of 45 ns, about 630 time points |
 | bias_start | 11 s | 7 s | one transient of 1 us, about 1,040 time points |
 

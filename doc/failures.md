@@ -29,3 +29,7 @@ Operating points for the 256 frozen states, taken one per code or as DC sweeps, 
 ## Complementary current into the adder loads
 
 The adder's output common mode moved by 46 mV over the states at tt and 86 mV at fast_hot (signoff sim, states), because the DAC references change with the code, and r(cI) + r(cQ) varies by about 9 %. A first fix steered every weighting branch that a code turns off into a complementary node instead of switching it off, and mirrored that current 31 to 8 into the dump node, whose current the adder returns equally to both loads. The load current was then constant, and the movement fell to 13 mV at tt and 47 mV at fast_hot over five states. The constant current is the largest sum, so the common mode dropped by about 0.12 V at fast_hot, the quads compressed more, and the states bench at fast_hot (own run with the kit's models outside signoff) gave 1.94 deg of test-mode prediction error against the 1.5 deg limit. The change was taken out. The movement stays open with the master reference's spread across the corners, which sets the adder current at fast_hot.
+
+## Divider stepping with mismatch at slow_cold
+
+The first CI run judged the dnl bench with 20 mismatch samples at each corner. At slow_cold 12 of 20 runs failed: after the falling step edge from state (-, +) the divider read (+, +), so it moved back one state where it should have advanced to (-, -). Moving that step edge half a hold away from the code change did not help (3 of 3 samples still failed), so the edge itself is marginal. Without mismatch the steps bench misses no state at any corner, which is the hazard of design review R13. The cause in the divider or the LO buffer's test-mode pair is not found yet, and the phase DNL row stays open. At fast_hot 5 of 20 runs failed earlier for a reason in the bench: the frozen run's .ic seed of 0.5 V was smaller than the latch's own swing of 0.9 V, and its release left the latch balanced or flipped before the first reading. The seed is now 1.0 V, and three fast_hot samples passed with it.
