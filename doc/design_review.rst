@@ -35,7 +35,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - A phase taken against the divider's own output hides a divider that does not run at half the LO.
      - Every RF run checks that each divider period spans two LO periods within 1 % over its window.
-     - A pytest case with a divider at 0.93 of half the LO, and ``make check-lo-lock``, state 5 at slow_cold with the LO lowered from 500 mV. The bench measured the state at 500 mV and refused it at 200 mV, where one divider period in the window spanned 2.043 LO periods (schematic, before the driver change of the swing fix).
+     - A pytest case with a divider at 0.93 of half the LO, and ``make check-lo-lock``, state 5 at slow_cold with the LO lowered from 500 mV. The bench measured the state at 500, 350 and 250 mV and refused it at 200 mV, where one divider period in the window spanned 1.628 LO periods (schematic).
    * - R6
      - minor
      - The adder's tail total moves by 35 % over the states, so its output common mode moves by about 80 mV.
