@@ -11,7 +11,7 @@ walkphase is a 6-bit vector-sum phase modulator IP on SKY130 for the 2.4 GHz tra
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads) simulated as the whole circuit in ngspice. The table is the CI run of `bash .ci/run` on a clean clone of the commit that planted the cut start-up branch, which ran `signoff run signoff/walkphase.toml` whole. Rows without mismatch unless the row says so. No layout is drawn yet, so no figure comes from an extracted layout, and the RMS phase error row, which the specification asks of the extracted core, is met on the schematic only.
+Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads) simulated as the whole circuit in ngspice. The table is the CI run of `bash .ci/run` on a clean clone of commit dd8c0f4, which ran `signoff run signoff/walkphase.toml` whole and ended SIGNOFF OPEN. Rows without mismatch unless the row says so. No layout is drawn yet, so no figure comes from an extracted layout, and the RMS phase error row, which the specification asks of the extracted core, is met on the schematic only.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -21,17 +21,17 @@ Every figure below comes from the schematic (xschem leaves with junction areas a
 | Smallest carrier, peak differential | at least 200 mV | 383 mV | 227 mV | 517 mV | states |
 | Test-mode DC prediction | within 1.5 deg | 0.80 deg | 0.76 deg | 1.32 deg | states |
 | Power | at most 54 mW at tt | 48.4 mW | 26.6 mW | 86.8 mW | states |
-| Phase DNL, 20 mismatch samples | at most 0.5 LSB | 0.37 LSB | open, 8 samples at most 0.45 LSB | 0.27 LSB in 15 samples | dnl |
+| Phase DNL, 20 mismatch samples | at most 0.5 LSB | 0.37 LSB | open, 7 samples at most 0.45 LSB | 0.28 LSB | dnl |
 | Settling from 8 ns after a step | at most 2.8 deg | 0.015 deg | 0.019 deg | 0.017 deg | settling |
 | Start-up after a 100 ns ramp | at most 500 ns | 82 ns | 121 ns | 57 ns | startup |
 | Divider steps missed in test mode | 0 | 0 | 0 | 0 | steps |
 | Master reference start from zero current | at least 0.9 | 1.000 | 1.000 | 1.000 | bias_start |
 
-The DNL row is open. At slow_cold with mismatch a falling step edge in test mode moved the divider back one state in 12 of 20 samples, and at fast_hot 5 of 20 samples failed through the bench's seed of the divider, which has since been raised (doc/failures.md). The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.40, 0.38 and 0.39 at tt, slow_cold and fast_hot) and the movement of the adder's output common mode over the states (54, 32 and 100 mV). Open rows and parts are listed in signoff/pending, and each design failure met so far is in doc/failures.md.
+The DNL row is open. At slow_cold with mismatch a falling step edge in test mode moved the divider back one state in 13 of 20 samples (doc/failures.md). The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.40, 0.38 and 0.39 at tt, slow_cold and fast_hot) and the movement of the adder's output common mode over the states (54, 32 and 100 mV). Open rows and parts are listed in signoff/pending, and each design failure met so far is in doc/failures.md.
 
 ### Simulation cost
 
-The CI run took 44.5 minutes of wall time on 8 cores and 241 CPU-minutes, against an aim of 30 minutes. The three startup runs start after the command benches and take about 25 minutes each, which sets the length. CPU time of each bench on the schematic, from ngspice's own totals or the shell's:
+The CI run took 42.8 minutes of wall time on 8 cores and 241 CPU-minutes, against an aim of 30 minutes. The three startup runs start after the command benches and take about 25 minutes each, which sets the length. CPU time of each bench on the schematic, from ngspice's own totals or the shell's:
 
 | Bench | tt | slow_cold | Content |
 | --- | --- | --- | --- |
