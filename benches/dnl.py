@@ -41,16 +41,6 @@ SIGNALS = ["v(lo_p)", "v(lo_n)", "v(out_p)", "v(out_n)",
            "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.q_p)", "v(xdut.q_n)"]
 
 
-def seed(state, vdd):
-    # a seed well beyond the latch's own swing, so that the release of .ic cannot flip it
-    sign_i, sign_q = dcsolve.QUADRATURE[state]
-    level = {1: (vdd, vdd - SEED_SWING), -1: (vdd - SEED_SWING, vdd)}
-    i_p, i_n = level[sign_i]
-    q_p, q_n = level[sign_q]
-    return (f".ic v(xdut.i_p)={i_p:.3f} v(xdut.i_n)={i_n:.3f} "
-            f"v(xdut.q_p)={q_p:.3f} v(xdut.q_n)={q_n:.3f}")
-
-
 def read_times():
     return HOLD * np.arange(1, READINGS + 1) - 10e-12
 
@@ -95,7 +85,8 @@ def deck(corner):
         bench.cmos_source("tm", 0, vdd),
         # tck is ignored with tm low, so its test-mode wave can run from the start
         bench.cmos_source("tck", 0, vdd, step_wave()),
-        seed(FIRST_STATE, vdd),
+        # a seed well beyond the latch's own swing, so that the release of .ic cannot flip it
+        bench.divider_nodeset(FIRST_STATE, vdd, swing=SEED_SWING, margin=0).replace(".nodeset", ".ic"),
         ".options method=gear",
         ".control",
         "set num_threads=1",

@@ -7,10 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from walkphase.carrier import CARRIER, DIVIDER_DELAY_DEG, LO_FREQUENCY, carrier_phase, check_half_rate, \
-    check_lo_centred
+from walkphase.carrier import CARRIER, carrier_phase, check_half_rate, check_lo_centred, fitted_phase
 from walkphase.figures import wrap
-from walkphase.fit import fit_sine
 from walkphase.rawfile import read_raw
 
 # must match the code sources of settling.sp
@@ -41,17 +39,6 @@ SIGNALS = ["time", "v(lo_p)", "v(lo_n)", "v(xdut.i_p)", "v(xdut.i_n)", "v(out_p)
 
 class BenchError(Exception):
     pass
-
-
-def window_phase(time, lo, divider, out, start):
-    """Carrier phase against the LO at the pins over one carrier cycle, decided as carrier_phase does."""
-    _, lo_phase, _ = fit_sine(time, lo, LO_FREQUENCY, start, 2)
-    _, divider_phase, _ = fit_sine(time, divider, CARRIER, start, 1)
-    reference = lo_phase / 2
-    if abs(wrap(divider_phase - reference - DIVIDER_DELAY_DEG)) > 90:
-        reference += 180
-    _, phase, _ = fit_sine(time, out, CARRIER, start, 1)
-    return float(wrap(phase - reference) % 360.0)
 
 
 def code_edges(data, vdd):
@@ -99,7 +86,7 @@ def measure_step(time, lo, divider, out, edge, end):
 
     count = int(np.floor((end - 1 / CARRIER - edge) / SLIDE)) + 1
     starts = edge + SLIDE * np.arange(count)
-    errors = np.array([wrap(window_phase(time, lo, divider, out, start) - final) for start in starts])
+    errors = np.array([wrap(fitted_phase(time, lo, divider, out, start, 1)[1] - final) for start in starts])
     residual = float(np.abs(errors[starts >= edge + SETTLE]).max())
     early = float(errors[np.argmin(np.abs(starts - edge - EARLY))])
     return {"final": final, "amplitude": amplitude, "residual": residual, "early": early,

@@ -3,10 +3,9 @@ import re
 import subprocess
 from pathlib import Path
 
+from walkphase.carrier import LO_FREQUENCY
 from walkphase.dcsolve import QUADRATURE
 
-LO_FREQUENCY = 1.6e9
-CARRIER = LO_FREQUENCY / 2
 CODE_PINS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 
 # ngspice goes on after some of these, so the log is read as well as the exit code
@@ -92,10 +91,10 @@ def supply_and_load(vdd):
     ])
 
 
-def divider_nodeset(state, vdd):
+def divider_nodeset(state, vdd, swing=0.5, margin=0.05):
     """Seed the divider in one of its four quadrature states (I, Q signs of dcsolve)."""
     sign_i, sign_q = QUADRATURE[state]
-    high, low = vdd - 0.05, vdd - 0.55
+    high, low = vdd - margin, vdd - margin - swing
     level = {1: (high, low), -1: (low, high)}
     i_p, i_n = level[sign_i]
     q_p, q_n = level[sign_q]

@@ -45,16 +45,12 @@ def check_half_rate(time, lo, divider, start, stop):
         raise LockError(f"{len(divider_edges)} divider edges where {expected:.1f} were due")
 
 
-def carrier_phase(time, lo, divider, out, start, cycles):
-    """Amplitude and phase of the carrier against the LO at the pins.
+def fitted_phase(time, lo, divider, out, start, cycles):
+    """Amplitude and phase of the carrier against the LO at the pins, with no lock checks.
 
     The carrier's phase less half the LO's leaves a half-turn ambiguity, which
     the divider's I output decides and does nothing else.
     """
-    stop = start + cycles / CARRIER
-    check_lo_centred(time, lo, start, stop)
-    check_half_rate(time, lo, divider, start, stop)
-
     _, lo_phase, _ = fit_sine(time, lo, LO_FREQUENCY, start, 2 * cycles)
     _, divider_phase, _ = fit_sine(time, divider, CARRIER, start, cycles)
     reference = lo_phase / 2
@@ -64,4 +60,12 @@ def carrier_phase(time, lo, divider, out, start, cycles):
     return amplitude, float(wrap(phase - reference) % 360.0)
 
 
-__all__ = ["FitError", "LockError", "carrier_phase", "check_half_rate", "check_lo_centred", "lo_mean"]
+def carrier_phase(time, lo, divider, out, start, cycles):
+    """fitted_phase over a window whose LO is centred and whose divider runs at half rate."""
+    stop = start + cycles / CARRIER
+    check_lo_centred(time, lo, start, stop)
+    check_half_rate(time, lo, divider, start, stop)
+    return fitted_phase(time, lo, divider, out, start, cycles)
+
+
+__all__ = ["FitError", "LockError", "carrier_phase", "check_half_rate", "check_lo_centred", "fitted_phase", "lo_mean"]
