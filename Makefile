@@ -1,16 +1,27 @@
 PYTHON ?= python3
 XSCHEM ?= xschem
 SIGNOFF ?= signoff
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LAYOUTS := build/layout/adder.gds build/layout/dac.gds
 
-.PHONY: all netlists test check check-lo-pulse check-lo-lock clean
+.PHONY: all netlists layout test check check-lo-pulse check-lo-lock clean
 
-all: netlists
+all: netlists layout
 	$(SIGNOFF) sim signoff/walkphase.toml states --corner tt
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "$@: not written"; exit 1; }
 
 # an empty HOME has no .xschem, without which xschem can exit 1 with no netlist
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -21,7 +32,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+check: netlists layout test
 	@mkdir -p build
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -164,28 +164,3 @@ C {devices/lab_pin.sym} 580 1100 0 0 {name=l98 lab=tm}
 C {devices/lab_pin.sym} 620 1130 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 620 1100 0 0 {name=l100 lab=vss}
 T {inverter for tm_b} 640 1090 0 0 0.15 0.15 {}
-T {wire estimates} 900 700 0 0 0.25 0.25 {}
-C {devices/capa.sym} 900 820 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 790 0 0 {name=l101 lab=out_p}
-C {devices/lab_pin.sym} 900 850 0 0 {name=l102 lab=vss}
-T {wire estimate} 920 830 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1000 820 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 790 0 0 {name=l103 lab=out_n}
-C {devices/lab_pin.sym} 1000 850 0 0 {name=l104 lab=vss}
-T {wire estimate} 1020 830 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1100 820 0 0 {name=CW3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 790 0 0 {name=l105 lab=tail_ip}
-C {devices/lab_pin.sym} 1100 850 0 0 {name=l106 lab=vss}
-T {wire estimate} 1120 830 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 820 0 0 {name=CW4 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 790 0 0 {name=l107 lab=tail_in}
-C {devices/lab_pin.sym} 1200 850 0 0 {name=l108 lab=vss}
-T {wire estimate} 1220 830 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1300 820 0 0 {name=CW5 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 790 0 0 {name=l109 lab=tail_qp}
-C {devices/lab_pin.sym} 1300 850 0 0 {name=l110 lab=vss}
-T {wire estimate} 1320 830 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1400 820 0 0 {name=CW6 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 790 0 0 {name=l111 lab=tail_qn}
-C {devices/lab_pin.sym} 1400 850 0 0 {name=l112 lab=vss}
-T {wire estimate} 1420 830 0 0 0.15 0.15 {}
