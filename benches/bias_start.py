@@ -11,7 +11,7 @@ from walkphase.rawfile import read_raw
 STOP = 1e-6
 CORE = "v(xdut.xweight.core_source)"
 
-# the core resistor carries about 0.1 V when running and nanovolts in the
+# the core resistor carries about 0.5 V when running and nanovolts in the
 # zero-current state, so an operating point below 10 mV is no normal current
 SMALLEST_NORMAL = 0.01
 HELD = 0.01
@@ -43,9 +43,9 @@ def main():
         raise BiasStartError(f"the transient stopped at {time[-1] * 1e9:.1f} ns")
 
     # the transient must begin where .ic held it
-    if abs(core[0]) > HELD * normal_core or abs(data["v(xdut.xweight.vbp)"][0] - vdd) > 0.01:
+    if abs(core[0]) > HELD * normal_core or abs(data["v(xdut.xweight.vbp_core)"][0] - vdd) > 0.01:
         raise BiasStartError(f"the transient starts at {core[0] / normal_core:.3f} of the normal current "
-                             f"with vbp at {data['v(xdut.xweight.vbp)'][0]:.3f} V, not in the zero-current state")
+                             f"with vbp_core at {data['v(xdut.xweight.vbp_core)'][0]:.3f} V, not in the zero-current state")
 
     ratio = core / normal_core
     risen = np.nonzero(ratio >= 0.9)[0]

@@ -36,20 +36,20 @@ clo_p lo_board_p lo_p 20p
 clo_n lo_board_n lo_n 20p
 
 * zero-current state, held during the transient's operating point only
-.ic v(xdut.xweight.vbn)=0 v(xdut.xweight.vbp)={vdd}
+.ic v(xdut.xweight.core_gate)=0 v(xdut.xweight.vbp_core)={vdd}
 
 .options method=gear
 
 .control
 set num_threads=1
-save v(xdut.xweight.core_source) v(xdut.xweight.vbp) v(xdut.xweight.start)
+save v(xdut.xweight.core_source) v(xdut.xweight.vbp_core) v(xdut.xweight.start)
 
 * normal current: a plain operating point, which does not apply .ic
 op
-write bias_normal.raw v(xdut.xweight.core_source) v(xdut.xweight.vbp) v(xdut.xweight.start)
+write bias_normal.raw v(xdut.xweight.core_source) v(xdut.xweight.vbp_core) v(xdut.xweight.start)
 
 tran 1n 1u
-write bias_start.raw v(xdut.xweight.core_source) v(xdut.xweight.vbp) v(xdut.xweight.start)
+write bias_start.raw v(xdut.xweight.core_source) v(xdut.xweight.vbp_core) v(xdut.xweight.start)
 rusage time traniter tranpoints trantime
 .endc
 .end

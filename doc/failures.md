@@ -33,3 +33,7 @@ The adder's output common mode moved by 46 mV over the states at tt and 86 mV at
 ## Divider stepping with mismatch at slow_cold
 
 The first CI run judged the dnl bench with 20 mismatch samples at each corner. At slow_cold 12 of 20 runs failed: after the falling step edge from state (-, +) the divider read (+, +), so it moved back one state where it should have advanced to (-, -). Moving that step edge half a hold away from the code change did not help (3 of 3 samples still failed), so the edge itself is marginal. Without mismatch the steps bench misses no state at any corner, which is the hazard of design review R13. The cause in the divider or the LO buffer's test-mode pair is not found yet, and the phase DNL row stays open. At fast_hot 5 of 20 runs failed earlier for a reason in the bench: the frozen run's .ic seed of 0.5 V was smaller than the latch's own swing of 0.9 V, and its release left the latch balanced or flipped before the first reading. The seed is now 1.0 V, and three fast_hot samples passed with it.
+
+## Master reference spread over the corners
+
+The first cut's master reference was a beta multiplier on a high_po resistor, whose current goes as 1/(mobility R^2). Its current spread 2.6 to 1 over the three corners, so the driver carried 17.4 mA to hold 227 mV at slow_cold while the supply drew 48.4 mW at tt and 86.8 mW at fast_hot (CI run on the schematic). A swing is the tail current times a high_po load, so the reference must follow 1/R of the same resistor. In standalone operating points of the reference (build runs outside signoff at the three corners and at ss with low res and cap, ff with high res and cap, and ff hot at 1.62 V), the beta multiplier's current times a high_po load spread 2.35 to 1. A Vgs/R loop of regular-Vt devices did not fit the stack of a PMOS diode, a follower and a Vgs under 1.62 V and settled in a state with the follower in triode. A composite with a resistor across the beta multiplier's diode was held up by its start-up branch at every size tried. The reference is now a Vgs/R loop of low-Vt devices (W/L 20/1 with 6.9 kohm), whose current times a high_po load spreads 1.10 to 1 over those six conditions, with its current spread 1.32 to 1 over the three corners.
