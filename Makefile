@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUTS := build/layout/adder.gds build/layout/dac.gds
 
-.PHONY: all netlists layout test check check-lo-pulse check-lo-lock clean
+.PHONY: all netlists layout test check check-lo-pulse check-lo-lock extracted crossings crossings-process crossings-duty clean
 
 all: netlists layout
 	$(SIGNOFF) sim signoff/walkphase.toml states --corner tt
@@ -42,11 +42,23 @@ check: netlists layout test
 	done
 
 # the states bench must refuse a pulse LO and a divider that has lost lock
-check-lo-pulse: netlists
+check-lo-pulse: netlists extracted
 	$(PYTHON) benches/lo_checks.py pulse build/lo_checks/pulse
 
-check-lo-lock: netlists
+check-lo-lock: netlists extracted
 	$(PYTHON) benches/lo_checks.py lock build/lo_checks/lock
+
+extracted: netlists layout
+	$(SIGNOFF) extract signoff/walkphase.toml $$($(PYTHON) -c 'from walkphase.kitcorner import drawn_cells; print(*drawn_cells())')
+
+# crossings of the corners, outside CI; the results are recorded in the README
+crossings: crossings-process crossings-duty check-lo-lock
+
+crossings-process: netlists layout extracted
+	$(PYTHON) benches/crossings.py process build/crossings/process
+
+crossings-duty: netlists layout extracted
+	$(PYTHON) benches/crossings.py duty build/crossings/duty
 
 clean:
 	rm -rf build

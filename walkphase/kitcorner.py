@@ -10,6 +10,12 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
 
+def drawn_cells():
+    """Cells whose layout key in walkphase.toml makes every bench simulate their extraction."""
+    with open(ROOT / "signoff" / "walkphase.toml", "rb") as handle:
+        return [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
+
+
 def locked_corners():
     with open(ROOT / "signoff" / "walkphase.limits.toml", "rb") as handle:
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
@@ -52,6 +58,12 @@ class KitCorner(Corner):
         leaves = sorted((ROOT / "build" / "xschem").glob("*.spice"))
         if len(leaves) != 6:
             raise SystemExit(f"{len(leaves)} built leaves in build/xschem, six expected: run make")
+        # drawn cells run as signoff's extraction, as inside signoff
+        for cell in drawn_cells():
+            extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+            if not extracted.exists():
+                raise SystemExit(f"{extracted} missing: run signoff extract signoff/walkphase.toml {cell}")
+            leaves = [extracted if leaf.stem == cell else leaf for leaf in leaves]
         self.netlist = str(self.folder / "cells.spice")
         Path(self.netlist).write_text("".join(leaf.read_text() for leaf in leaves))
 
