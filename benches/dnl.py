@@ -100,9 +100,8 @@ def deck(corner):
         "alterparam lo_delay=1",
         "reset",
         *mismatch("frozen"),
-        # only the settled levels are read, and they moved by less than 0.01 mV
-        # against the default while the time points fell by a third
-        "option trtol=100",
+        # the frozen run keeps the default trtol, because trtol = 100 decided
+        # whether some slow_cold samples stepped
     ]
 
     # the circuit is static between code edges, so the time step grows to

@@ -37,3 +37,11 @@ The first CI run judged the dnl bench with 20 mismatch samples at each corner. A
 ## Master reference spread over the corners
 
 The first cut's master reference was a beta multiplier on a high_po resistor, whose current goes as 1/(mobility R^2). Its current spread 2.6 to 1 over the three corners, so the driver carried 17.4 mA to hold 227 mV at slow_cold while the supply drew 48.4 mW at tt and 86.8 mW at fast_hot (CI run on the schematic). A swing is the tail current times a high_po load, so the reference must follow 1/R of the same resistor. In standalone operating points of the reference (build runs outside signoff at the three corners and at ss with low res and cap, ff with high res and cap, and ff hot at 1.62 V), the beta multiplier's current times a high_po load spread 2.35 to 1. A Vgs/R loop of regular-Vt devices did not fit the stack of a PMOS diode, a follower and a Vgs under 1.62 V and settled in a state with the follower in triode. A composite with a resistor across the beta multiplier's diode was held up by its start-up branch at every size tried. The reference is now a Vgs/R loop of low-Vt devices (W/L 20/1 with 6.9 kohm), whose current times a high_po load spreads 1.10 to 1 over those six conditions, with its current spread 1.32 to 1 over the three corners.
+
+## Weighting branch ratios
+
+The dnl bench without mismatch gave 0.285 LSB at tt on the schematic (signoff sim, dnl, tt, no samples), with errors that repeated every 16 states and jumped at the carries of m. A DC run of ref_weighting with both DACs, their tails held at 0.73 to 1.25 V, showed the DAC groups binary to 0.2 %, but the realised r(c) off its law by up to 3.8 %. The weighting branches had been sized by W at L = 0.5 um, while each finger carries about 1.9 uA more than W alone predicts, so the 0.5 um branches of bit 0 and of bits 0 and 1 carried 1.77 to 1.79 times their share per um. That narrow-width share moves by about 10 % over the corners, so a W correction fitted at tt left 0.10 LSB at slow_cold. Every weighting mirror, the weight_bias diode included, is now built of 0.75 um fingers. Whole fingers set the ratios, and a longer L gives a fraction of a finger, because the current ratio between lengths holds within 0.5 % over the corners. dnl without mismatch then gave 0.020 LSB at tt and 0.028 LSB at fast_hot, and the worst of 20 mismatch samples at tt was 0.098 LSB. At slow_cold the frozen run still missed a divider step, with or without this change, and an estimate from the two states that stepped gave 0.031 LSB.
+
+## Tolerance of the frozen dnl run
+
+The frozen dnl transient ran with trtol = 100. In the first CI run two of three slow_cold samples that failed with it passed with the default, so the tolerance decided the outcome. Runs without mismatch gave the same figure with both settings (0.0202 LSB at tt and 0.0279 LSB at fast_hot, signoff sim, dnl), but the hardest case, slow_cold, gave no figure with either, so the comparison on it could not be made and the frozen run keeps the default trtol. It costs about 37 s of CPU per run against 21 s.
