@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUTS := build/layout/adder.gds build/layout/dac.gds
 
-.PHONY: all netlists layout test check check-lo-pulse check-lo-lock extracted crossings crossings-process crossings-duty clean
+.PHONY: all netlists layout test check check-lo-pulse check-lo-lock extracted crossings crossings-process crossings-duty layout-png clean
 
 all: netlists layout
 	$(SIGNOFF) sim signoff/walkphase.toml states --corner tt
@@ -22,6 +22,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+# the committed pictures of the drawn core
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/adder.gds -rd png=doc/adder_layout.png -rd width=1600 -rd height=320
+	klayout -zz -r layout/png.py -rd gds=build/layout/dac.gds -rd png=doc/dac_layout.png -rd width=640 -rd height=960
 
 # an empty HOME has no .xschem, without which xschem can exit 1 with no netlist
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc

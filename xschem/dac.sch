@@ -270,19 +270,3 @@ C {devices/lab_pin.sym} 420 1090 0 0 {name=l181 lab=dump}
 C {devices/lab_pin.sym} 380 1120 0 0 {name=l182 lab=d3}
 C {devices/lab_pin.sym} 420 1150 0 0 {name=l183 lab=node3}
 C {devices/lab_pin.sym} 420 1120 0 0 {name=l184 lab=vss}
-C {devices/capa.sym} -200 -200 0 0 {name=CWP m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -200 -230 0 0 {name=l185 lab=tail_p}
-C {devices/lab_pin.sym} -200 -170 0 0 {name=l186 lab=vss}
-T {wire estimate} -180 -190 0 0 0.15 0.15 {}
-C {devices/capa.sym} -100 -200 0 0 {name=CWN m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -100 -230 0 0 {name=l187 lab=tail_n}
-C {devices/lab_pin.sym} -100 -170 0 0 {name=l188 lab=vss}
-T {wire estimate} -80 -190 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 -200 0 0 {name=CWD m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 -230 0 0 {name=l189 lab=dump}
-C {devices/lab_pin.sym} 0 -170 0 0 {name=l190 lab=vss}
-T {wire estimate} 20 -190 0 0 0.15 0.15 {}
-C {devices/capa.sym} 100 -200 0 0 {name=CWG m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 -230 0 0 {name=l191 lab=ref}
-C {devices/lab_pin.sym} 100 -170 0 0 {name=l192 lab=vss}
-T {wire estimate} 120 -190 0 0 0.15 0.15 {}
