@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,48 +10,101 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from walkphase.dcsolve import QUADRATURE
 from walkphase.rawfile import read_raw
 
-EDGES = 8
-SETTLE = 4.5e-9
-SIGN_LIMIT = 0.1
+HOLD = 30e-9
+EDGES = 20
+EDGES_PER_CODE = 5
+EDGE_SLIP = 0.5e-9
+READ_BEFORE = 0.2e-9
+CODES = [48, 63, 0, 15, 48]
+CODE_PINS = ["code5", "code4", "code3", "code2", "code1", "code0"]
+FIRST_STATE = 1
+
+# a settled latch reads its whole swing, about 0.37 V at slow_cold with
+# mismatch, and regenerates within a few ns. A reading under 0.2 V at the end
+# of a 30 ns hold is therefore a latch near its balance point. It counts as
+# undecided, and both edges beside it as missed.
+DECIDE_LIMIT = 0.2
 
 
 class BenchError(Exception):
     pass
 
 
-def tck_edges(time, tck):
-    high = tck > tck.max() / 2
+def crossings(time, wave, vdd):
+    high = wave > vdd / 2
     index = np.nonzero(high[1:] != high[:-1])[0]
     return time[index + 1]
+
+
+def check_edges(data, vdd):
+    edges = crossings(data["time"], data["v(tck)"], vdd)
+    due = HOLD * np.arange(1, EDGES + 1)
+    if len(edges) != EDGES or np.abs(edges - due).max() > EDGE_SLIP:
+        raise BenchError(f"tck edges at {np.round(edges * 1e9, 2).tolist()} ns, {EDGES} due every {HOLD * 1e9:g} ns")
+    return due
+
+
+def code_at(data, time, vdd):
+    bits = [float(np.interp(time, data["time"], data[f"v({pin})"])) for pin in CODE_PINS]
+    if any(min(value, vdd - value) > 0.1 * vdd for value in bits):
+        raise BenchError(f"code pins between levels at {time * 1e9:.2f} ns")
+    return sum(int(value > vdd / 2) << (5 - index) for index, value in enumerate(bits))
 
 
 def divider_state(data, time):
     i_level = float(np.interp(time, data["time"], data["v(xdut.i_p)"] - data["v(xdut.i_n)"]))
     q_level = float(np.interp(time, data["time"], data["v(xdut.q_p)"] - data["v(xdut.q_n)"]))
-    if min(abs(i_level), abs(q_level)) < SIGN_LIMIT:
-        raise BenchError(f"divider signs unreadable at {time * 1e9:.2f} ns: I {i_level:.3f} V, Q {q_level:.3f} V")
+    if min(abs(i_level), abs(q_level)) < DECIDE_LIMIT:
+        return None, i_level, q_level
     signs = [int(np.sign(i_level)), int(np.sign(q_level))]
     state = next(index for index, row in enumerate(QUADRATURE) if list(row) == signs)
     return state, i_level, q_level
 
 
+def cpu_seconds(folder):
+    log = folder / "run.log"
+    if not log.exists():
+        return None
+    found = re.findall(r"Total analysis time\D*([0-9.eE+-]+)", log.read_text(errors="replace"))
+    return float(found[-1]) if found else None
+
+
 def main():
-    data = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "steps.raw")
-    edges = tck_edges(data["time"], data["v(tck)"])
-    if len(edges) != EDGES:
-        raise BenchError(f"{len(edges)} tck edges where {EDGES} were due")
-    readings = [edges[0] - 0.5e-9, *(edges + SETTLE)]
-    if readings[0] < 0 or readings[-1] > data["time"][-1]:
-        raise BenchError("the run does not cover every reading")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = read_raw(folder / "steps.raw")
+    for name in ["time", "v(tck)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.q_p)", "v(xdut.q_n)",
+                 *(f"v({pin})" for pin in CODE_PINS)]:
+        if name not in data:
+            raise BenchError(f"{name} missing from the raw file")
+
+    edges = check_edges(data, vdd)
+    readings = np.append(edges, edges[-1] + HOLD) - READ_BEFORE
+    if data["time"][-1] < readings[-1]:
+        raise BenchError(f"the run stops at {data['time'][-1] * 1e9:.2f} ns, before the last reading")
+
+    codes = [code_at(data, time, vdd) for time in readings]
+    due = [CODES[index // EDGES_PER_CODE] for index in range(EDGES + 1)]
+    if codes != due:
+        raise BenchError(f"codes {codes} where {due} were due")
 
     states = [divider_state(data, time) for time in readings]
-    print(f"# start in state {states[0][0]} (I {states[0][1]:+.3f} V, Q {states[0][2]:+.3f} V)")
+    state, i_level, q_level = states[0]
+    print(f"# start in state {state} (I {i_level:+.3f} V, Q {q_level:+.3f} V), seeded {FIRST_STATE}")
     missed = 0
-    for edge, before, after in zip(edges, states, states[1:]):
-        advance = (after[0] - before[0]) % 4
-        missed += advance != 1
-        print(f"# edge at {edge * 1e9:5.2f} ns: state {before[0]} to {after[0]} "
-              f"(I {after[1]:+.3f} V, Q {after[2]:+.3f} V)")
+    for edge, code, before, after in zip(edges, codes[1:], states, states[1:]):
+        advanced = before[0] is not None and after[0] is not None and (after[0] - before[0]) % 4 == 1
+        missed += not advanced
+        reached = "undecided" if after[0] is None else f"state {after[0]}"
+        print(f"# edge at {edge * 1e9:5.1f} ns, code {code:2d}: {reached} "
+              f"(I {after[1]:+.3f} V, Q {after[2]:+.3f} V){'' if advanced else ' missed'}")
+    cpu = cpu_seconds(folder)
+    if cpu is not None:
+        print(f"# ngspice {cpu:.1f} s")
+
+    # the smallest reading goes with the count, so that a mismatch run shows its draw
+    smallest = min(min(abs(level[1]), abs(level[2])) for level in states)
+    print(f"smallest_reading_mv = {smallest * 1e3:.1f}")
     print(f"missed_states = {missed}")
 
 

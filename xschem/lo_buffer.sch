@@ -117,16 +117,16 @@ C {devices/lab_pin.sym} 320 600 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {LO pair} 340 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=M13 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l67 sig_type=std_logic lab=clk_n}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l68 sig_type=std_logic lab=step}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l68 sig_type=std_logic lab=test_p}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l69 sig_type=std_logic lab=tail_test}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {test pair, CMOS step drive} 640 640 0 0 0.2 0.2 {}
+T {test pair, as LO pair} 640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 600 0 0 {name=M14 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l71 sig_type=std_logic lab=clk_p}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l72 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l72 sig_type=std_logic lab=test_n}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l73 sig_type=std_logic lab=tail_test}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {test pair, ref side} 940 640 0 0 0.2 0.2 {}
+T {test pair, matched} 940 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R7 W=3 L=1.14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l75 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l76 sig_type=std_logic lab=clk_p}
@@ -142,3 +142,117 @@ C {devices/lab_pin.sym} 1800 570 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 630 0 0 {name=l82 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l83 sig_type=std_logic lab=vss}
 T {about 125 ohm, drops clk CM to 1.2 V} 1840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l85 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l86 sig_type=std_logic lab=step}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l87 sig_type=std_logic lab=step_inv}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {step inverter, p at twice n} 40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 870 0 0 {name=l89 sig_type=std_logic lab=step_inv}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l90 sig_type=std_logic lab=step}
+C {devices/lab_pin.sym} 320 930 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 900 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {step inverter, minimum n} 340 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 870 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l94 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} 620 930 0 0 {name=l95 sig_type=std_logic lab=on_mid}
+C {devices/lab_pin.sym} 620 900 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {nor for step and tm, series p at twice n} 640 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 870 0 0 {name=l97 sig_type=std_logic lab=on_mid}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l98 sig_type=std_logic lab=step_inv}
+C {devices/lab_pin.sym} 920 930 0 0 {name=l99 sig_type=std_logic lab=step_on}
+C {devices/lab_pin.sym} 920 900 0 0 {name=l100 sig_type=std_logic lab=vdd}
+T {nor, series p as M17} 940 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l101 sig_type=std_logic lab=step_on}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l102 sig_type=std_logic lab=step_inv}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {nor, minimum n} 1240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 870 0 0 {name=l105 sig_type=std_logic lab=step_on}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=l106 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} 1520 930 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 900 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {nor, minimum n, low with tm=0} 1540 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 870 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l110 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} 1820 930 0 0 {name=l111 sig_type=std_logic lab=off_mid}
+C {devices/lab_pin.sym} 1820 900 0 0 {name=l112 sig_type=std_logic lab=vdd}
+T {nor for complement and tm, as M17} 1840 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 870 0 0 {name=l113 sig_type=std_logic lab=off_mid}
+C {devices/lab_pin.sym} 2080 900 0 0 {name=l114 sig_type=std_logic lab=step}
+C {devices/lab_pin.sym} 2120 930 0 0 {name=l115 sig_type=std_logic lab=step_off}
+C {devices/lab_pin.sym} 2120 900 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {nor, series p as M17} 2140 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l117 sig_type=std_logic lab=step_off}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l118 sig_type=std_logic lab=step}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {nor, minimum n} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1170 0 0 {name=l121 sig_type=std_logic lab=step_off}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l122 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} 320 1230 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1200 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {nor, minimum n, low with tm=0} 340 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=M25 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l125 sig_type=std_logic lab=test_n}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l126 sig_type=std_logic lab=step_on}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l127 sig_type=std_logic lab=pre_tail}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {predriver, lvt, 4 um switches 250 uA fully} 640 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1200 0 0 {name=M26 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 1170 0 0 {name=l129 sig_type=std_logic lab=test_p}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l130 sig_type=std_logic lab=step_off}
+C {devices/lab_pin.sym} 920 1230 0 0 {name=l131 sig_type=std_logic lab=pre_tail}
+C {devices/lab_pin.sym} 920 1200 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {predriver, matched} 940 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M28 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1170 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l138 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} 1520 1230 0 0 {name=l139 sig_type=std_logic lab=pre_top}
+C {devices/lab_pin.sym} 1520 1200 0 0 {name=l140 sig_type=std_logic lab=vdd}
+T {header, off with tm=0, 0.1 to 0.16 V drop} 1540 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=R10 W=1 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1170 0 0 {name=l141 sig_type=std_logic lab=pre_top}
+C {devices/lab_pin.sym} 1800 1230 0 0 {name=l142 sig_type=std_logic lab=test_p}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l143 sig_type=std_logic lab=vss}
+T {about 4.2 k, 1 V swing at tt} 1840 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=R11 W=1 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 1170 0 0 {name=l144 sig_type=std_logic lab=pre_top}
+C {devices/lab_pin.sym} 2100 1230 0 0 {name=l145 sig_type=std_logic lab=test_n}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {matched load} 2140 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l147 sig_type=std_logic lab=test_p}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l148 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {clamp, test pair off with tm=0, minimum} 40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=l151 sig_type=std_logic lab=test_n}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l152 sig_type=std_logic lab=tmb}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1500 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {clamp, test pair off with tm=0, minimum} 340 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1500 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l155 sig_type=std_logic lab=test_p}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {wire estimate} 620 1510 0 0 0.15 0.15 {}
+C {devices/capa.sym} 800 1500 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=l157 sig_type=std_logic lab=test_n}
+C {devices/lab_pin.sym} 800 1530 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {wire estimate} 820 1510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M27 L=0.5 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l200 sig_type=std_logic lab=pre_tail}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l201 sig_type=std_logic lab=bias_test}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {predriver tail 5x, 250 uA, 0.7 V at slow_cold} 1240 1240 0 0 0.2 0.2 {}

@@ -32,7 +32,7 @@ The adder's output common mode moved by 46 mV over the states at tt and 86 mV at
 
 ## Divider stepping with mismatch at slow_cold
 
-The first CI run judged the dnl bench with 20 mismatch samples at each corner. At slow_cold 12 of 20 runs failed: after the falling step edge from state (-, +) the divider read (+, +), so it moved back one state where it should have advanced to (-, -). Moving that step edge half a hold away from the code change did not help (3 of 3 samples still failed), so the edge itself is marginal. Without mismatch the steps bench misses no state at any corner, which is the hazard of design review R13. The cause in the divider or the LO buffer's test-mode pair is not found yet, and the phase DNL row stays open. At fast_hot 5 of 20 runs failed earlier for a reason in the bench: the frozen run's .ic seed of 0.5 V was smaller than the latch's own swing of 0.9 V, and its release left the latch balanced or flipped before the first reading. The seed is now 1.0 V, and three fast_hot samples passed with it.
+The first CI run judged the dnl bench with 20 mismatch samples at each corner. At slow_cold 12 of 20 runs failed: after the falling step edge from state (-, +) the divider read (+, +), so it moved back one state where it should have advanced to (-, -). Moving that step edge half a hold away from the code change did not help (3 of 3 samples still failed), so the edge itself is marginal. Without mismatch the steps bench misses no state at any corner, which is the hazard of design review R13. The cause is in the LO buffer's test-mode pair and in the frozen run's tolerance, below. At fast_hot 5 of 20 runs failed earlier for a reason in the bench: the frozen run's .ic seed of 0.5 V was smaller than the latch's own swing of 0.9 V, and its release left the latch balanced or flipped before the first reading. The seed is now 1.0 V, and three fast_hot samples passed with it.
 
 ## Master reference spread over the corners
 
@@ -45,3 +45,7 @@ The dnl bench without mismatch gave 0.285 LSB at tt on the schematic (signoff si
 ## Tolerance of the frozen dnl run
 
 The frozen dnl transient ran with trtol = 100. In the first CI run two of three slow_cold samples that failed with it passed with the default, so the tolerance decided the outcome. Runs without mismatch gave the same figure with both settings (0.0202 LSB at tt and 0.0279 LSB at fast_hot, signoff sim, dnl), but the hardest case, slow_cold, gave no figure with either, so the comparison on it could not be made and the frozen run keeps the default trtol. It costs about 37 s of CPU per run against 21 s.
+
+## Test-mode stepping at slow_cold
+
+The first cut's test pair compared step with a resistive reference at 0.67 vdd, so its clock was asymmetric (-0.37 V against +0.58 V at slow_cold), each edge kicked the reference by about 150 mV, and with step high in functional mode a test device hung the idle test tail on a clock line, which gave 1.5 deg of quadrature skew at tt. The dnl frozen run at slow_cold failed 13 of 20 mismatch samples. Three of those samples (1, 2 and 11) read all 256 states once the run's trtol = 100 was removed, so the tolerance decided those failures, and a steps bench at the default tolerance missed no state on the first-cut buffer. The test pair is now driven from a resistor-loaded predriver (five units of the buffer's bias into 4.3 kohm high_po loads) whose inputs are step and its complement, each gated by tm. A tm-switched header and clamps hold both test gates at 0 V in functional mode. The test clock is then symmetric within 1 mV at every corner (0.41 V at slow_cold), the test tail keeps at least 80 % of its current through an edge at slow_cold, and the quadrature skew is the same with tck high and low (0.017 deg at tt). The steps bench, with every code change on a step edge and each state held 30 ns, misses no state at any corner or in 20 slow_cold samples, and dnl at slow_cold reads all 20 samples.
