@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and each finding below was recomputed before its fix went into the plan. R10 to R14 came from a second reading of the plan, in which nothing was simulated, and R15 to R18 from a reading of the plan after those fixes. A run marked open has not been built yet and is listed in signoff/pending.
+The plan was reviewed before any design work, and each finding below was recomputed before its fix went into the plan. R10 to R14 came from a second reading of the plan, in which nothing was simulated, and R15 to R18 from a reading of the plan after those fixes. R19 to R24 came from a review of the first circuit, in which its runs were repeated, and R25 to R30 from a reading of the changed plan against the first circuit's netlists and figures. A run marked open has not been built yet and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - Once the DAC and adder are drawn, a states bench on their schematics would print the schematic's phase error under the row that asks for the extracted core.
      - dac and adder take their layout key with parasitics "c" in the main configuration, so every bench simulates their extracted netlists and a missing extraction fails the run. The nets between them keep estimated loads.
-     - rms_phase_error at every corner once the core is drawn (open, the layout is not built).
+     - rms_phase_error at every corner, with the DAC and the adder drawn and their extracted netlists in every bench of the main configuration (the CI run in the README).
    * - R11
      - serious
      - A code-dependent delay on both divider outputs moves the carrier against the LO, and a phase taken against the divider's own I output reports zero.
@@ -75,7 +75,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - Operating points seeded by .nodeset cannot show a step edge that advances the divider by more than one state.
      - The steps bench drives the transistor divider through two codes in test mode and counts every edge that does not advance exactly one quadrature state.
-     - steps at every corner, a row of the project's own (divider_steps). It missed no state at tt, slow_cold or fast_hot (schematic, no mismatch). dnl also walks the divider through its four states with step edges and checks every reading, and with mismatch at slow_cold it found a falling edge that moves the divider back one state in 12 of 20 samples. That case is open in signoff/pending.
+     - steps at every corner, a row of the project's own (divider_steps). It missed no state at tt, slow_cold or fast_hot (schematic, no mismatch). dnl also walks the divider through its four states with step edges and checks every reading, and with mismatch at slow_cold it found a falling edge that moves the divider back one state in 12 of 20 samples. That case was mended with R19.
    * - R14
      - minor
      - With no reset and no agreed count the sequencer may start at any code or count both tck edges.
@@ -101,3 +101,63 @@ The plan was reviewed before any design work, and each finding below was recompu
      - startup at about 1.35 s per ns of transient takes about 20 minutes a corner, and CI about 195 core-minutes.
      - startup starts first and sets its own time limit. Each bench is timed again on the extracted core.
      - Each bench's CPU time at slow_cold in the README.
+   * - R19
+     - serious
+     - At slow_cold the frozen dnl run failed without mismatch after the falling step edge into (-, -) at code 0, with the test pair compared against a resistive reference (clock -0.37 V against +0.58 V), and 13 of 20 mismatch samples failed.
+     - The test pair is driven from a tm-gated resistor-loaded predriver of step and its complement. The steps bench holds codes 0, 15, 48 and 63 through every step edge, 30 ns a state, with each code change on a step edge and landing in each of the four divider states once.
+     - Fixed. steps missed no state at tt, slow_cold and fast_hot, or in 20 slow_cold samples (signoff sim, steps), and dnl at slow_cold read all 20 samples, worst 0.140 LSB (signoff sim, dnl, slow_cold; DAC and adder extracted).
+   * - R20
+     - serious
+     - Without mismatch the phase DNL was 0.285 LSB at tt, with jumps at the carries of m.
+     - The weighting branches were sized by W while each finger carries a width-independent share. Every weighting mirror is now built of 0.75 um fingers, with the fraction of a finger set by L.
+     - Fixed. dnl without mismatch gave 0.024, 0.059 and 0.027 LSB at tt, slow_cold and fast_hot (signoff sim, dnl, no samples; DAC and adder extracted).
+   * - R21
+     - serious
+     - The frozen dnl run used trtol = 100, and two of three slow_cold samples that failed with it passed with the default.
+     - The frozen run keeps the default trtol, because the hardest case gave no figure to compare.
+     - Fixed. The comparison and its cost are in the record of design failures (Tolerance of the frozen dnl run).
+   * - R22
+     - serious
+     - The beta multiplier spread 2.6 to 1 over the corners, which left 13 % of swing margin at slow_cold and 86.8 mW at fast_hot.
+     - The master reference is a low-Vt Vgs/R loop on high_po, whose current times a high_po load spread 1.10 to 1 over the three corners and three crossings in operating points.
+     - Fixed. states gave 41.9, 31.9 and 53.2 mW and 327, 293 and 331 mV at tt, slow_cold and fast_hot, a supply current spread of 1.37 to 1 (signoff sim, states, adder extracted).
+   * - R23
+     - minor
+     - The README's main command exits 2 on a clean clone while the states bench prints no model_agreement_deg or evm_db.
+     - The main command ends 0 once every row of its bench prints.
+     - Open, listed. The model is not built yet.
+   * - R24
+     - minor
+     - .ci/run stopped under set -e before it printed signoff/pending when make check failed.
+     - make check's status is kept, the pending list is printed, and the run then fails.
+     - Fixed. bash .ci/run on a clone of 4f50d5e with one failing pytest case added outside the repository printed signoff/pending and exited 1.
+   * - R25
+     - serious
+     - Step and its CMOS complement straight on the test pair would hang the idle test tail on a clock line in functional mode.
+     - Both predriver inputs are gated by tm, a tm-switched header removes the predriver's load supply, and clamps hold both test gates at 0 V while tm is low.
+     - Fixed. The quadrature skew with tm low was 0.017 deg with tck high and with tck low at tt, against 1.511 deg with tck high on the first cut (the LO part of the dnl deck).
+   * - R26
+     - serious
+     - CMOS levels on the test pair cross near vdd/2, where the test tail collapses mid-edge.
+     - The predriver's outputs swing from vdd down by 0.71 V at slow_cold, and its own pair is low-Vt.
+     - Fixed. At slow_cold the test tail kept 1.14 mA of its 1.43 mA (80 %) through an edge, with its node at 0.31 V (a probe of the steps deck, once).
+   * - R27
+     - serious
+     - A second self-biased loop summed into the reference would start unseen if bias_start read only the beta multiplier.
+     - The reference became one Vgs/R loop with one start-up branch, so no second loop exists. bias_start holds that loop at zero by .ic and the planted cut of its start-up branch follows the new schematic.
+     - Fixed. bias_start gave 1.000 at every corner, and startup_branch_cut was caught by master_reference_start.
+   * - R28
+     - serious
+     - CI could not hold 45 minutes with the added steps samples, dnl at the default tolerance and the extracted core.
+     - steps samples run at slow_cold only, startup ends 600 ns after its ramp, and CI is budgeted at 60 minutes on 8 cores from measured runs.
+     - The CI wall time and each bench's CPU time on the extracted core, in the README.
+   * - R29
+     - serious
+     - The steps bench read 4.5 ns after each edge, so a divider falling to its balance point in 15 ns passed.
+     - Each state is held 30 ns and read at the end of its hold, and a reading under 0.2 V counts as a missed state.
+     - Fixed. steps at every corner (R19).
+   * - R30
+     - minor
+     - The beta multiplier falls at ff alone, so a mix fitted at the three corners spreads about 1.6 to 1 at the passives-against-transistors crossings.
+     - The Vgs/R loop follows the high_po with no beta term, and its current times a load spread 1.10 to 1 over the corners and those crossings.
+     - The crossings runs of states, recorded in the README.
