@@ -5,7 +5,7 @@
 xweight code5 code4 code3 code2 code1 code0 tm
 + i_ph i_nh i_p0 i_n0 i_d0 i_p1 i_n1 i_d1 i_p2 i_n2 i_d2 i_p3 i_n3 i_d3
 + q_ph q_nh q_p0 q_n0 q_d0 q_p1 q_n1 q_d1 q_p2 q_n2 q_d2 q_p3 q_n3 q_d3
-+ ref_i ref_q ibias_lo ibias_div ibias_drv vdd vss ref_weighting
++ ref_i ref_q ibias_lo ibias_div ibias_drv dump vdd vss ref_weighting
 
 * tck drives the step input until the sequencer sits between the pins and the blocks
 xlo lo_p lo_n tm tck ibias_lo clk_p clk_n vdd vss lo_buffer

@@ -128,6 +128,9 @@ T {ibias_div} 115 614 0 1 0.2 0.2 {}
 L 7 140 640 120 640 {}
 B 5 137.5 637.5 142.5 642.5 {name=ibias_drv dir=out}
 T {ibias_drv} 115 634 0 1 0.2 0.2 {}
+L 7 140 660 120 660 {}
+B 5 137.5 657.5 142.5 662.5 {name=dump dir=out}
+T {dump} 115 654 0 1 0.2 0.2 {}
 L 7 -140 140 -120 140 {}
 B 5 -142.5 137.5 -137.5 142.5 {name=vdd dir=inout}
 T {vdd} -115 134 0 0 0.2 0.2 {}

@@ -49,3 +49,7 @@ The frozen dnl transient ran with trtol = 100. In the first CI run two of three 
 ## Test-mode stepping at slow_cold
 
 The first cut's test pair compared step with a resistive reference at 0.67 vdd, so its clock was asymmetric (-0.37 V against +0.58 V at slow_cold), each edge kicked the reference by about 150 mV, and with step high in functional mode a test device hung the idle test tail on a clock line, which gave 1.5 deg of quadrature skew at tt. The dnl frozen run at slow_cold failed 13 of 20 mismatch samples. Three of those samples (1, 2 and 11) read all 256 states once the run's trtol = 100 was removed, so the tolerance decided those failures, and a steps bench at the default tolerance missed no state on the first-cut buffer. The test pair is now driven from a resistor-loaded predriver (five units of the buffer's bias into 4.3 kohm high_po loads) whose inputs are step and its complement, each gated by tm. A tm-switched header and clamps hold both test gates at 0 V in functional mode. The test clock is then symmetric within 1 mV at every corner (0.41 V at slow_cold), the test tail keeps at least 80 % of its current through an edge at slow_cold, and the quadrature skew is the same with tck high and low (0.017 deg at tt). The steps bench, with every code change on a step edge and each state held 30 ns, misses no state at any corner or in 20 slow_cold samples, and dnl at slow_cold reads all 20 samples.
+
+## Adder common mode over the states
+
+The adder's output common mode moved by 45 mV over the states at tt and 47 mV at fast_hot (signoff sim, states, DAC and adder extracted), against the 30 mV of the plan. The load current is 31/8 of ref_i + ref_q, and with cQ = 15 - cI the sum r(cI) + r(cQ) falls as the square of the magnitude folded about 7.5, so the current missing from a state is exactly 2d (v^2 + v) weighting units, where d is the law's square coefficient and v = mag[2:0] xor mag3. The earlier complement held the load current at its all-on value, 16 % above the mean, and failed the test-mode prediction at fast_hot. ref_weighting now adds only the missing current, from six switched mirror branches of the weighting fingers and a small keep-alive branch, mirrored 31 to 8 into the dump node, whose current the adder returns equally to both loads. The load current then stays at its value near 45 deg and its mean rises by about 3 %. The movement fell to 6.3, 9.4 and 5.3 mV at tt, slow_cold and fast_hot, and the test-mode prediction error at fast_hot went from 0.56 to 0.67 deg.
