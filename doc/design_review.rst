@@ -150,7 +150,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - CI could not hold 45 minutes with the added steps samples, dnl at the default tolerance and the extracted core.
      - steps samples run at slow_cold only, startup ends 600 ns after its ramp, and CI is budgeted at 60 minutes on 8 cores from measured runs.
-     - The CI wall time and each bench's CPU time on the extracted core, in the README.
+     - Fixed. The CI run on c3c6632 took 30.0 minutes on 8 cores with the DAC and the adder extracted, and each bench's run time is in the README.
    * - R29
      - serious
      - The steps bench read 4.5 ns after each edge, so a divider falling to its balance point in 15 ns passed.
@@ -160,4 +160,4 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - The beta multiplier falls at ff alone, so a mix fitted at the three corners spreads about 1.6 to 1 at the passives-against-transistors crossings.
      - The Vgs/R loop follows the high_po with no beta term, and its current times a load spread 1.10 to 1 over the corners and those crossings.
-     - The crossings runs of states, recorded in the README.
+     - Fixed. At ss with low res and cap and at ff with high res and cap, states gave 310 and 249 mV of smallest carrier and 41.1 and 39.0 mW (make crossings-process on c3c6632, extracted core), recorded in the README.
