@@ -47,10 +47,10 @@ check: netlists layout test
 	done
 
 # the states bench must refuse a pulse LO and a divider that has lost lock
-check-lo-pulse: netlists extracted
+check-lo-pulse: extracted
 	$(PYTHON) benches/lo_checks.py pulse build/lo_checks/pulse
 
-check-lo-lock: netlists extracted
+check-lo-lock: extracted
 	$(PYTHON) benches/lo_checks.py lock build/lo_checks/lock
 
 extracted: netlists layout
@@ -59,10 +59,10 @@ extracted: netlists layout
 # crossings of the corners, outside CI; the results are recorded in the README
 crossings: crossings-process crossings-duty check-lo-lock
 
-crossings-process: netlists layout extracted
+crossings-process: extracted
 	$(PYTHON) benches/crossings.py process build/crossings/process
 
-crossings-duty: netlists layout extracted
+crossings-duty: extracted
 	$(PYTHON) benches/crossings.py duty build/crossings/duty
 
 clean:

@@ -47,7 +47,7 @@ def run_states(corner, codes, workers, lo_options):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(measure_state, corner, folder, code, lo_options) for code in codes]
         results = []
-        for code, job in zip(codes, jobs):
+        for job in jobs:
             try:
                 results.append(job.result())
             except bench.SimulationError as error:

@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from walkphase.bench import transient_totals
 from walkphase.carrier import CARRIER, carrier_phase, check_half_rate, check_lo_centred, fitted_phase
 from walkphase.figures import wrap
 from walkphase.rawfile import read_raw
@@ -93,16 +93,6 @@ def measure_step(time, lo, divider, out, edge, end):
             "drift": drift, "lo_mean": lo_mean}
 
 
-def run_totals(folder):
-    log = folder / "run.log"
-    text = log.read_text(errors="replace") if log.exists() else ""
-    seconds = re.search(r"Transient analysis time = (\S+)", text)
-    points = re.search(r"Transient timepoints = (\d+)", text)
-    if seconds and points:
-        return float(seconds[1]), int(points[1])
-    return None
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -141,7 +131,7 @@ def main():
     lo_mean = max(abs(result["lo_mean"]) for result in results)
     print(f"# worst step {CHAIN[worst]} to {CHAIN[worst + 1]}; LO mean within {lo_mean * 1e3:.2f} mV and "
           f"divider at half rate in all {len(results)} segments")
-    totals = run_totals(folder)
+    totals = transient_totals(folder)
     if totals:
         print(f"# transient: {totals[0]:.0f} s CPU, {totals[1]} time points")
     print(f"residual_deg = {results[worst]['residual']:.4f}")

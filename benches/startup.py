@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from walkphase.bench import transient_totals
 from walkphase.carrier import CARRIER, check_half_rate, check_lo_centred
 from walkphase.fit import fit_sine
 from walkphase.rawfile import read_raw
@@ -40,18 +40,6 @@ def reference_rise(time, core):
     """When the master reference's resistor voltage last crosses 90 % of its final value."""
     below = np.nonzero(core < 0.9 * core[-1])[0]
     return time[below[-1] + 1] if len(below) else time[0]
-
-
-def simulator_effort(folder):
-    log = folder / "run.log"
-    if not log.exists():
-        return None
-    text = log.read_text(errors="replace")
-    points = re.search(r"Transient timepoints = (\d+)", text)
-    seconds = re.search(r"Transient analysis time = (\S+)", text)
-    if not points or not seconds:
-        return None
-    return int(points[1]), float(seconds[1])
 
 
 def main():
@@ -91,9 +79,9 @@ def main():
     print(f"# {len(ends)} sliding fits, {len(outside)} outside the 10 % band")
     rise = reference_rise(time, data["v(xdut.xweight.core_source)"])
     print(f"# master reference at 90 % of its final current from {rise * 1e9:.1f} ns")
-    effort = simulator_effort(folder)
-    if effort:
-        print(f"# transient of {effort[0]} time points in {effort[1]:.0f} s")
+    totals = transient_totals(folder)
+    if totals:
+        print(f"# transient of {totals[1]} time points in {totals[0]:.0f} s")
     print(f"ready_ns = {ready * 1e9:.2f}")
 
 

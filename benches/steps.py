@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from walkphase.bench import transient_totals
 from walkphase.dcsolve import QUADRATURE
 from walkphase.rawfile import read_raw
 
@@ -61,14 +61,6 @@ def divider_state(data, time):
     return state, i_level, q_level
 
 
-def cpu_seconds(folder):
-    log = folder / "run.log"
-    if not log.exists():
-        return None
-    found = re.findall(r"Total analysis time\D*([0-9.eE+-]+)", log.read_text(errors="replace"))
-    return float(found[-1]) if found else None
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -98,9 +90,9 @@ def main():
         reached = "undecided" if after[0] is None else f"state {after[0]}"
         print(f"# edge at {edge * 1e9:5.1f} ns, code {code:2d}: {reached} "
               f"(I {after[1]:+.3f} V, Q {after[2]:+.3f} V){'' if advanced else ' missed'}")
-    cpu = cpu_seconds(folder)
-    if cpu is not None:
-        print(f"# ngspice {cpu:.1f} s")
+    totals = transient_totals(folder)
+    if totals:
+        print(f"# transient of {totals[1]} time points in {totals[0]:.1f} s")
 
     # the smallest reading goes with the count, so that a mismatch run shows its draw
     smallest = min(min(abs(level[1]), abs(level[2])) for level in states)

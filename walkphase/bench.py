@@ -102,6 +102,17 @@ def divider_nodeset(state, vdd, swing=0.5, margin=0.05):
             f"v(xdut.q_p)={q_p:.3f} v(xdut.q_n)={q_n:.3f}")
 
 
+def transient_totals(folder):
+    """Transient seconds and time points from the rusage lines of a deck's run.log, or None."""
+    log = folder / "run.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    seconds = re.search(r"Transient analysis time = (\S+)", text)
+    points = re.search(r"Transient timepoints = (\d+)", text)
+    if seconds and points:
+        return float(seconds[1]), int(points[1])
+    return None
+
+
 def run(deck_text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
