@@ -22,7 +22,7 @@ Every CML tail follows one master reference, a low-Vt Vgs/R loop on a high_po re
 
 ## Results
 
-The table is the CI run of `bash .ci/run` on a clean clone of commit c3c6632 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/. The DAC and the adder were simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with junction areas and estimated wire loads, as the whole circuit in ngspice. The DAC and adder configurations ended SIGNOFF PASS (DRC, LVS and their own rows), and the main configuration ended SIGNOFF OPEN, with only the model, logic and flow rows open. Rows without mismatch unless the row says so.
+The table is the CI run of `bash .ci/run` on a clean clone of commit c3c6632 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/. The DAC and the adder were simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with junction areas and estimated wire loads, as the whole circuit in ngspice. The DAC and adder configurations ended SIGNOFF PASS (DRC, LVS and their own rows), and the main configuration ended SIGNOFF OPEN, with only the model, logic and flow rows open. A second CI run on d7f5ae9, which changed only post-script comments and make prerequisites, gave every figure identically in 31.1 minutes. Rows without mismatch unless the row says so.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
