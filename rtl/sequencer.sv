@@ -10,6 +10,7 @@ module sequencer (
 
     logic       release_meta;
     logic       release_sync;
+    logic       step_state;
     logic [1:0] edge_count;
     logic [5:0] test_code;
 
@@ -25,20 +26,27 @@ module sequencer (
         end
     end
 
-    // one quadrature state per rising tck, one code per four
+    // one quadrature state per rising tck, one code per four. The state is
+    // also held clear until the release arrives, because a simulation that
+    // starts with tm already low sees no falling edge to clear it.
     always_ff @(posedge tck or negedge tm) begin
         if (!tm) begin
-            step       <= 1'b0;
+            step_state <= 1'b0;
             edge_count <= 2'd0;
             test_code  <= 6'd0;
         end else if (release_sync) begin
-            step       <= ~step;
+            step_state <= ~step_state;
             edge_count <= edge_count + 2'd1;
             if (edge_count == 2'd3)
                 test_code <= test_code + 6'd1;
+        end else begin
+            step_state <= 1'b0;
+            edge_count <= 2'd0;
+            test_code  <= 6'd0;
         end
     end
 
+    assign step = tm & step_state;
     assign code = tm ? test_code : code_pin;
 
 endmodule
