@@ -6,6 +6,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+SEQUENCER := build/rtl/sequencer.vvp build/rtl/sequencer_model.spice
 LAYOUTS := build/layout/adder.gds build/layout/dac.gds
 
 .PHONY: all netlists layout test check check-lo-pulse check-lo-lock extracted crossings crossings-process crossings-duty layout-png clean
@@ -13,7 +14,7 @@ LAYOUTS := build/layout/adder.gds build/layout/dac.gds
 all: netlists layout
 	$(SIGNOFF) sim signoff/walkphase.toml states --corner tt
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SEQUENCER)
 
 layout: $(LAYOUTS)
 
@@ -33,6 +34,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# the top level runs the sequencer's RTL in Icarus through d_cosim, which must
+# be given the exact file that iverilog wrote
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+build/rtl/sequencer_model.spice: build/rtl/sequencer.vvp
+	echo '* written by make from rtl/sequencer.sv and rtl/sequencer_cosim.sv' > $@
+	echo '.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$(abspath $<)"]' >> $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -7,9 +7,11 @@ rload_p out_p vload 50
 rload_n out_n vload 50
 cload_p out_p 0 0.3p
 cload_n out_n 0 0.3p
-xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck out_p out_n vdd 0 walkphase
+* the blocks below the sequencer, because the deck runs an operating point and a
+* transient and the sequencer's Icarus run cannot be started twice
+xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm step out_p out_n vdd 0 walkphase_core
 
-* code 0, tm and tck low
+* code 0, tm and step low
 vcode5 code5_src 0 DC 0
 rcode5 code5_src code5 100
 vcode4 code4_src 0 DC 0
@@ -24,8 +26,8 @@ vcode0 code0_src 0 DC 0
 rcode0 code0_src code0 100
 vtm tm_src 0 DC 0
 rtm tm_src tm 100
-vtck tck_src 0 DC 0
-rtck tck_src tck 100
+vstep step_src 0 DC 0
+rstep step_src step 100
 
 * lo sources at rest, still 50 ohm per side through the board capacitors
 vlo_p lo_src_p 0 DC 0

@@ -79,14 +79,14 @@ def deck(corner):
         "walkphase phase dnl",
         corner.includes(),
         ".param lo_delay=0",
-        bench.supply_and_load(vdd),
+        bench.supply_and_load(vdd, bench.CORE),
         *lo,
         *[bench.cmos_source(pin, 0, vdd, code_wave(pin)) for pin in bench.CODE_PINS],
         bench.cmos_source("tm", 0, vdd),
-        # tck is ignored with tm low, so its test-mode wave can run from the start
-        bench.cmos_source("tck", 0, vdd, step_wave()),
+        # step is ignored with tm low, so its test-mode wave can run from the start
+        bench.cmos_source("step", 0, vdd, step_wave()),
         # a seed well beyond the latch's own swing, so that the release of .ic cannot flip it
-        bench.divider_nodeset(FIRST_STATE, vdd, swing=SEED_SWING, margin=0).replace(".nodeset", ".ic"),
+        bench.divider_nodeset(FIRST_STATE, vdd, swing=SEED_SWING, margin=0, path="xdut").replace(".nodeset", ".ic"),
         ".options method=gear",
         ".control",
         "set num_threads=1",

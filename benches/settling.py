@@ -33,7 +33,7 @@ DRIFT_LIMIT = 0.25
 MIN_CARRIER = 20e-3
 
 PINS = ["code5", "code4", "code3", "code2", "code1", "code0"]
-SIGNALS = ["time", "v(lo_p)", "v(lo_n)", "v(xdut.i_p)", "v(xdut.i_n)", "v(out_p)", "v(out_n)",
+SIGNALS = ["time", "v(lo_p)", "v(lo_n)", "v(xdut.xcore.i_p)", "v(xdut.xcore.i_n)", "v(out_p)", "v(out_n)",
            *[f"v({pin})" for pin in PINS]]
 
 
@@ -106,7 +106,7 @@ def main():
         raise BenchError(f"settling.raw lacks {absent}")
     time = data["time"]
     lo = data["v(lo_p)"] - data["v(lo_n)"]
-    divider = data["v(xdut.i_p)"] - data["v(xdut.i_n)"]
+    divider = data["v(xdut.xcore.i_p)"] - data["v(xdut.xcore.i_n)"]
     out = data["v(out_p)"] - data["v(out_n)"]
 
     edges, held = code_edges(data, vdd)

@@ -49,12 +49,12 @@ rtck tck_src tck 100
 
 * .ic without uic holds the divider in one state through the operating point, because
 * a .nodeset can let it settle on the balanced latch
-.ic v(xdut.i_p)={vdd-0.05} v(xdut.i_n)={vdd-0.55} v(xdut.q_p)={vdd-0.55} v(xdut.q_n)={vdd-0.05}
+.ic v(xdut.xcore.i_p)={vdd-0.05} v(xdut.xcore.i_n)={vdd-0.55} v(xdut.xcore.q_p)={vdd-0.55} v(xdut.xcore.q_n)={vdd-0.05}
 .options method=gear
 
 .control
 set num_threads=1
-save v(lo_p) v(lo_n) v(xdut.i_p) v(xdut.i_n) v(out_p) v(out_n) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(lo_p) v(lo_n) v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(out_p) v(out_n) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 5p 200.25n 0 5p
 write settling.raw
 rusage trantime tranpoints traniter

@@ -52,7 +52,7 @@ def main():
     if time[-1] < STOP * (1 - 1e-9):
         raise StartupError(f"the transient stopped at {time[-1] * 1e9:.1f} ns")
     lo = data["v(lo_p)"] - data["v(lo_n)"]
-    divider = data["v(xdut.i_p)"] - data["v(xdut.i_n)"]
+    divider = data["v(xdut.xcore.i_p)"] - data["v(xdut.xcore.i_n)"]
     out = data["v(out_p)"] - data["v(out_n)"]
 
     # lo and divider over the last 100 ns
@@ -77,7 +77,7 @@ def main():
     print(f"# final amplitude {final * 1e3:.2f} mV, drift over the last 100 ns {drift * 100:.3f} %")
     print(f"# lo mean differential {lo_mean * 1e3:.3f} mV over the last 100 ns, divider at half rate")
     print(f"# {len(ends)} sliding fits, {len(outside)} outside the 10 % band")
-    rise = reference_rise(time, data["v(xdut.xweight.core_source)"])
+    rise = reference_rise(time, data["v(xdut.xcore.xweight.core_source)"])
     print(f"# master reference at 90 % of its final current from {rise * 1e9:.1f} ns")
     totals = transient_totals(folder)
     if totals:

@@ -40,9 +40,9 @@ clo_n lo_board_n lo_n 20p
 
 .control
 set num_threads=1
-save v(lo_p) v(lo_n) v(xdut.i_p) v(xdut.i_n) v(out_p) v(out_n) v(xdut.xweight.core_source)
+save v(lo_p) v(lo_n) v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(out_p) v(out_n) v(xdut.xcore.xweight.core_source)
 tran 5p 700n 0 5p
-write startup.raw v(lo_p) v(lo_n) v(xdut.i_p) v(xdut.i_n) v(out_p) v(out_n) v(xdut.xweight.core_source)
+write startup.raw v(lo_p) v(lo_n) v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(out_p) v(out_n) v(xdut.xcore.xweight.core_source)
 rusage time traniter tranpoints trantime
 .endc
 .end

@@ -11,13 +11,27 @@ from walkphase.dcsolve import QUADRATURE
 from walkphase.rawfile import read_raw
 
 HOLD = 30e-9
-EDGES = 20
-EDGES_PER_CODE = 5
 EDGE_SLIP = 0.5e-9
 READ_BEFORE = 0.2e-9
-CODES = [48, 63, 0, 15, 48]
-CODE_PINS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 FIRST_STATE = 1
+
+# direct stepping: every step edge is one state, five edges a code
+DIRECT_EDGES = 20
+DIRECT_CODES = [48, 63, 0, 15, 48]
+EDGES_PER_CODE = 5
+
+# through the sequencer: rising tck edges only. The first two release the
+# clear and leave the divider where it is, then each edge advances one state
+# and every fourth also the code.
+RELEASE_EDGES = 2
+SEQUENCER_STEPS = 8
+SEQUENCER_EDGES = RELEASE_EDGES + SEQUENCER_STEPS
+
+CODE_BITS = [5, 4, 3, 2, 1, 0]
+DIRECT_CODE_NETS = [f"v(direct_code{bit})" for bit in CODE_BITS]
+SEQUENCER_CODE_NETS = [f"v(xdut.seq{bit})" for bit in CODE_BITS]
+DIRECT_DIVIDER = "xdirect"
+SEQUENCER_DIVIDER = "xdut.xcore"
 
 # a settled latch reads its whole swing, about 0.37 V at slow_cold with
 # mismatch, and regenerates within a few ns. A reading under 0.2 V at the end
@@ -30,30 +44,33 @@ class BenchError(Exception):
     pass
 
 
-def crossings(time, wave, vdd):
+def crossings(time, wave, vdd, rising_only=False):
     high = wave > vdd / 2
     index = np.nonzero(high[1:] != high[:-1])[0]
+    if rising_only:
+        index = index[high[index + 1]]
     return time[index + 1]
 
 
-def check_edges(data, vdd):
-    edges = crossings(data["time"], data["v(tck)"], vdd)
-    due = HOLD * np.arange(1, EDGES + 1)
-    if len(edges) != EDGES or np.abs(edges - due).max() > EDGE_SLIP:
-        raise BenchError(f"tck edges at {np.round(edges * 1e9, 2).tolist()} ns, {EDGES} due every {HOLD * 1e9:g} ns")
+def check_edges(data, signal, count, vdd, rising_only=False):
+    edges = crossings(data["time"], data[signal], vdd, rising_only)
+    due = HOLD * np.arange(1, count + 1)
+    if len(edges) != count or np.abs(edges - due).max() > EDGE_SLIP:
+        raise BenchError(f"{signal} edges at {np.round(edges * 1e9, 2).tolist()} ns, "
+                         f"{count} due every {HOLD * 1e9:g} ns")
     return due
 
 
-def code_at(data, time, vdd):
-    bits = [float(np.interp(time, data["time"], data[f"v({pin})"])) for pin in CODE_PINS]
+def code_at(data, nets, time, vdd):
+    bits = [float(np.interp(time, data["time"], data[net])) for net in nets]
     if any(min(value, vdd - value) > 0.1 * vdd for value in bits):
-        raise BenchError(f"code pins between levels at {time * 1e9:.2f} ns")
+        raise BenchError(f"{nets[0]} and the other code nets between levels at {time * 1e9:.2f} ns")
     return sum(int(value > vdd / 2) << (5 - index) for index, value in enumerate(bits))
 
 
-def divider_state(data, time):
-    i_level = float(np.interp(time, data["time"], data["v(xdut.i_p)"] - data["v(xdut.i_n)"]))
-    q_level = float(np.interp(time, data["time"], data["v(xdut.q_p)"] - data["v(xdut.q_n)"]))
+def divider_state(data, path, time):
+    i_level = float(np.interp(time, data["time"], data[f"v({path}.i_p)"] - data[f"v({path}.i_n)"]))
+    q_level = float(np.interp(time, data["time"], data[f"v({path}.q_p)"] - data[f"v({path}.q_n)"]))
     if min(abs(i_level), abs(q_level)) < DECIDE_LIMIT:
         return None, i_level, q_level
     signs = [int(np.sign(i_level)), int(np.sign(q_level))]
@@ -61,43 +78,66 @@ def divider_state(data, time):
     return state, i_level, q_level
 
 
+def count_missed(label, data, path, edges, codes, advances):
+    """Edges after which the divider did not move by its due advance, one reading per hold."""
+    readings = np.append(edges, edges[-1] + HOLD) - READ_BEFORE
+    if data["time"][-1] < readings[-1]:
+        raise BenchError(f"the run stops at {data['time'][-1] * 1e9:.2f} ns, before the last reading")
+    states = [divider_state(data, path, time) for time in readings]
+    state, i_level, q_level = states[0]
+    print(f"# {label}: start in state {state} (I {i_level:+.3f} V, Q {q_level:+.3f} V), seeded {FIRST_STATE}")
+    missed = 0
+    for edge, code, advance, before, after in zip(edges, codes[1:], advances, states, states[1:]):
+        moved = before[0] is not None and after[0] is not None and (after[0] - before[0]) % 4 == advance
+        missed += not moved
+        reached = "undecided" if after[0] is None else f"state {after[0]}"
+        print(f"# {label}: edge at {edge * 1e9:5.1f} ns, code {code:2d}: {reached} "
+              f"(I {after[1]:+.3f} V, Q {after[2]:+.3f} V){'' if moved else ' missed'}")
+    smallest = min(min(abs(level[1]), abs(level[2])) for level in states)
+    return missed, smallest
+
+
+def direct(data, vdd):
+    edges = check_edges(data, "v(step)", DIRECT_EDGES, vdd)
+    readings = np.append(edges, edges[-1] + HOLD) - READ_BEFORE
+    codes = [code_at(data, DIRECT_CODE_NETS, time, vdd) for time in readings]
+    due = [DIRECT_CODES[index // EDGES_PER_CODE] for index in range(DIRECT_EDGES + 1)]
+    if codes != due:
+        raise BenchError(f"direct codes {codes} where {due} were due")
+    return count_missed("direct", data, DIRECT_DIVIDER, edges, codes, [1] * DIRECT_EDGES)
+
+
+def sequencer(data, vdd):
+    edges = check_edges(data, "v(tck)", SEQUENCER_EDGES, vdd, rising_only=True)
+    readings = np.append(edges, edges[-1] + HOLD) - READ_BEFORE
+    codes = [code_at(data, SEQUENCER_CODE_NETS, time, vdd) for time in readings]
+    due = [max(index - RELEASE_EDGES, 0) // 4 for index in range(SEQUENCER_EDGES + 1)]
+    if codes != due:
+        raise BenchError(f"sequencer codes {codes} where {due} were due")
+    advances = [0] * RELEASE_EDGES + [1] * SEQUENCER_STEPS
+    return count_missed("sequencer", data, SEQUENCER_DIVIDER, edges, codes, advances)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = read_raw(folder / "steps.raw")
-    for name in ["time", "v(tck)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.q_p)", "v(xdut.q_n)",
-                 *(f"v({pin})" for pin in CODE_PINS)]:
+    needed = ["time", "v(tck)", "v(step)", *DIRECT_CODE_NETS, *SEQUENCER_CODE_NETS]
+    for path in [DIRECT_DIVIDER, SEQUENCER_DIVIDER]:
+        needed += [f"v({path}.{node})" for node in ["i_p", "i_n", "q_p", "q_n"]]
+    for name in needed:
         if name not in data:
             raise BenchError(f"{name} missing from the raw file")
 
-    edges = check_edges(data, vdd)
-    readings = np.append(edges, edges[-1] + HOLD) - READ_BEFORE
-    if data["time"][-1] < readings[-1]:
-        raise BenchError(f"the run stops at {data['time'][-1] * 1e9:.2f} ns, before the last reading")
-
-    codes = [code_at(data, time, vdd) for time in readings]
-    due = [CODES[index // EDGES_PER_CODE] for index in range(EDGES + 1)]
-    if codes != due:
-        raise BenchError(f"codes {codes} where {due} were due")
-
-    states = [divider_state(data, time) for time in readings]
-    state, i_level, q_level = states[0]
-    print(f"# start in state {state} (I {i_level:+.3f} V, Q {q_level:+.3f} V), seeded {FIRST_STATE}")
-    missed = 0
-    for edge, code, before, after in zip(edges, codes[1:], states, states[1:]):
-        advanced = before[0] is not None and after[0] is not None and (after[0] - before[0]) % 4 == 1
-        missed += not advanced
-        reached = "undecided" if after[0] is None else f"state {after[0]}"
-        print(f"# edge at {edge * 1e9:5.1f} ns, code {code:2d}: {reached} "
-              f"(I {after[1]:+.3f} V, Q {after[2]:+.3f} V){'' if advanced else ' missed'}")
+    direct_missed, direct_smallest = direct(data, vdd)
+    sequencer_missed, sequencer_smallest = sequencer(data, vdd)
     totals = transient_totals(folder)
     if totals:
         print(f"# transient of {totals[1]} time points in {totals[0]:.1f} s")
 
     # the smallest reading goes with the count, so that a mismatch run shows its draw
-    smallest = min(min(abs(level[1]), abs(level[2])) for level in states)
-    print(f"smallest_reading_mv = {smallest * 1e3:.1f}")
-    print(f"missed_states = {missed}")
+    print(f"smallest_reading_mv = {min(direct_smallest, sequencer_smallest) * 1e3:.1f}")
+    print(f"missed_states = {direct_missed + sequencer_missed}")
 
 
 if __name__ == "__main__":

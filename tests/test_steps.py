@@ -16,23 +16,46 @@ spec.loader.exec_module(steps)
 VDD = 1.8
 
 
-def record(path, states, level=0.5, drop=None):
-    """A steps run with the divider in states[k] during the k-th hold."""
-    time = np.arange(0, (steps.EDGES + 1.5) * steps.HOLD, 0.1e-9)
-    hold = np.minimum((time / steps.HOLD).astype(int), steps.EDGES)
-    tck = np.where(hold % 2 == 1, VDD, 0.0)
-    codes = np.array([steps.CODES[min(index // steps.EDGES_PER_CODE, len(steps.CODES) - 1)] for index in hold])
-    signs = np.array([QUADRATURE[states[index]] for index in hold], dtype=float)
+def record(path, states, level=0.5, drop=None, sequencer_states=None, sequencer_codes=None):
+    """A steps run with the direct divider in states[k] during the k-th hold.
+
+    The sequencer's divider holds through the two release edges and then
+    advances one state a hold, unless sequencer_states gives its own walk.
+    """
+    time = np.arange(0, (steps.DIRECT_EDGES + 1.5) * steps.HOLD, 0.1e-9)
+    hold = np.minimum((time / steps.HOLD).astype(int), steps.DIRECT_EDGES)
+    step = np.where(hold % 2 == 1, VDD, 0.0)
+    codes = np.array([steps.DIRECT_CODES[min(index // steps.EDGES_PER_CODE, len(steps.DIRECT_CODES) - 1)]
+                      for index in hold])
+    columns = {"time": time, "v(step)": step}
+    columns.update(divider_columns("xdirect", [states[index] for index in hold], level,
+                                   hold == drop if drop is not None else None))
+    for bit, net in enumerate(steps.DIRECT_CODE_NETS):
+        columns[net] = np.where((codes >> (5 - bit)) & 1, VDD, 0.0)
+
+    if sequencer_states is None:
+        sequencer_states = [3] * (steps.RELEASE_EDGES + 1) + [k % 4 for k in range(steps.SEQUENCER_STEPS)]
+    if sequencer_codes is None:
+        sequencer_codes = [max(k - steps.RELEASE_EDGES, 0) // 4 for k in range(steps.SEQUENCER_EDGES + 1)]
+    tick = np.minimum((time / steps.HOLD).astype(int), steps.SEQUENCER_EDGES)
+    phase = (time / steps.HOLD) % 1
+    columns["v(tck)"] = np.where((phase < 0.5) & (time >= steps.HOLD) &
+                                 (time < (steps.SEQUENCER_EDGES + 0.5) * steps.HOLD), VDD, 0.0)
+    columns.update(divider_columns("xdut.xcore", [sequencer_states[index] for index in tick], level))
+    sequence = np.array([sequencer_codes[index] for index in tick])
+    for bit, net in enumerate(steps.SEQUENCER_CODE_NETS):
+        columns[net] = np.where((sequence >> (5 - bit)) & 1, VDD, 0.0)
+    write_raw(path / "steps.raw", columns)
+
+
+def divider_columns(path, states, level, dropped=None):
+    signs = np.array([QUADRATURE[state] for state in states], dtype=float)
     i_level = signs[:, 0] * level
     q_level = signs[:, 1] * level
-    if drop is not None:
-        i_level[hold == drop] = 0.05
-    columns = {"time": time, "v(tck)": tck,
-               "v(xdut.i_p)": VDD - 0.1 + i_level / 2, "v(xdut.i_n)": VDD - 0.1 - i_level / 2,
-               "v(xdut.q_p)": VDD - 0.1 + q_level / 2, "v(xdut.q_n)": VDD - 0.1 - q_level / 2}
-    for bit, pin in enumerate(steps.CODE_PINS):
-        columns[f"v({pin})"] = np.where((codes >> (5 - bit)) & 1, VDD, 0.0)
-    write_raw(path / "steps.raw", columns)
+    if dropped is not None:
+        i_level[dropped] = 0.05
+    return {f"v({path}.i_p)": VDD - 0.1 + i_level / 2, f"v({path}.i_n)": VDD - 0.1 - i_level / 2,
+            f"v({path}.q_p)": VDD - 0.1 + q_level / 2, f"v({path}.q_n)": VDD - 0.1 - q_level / 2}
 
 
 def run(path, monkeypatch, capsys):
@@ -44,33 +67,47 @@ def run(path, monkeypatch, capsys):
 
 
 def test_a_divider_that_advances_every_edge_misses_none(tmp_path, monkeypatch, capsys):
-    record(tmp_path, [(1 + k) % 4 for k in range(steps.EDGES + 1)])
+    record(tmp_path, [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)])
     assert run(tmp_path, monkeypatch, capsys) == 0
 
 
 def test_a_step_back_counts_both_edges_around_it(tmp_path, monkeypatch, capsys):
-    states = [(1 + k) % 4 for k in range(steps.EDGES + 1)]
+    states = [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)]
     states[7:] = [(state - 2) % 4 for state in states[7:]]
     record(tmp_path, states)
     assert run(tmp_path, monkeypatch, capsys) == 1
 
 
 def test_an_undecided_reading_misses_both_edges_beside_it(tmp_path, monkeypatch, capsys):
-    record(tmp_path, [(1 + k) % 4 for k in range(steps.EDGES + 1)], drop=10)
+    record(tmp_path, [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)], drop=10)
     assert run(tmp_path, monkeypatch, capsys) == 2
 
 
 def test_a_missing_signal_fails(tmp_path, monkeypatch, capsys):
-    record(tmp_path, [(1 + k) % 4 for k in range(steps.EDGES + 1)])
-    text = (tmp_path / "steps.raw").read_bytes().replace(b"v(xdut.q_n)", b"v(xdut.q_x)")
+    record(tmp_path, [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)])
+    text = (tmp_path / "steps.raw").read_bytes().replace(b"v(xdirect.q_n)", b"v(xdirect.q_x)")
     (tmp_path / "steps.raw").write_bytes(text)
     with pytest.raises(steps.BenchError):
         run(tmp_path, monkeypatch, capsys)
 
 
 def test_a_truncated_record_fails(tmp_path, monkeypatch, capsys):
-    record(tmp_path, [(1 + k) % 4 for k in range(steps.EDGES + 1)])
+    record(tmp_path, [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)])
     raw = tmp_path / "steps.raw"
     raw.write_bytes(raw.read_bytes()[:-4000])
     with pytest.raises(RawFileError):
+        run(tmp_path, monkeypatch, capsys)
+
+
+def test_a_sequencer_that_steps_on_a_release_edge_misses_both(tmp_path, monkeypatch, capsys):
+    walk = [3, 3] + [k % 4 for k in range(steps.SEQUENCER_STEPS + 1)]
+    record(tmp_path, [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)], sequencer_states=walk)
+    assert run(tmp_path, monkeypatch, capsys) == 1
+
+
+def test_a_sequencer_code_out_of_order_fails(tmp_path, monkeypatch, capsys):
+    codes = [max(k - steps.RELEASE_EDGES, 0) // 4 for k in range(steps.SEQUENCER_EDGES + 1)]
+    codes[6] = 0
+    record(tmp_path, [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)], sequencer_codes=codes)
+    with pytest.raises(steps.BenchError):
         run(tmp_path, monkeypatch, capsys)

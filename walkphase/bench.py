@@ -79,7 +79,13 @@ def code_levels(code):
     return {pin: (code >> (5 - index)) & 1 for index, pin in enumerate(CODE_PINS)}
 
 
-def supply_and_load(vdd):
+TOP = "xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck out_p out_n vdd 0 walkphase"
+CORE = "xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm step out_p out_n vdd 0 walkphase_core"
+
+
+def supply_and_load(vdd, instance=TOP):
+    """Supply, output load and the circuit: the whole top level, or with CORE the
+    blocks below the sequencer, whose code and step nets the bench then drives."""
     return "\n".join([
         f"vdd vdd 0 DC {vdd}",
         f"vload vload 0 DC {vdd}",
@@ -87,19 +93,19 @@ def supply_and_load(vdd):
         "rload_n out_n vload 50",
         "cload_p out_p 0 0.3p",
         "cload_n out_n 0 0.3p",
-        "xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck out_p out_n vdd 0 walkphase",
+        instance,
     ])
 
 
-def divider_nodeset(state, vdd, swing=0.5, margin=0.05):
+def divider_nodeset(state, vdd, swing=0.5, margin=0.05, path="xdut.xcore"):
     """Seed the divider in one of its four quadrature states (I, Q signs of dcsolve)."""
     sign_i, sign_q = QUADRATURE[state]
     high, low = vdd - margin, vdd - margin - swing
     level = {1: (high, low), -1: (low, high)}
     i_p, i_n = level[sign_i]
     q_p, q_n = level[sign_q]
-    return (f".nodeset v(xdut.i_p)={i_p:.3f} v(xdut.i_n)={i_n:.3f} "
-            f"v(xdut.q_p)={q_p:.3f} v(xdut.q_n)={q_n:.3f}")
+    return (f".nodeset v({path}.i_p)={i_p:.3f} v({path}.i_n)={i_n:.3f} "
+            f"v({path}.q_p)={q_p:.3f} v({path}.q_n)={q_n:.3f}")
 
 
 def transient_totals(folder):
