@@ -86,7 +86,7 @@ def deck(corner):
         # step is ignored with tm low, so its test-mode wave can run from the start
         bench.cmos_source("step", 0, vdd, step_wave()),
         # a seed well beyond the latch's own swing, so that the release of .ic cannot flip it
-        bench.divider_nodeset(FIRST_STATE, vdd, swing=SEED_SWING, margin=0, path="xdut").replace(".nodeset", ".ic"),
+        bench.divider_nodeset(FIRST_STATE, vdd, swing=SEED_SWING, margin=0).replace(".nodeset", ".ic"),
         ".options method=gear",
         ".control",
         "set num_threads=1",

@@ -14,23 +14,26 @@ from walkphase.rawfile import read_raw
 SETTLE = 5e-9
 CYCLES = 4
 STOP = SETTLE + CYCLES / CARRIER
-SIGNALS = ["v(lo_p)", "v(lo_n)", "v(xdut.xcore.i_p)", "v(xdut.xcore.i_n)", "v(out_p)", "v(out_n)",
-           "v(xdut.xcore.sum_p)", "v(xdut.xcore.sum_n)", "i(vdd)", "i(vload)"]
+SIGNALS = ["v(lo_p)", "v(lo_n)", "v(xdut.i_p)", "v(xdut.i_n)", "v(out_p)", "v(out_n)",
+           "v(xdut.sum_p)", "v(xdut.sum_n)", "i(vdd)", "i(vload)"]
 
 # with step static one latch is transparent, so each divider state is a DC
 # solution at one step level only
 STEP_LEVEL = {0: 1, 1: 0, 2: 1, 3: 0}
 
 
+# the blocks below the sequencer, because the co-simulated sequencer gives code 0
+# at the operating point, and the adder's common mode then needs more than the
+# settling time to reach its static value
 def state_deck(corner, code, lo_options):
     sources = [bench.cmos_source(pin, level, corner.vdd) for pin, level in bench.code_levels(code).items()]
     sources.append(bench.cmos_source("tm", 0, corner.vdd))
-    sources.append(bench.cmos_source("tck", 0, corner.vdd))
+    sources.append(bench.cmos_source("step", 0, corner.vdd))
     saved = " ".join(SIGNALS)
     return "\n".join([
         f"walkphase state {code}",
         corner.includes(),
-        bench.supply_and_load(corner.vdd),
+        bench.supply_and_load(corner.vdd, bench.CORE),
         bench.lo_source(**lo_options),
         *sources,
         bench.divider_nodeset(0, corner.vdd),
@@ -52,7 +55,7 @@ def measure_state(corner, folder, code, lo_options):
     data = read_raw(folder / f"state{code}.raw")
     time = data["time"]
     lo = data["v(lo_p)"] - data["v(lo_n)"]
-    divider = data["v(xdut.xcore.i_p)"] - data["v(xdut.xcore.i_n)"]
+    divider = data["v(xdut.i_p)"] - data["v(xdut.i_n)"]
     out = data["v(out_p)"] - data["v(out_n)"]
     try:
         amplitude, phase = carrier_phase(time, lo, divider, out, SETTLE, CYCLES)
@@ -63,7 +66,7 @@ def measure_state(corner, folder, code, lo_options):
     span = time[window][-1] - time[window][0]
     supply = -(data["i(vdd)"] + data["i(vload)"])
     power = np.trapezoid(supply[window], time[window]) / span * corner.vdd
-    common = (data["v(xdut.xcore.sum_p)"] + data["v(xdut.xcore.sum_n)"]) / 2
+    common = (data["v(xdut.sum_p)"] + data["v(xdut.sum_n)"]) / 2
     adder_common = np.trapezoid(common[window], time[window]) / span
     return amplitude, phase, power, adder_common
 
@@ -77,7 +80,7 @@ def frozen_deck(corner, state):
         *[bench.cmos_source(pin, 0, corner.vdd) for pin in bench.CODE_PINS],
         bench.cmos_source("tm", 1, corner.vdd),
         bench.cmos_source("step", STEP_LEVEL[state], corner.vdd),
-        bench.divider_nodeset(state, corner.vdd, path="xdut").replace(".nodeset", ".ic"),
+        bench.divider_nodeset(state, corner.vdd).replace(".nodeset", ".ic"),
         ".options klu",
         ".control",
         "set num_threads=1",

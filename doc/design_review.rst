@@ -55,7 +55,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - The sequencer as standard cells would add about 450 transistors to every run.
      - The sequencer runs in ngspice as a d_cosim instance of its RTL.
-     - Device count and CPU time of states before and after the sequencer (open, the sequencer is not built).
+     - Fixed. The whole top level holds 630 transistors, 33 high_po resistors and one MIM capacitor with the sequencer as without it, and the sequencer adds three XSPICE instances (its input bridge, the d_cosim instance and its output bridge), against 64 standard cells after the flow. One state of the states deck (state 5, tt, DAC and adder extracted, run alone) took 9.10 s of transient time with the sequencer and 8.28 s on the blocks below it. The states bench now runs its static states on the blocks below the sequencer, for the reason in the record of design failures.
    * - R10
      - serious
      - Once the DAC and adder are drawn, a states bench on their schematics would print the schematic's phase error under the row that asks for the extracted core.
@@ -80,7 +80,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - With no reset and no agreed count the sequencer may start at any code or count both tck edges.
      - tm low clears the sequencer asynchronously to code 0 with step low. With tm high each rising tck edge toggles step and every fourth advances the code.
-     - The logic bench's reset and count cases (open, the sequencer is not built).
+     - Fixed. The logic bench compares 1412 outputs with a reference model (pass-through of all 64 codes, the clear count, a walk through all 256 states past the wrap with the code pins scrambled, tm dropped mid-walk) and found 0 failures (signoff sim, logic). steps at tt steps the transistor divider through the sequencer: the two release edges left it in its state, the next eight each advanced one state, and the sequencer's outputs read codes 0, 1 and 2 in turn, with 0 states missed (signoff sim, steps, tt, no samples). The planted fault sequencer_single_flop_release was caught by logic_bench with 1341 failures (signoff run, faults check).
    * - R15
      - serious
      - bias_start with uic steps vdd in the first time step, which kicks the reference on.
@@ -95,7 +95,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - An asynchronous clear released near a tck edge can let the step flop and the code counter disagree.
      - The clear is released through two flops clocked by tck.
-     - The logic bench and the flow's recovery and removal checks (open, the sequencer is not built).
+     - Fixed. The reset test in Icarus releases tm at ten offsets from a tck edge, from 5 ns before to 5 ns after, exactly on it both ways. It found 0 unknown outputs, the first step on the third rising edge for every release before the edge and on the fourth after it, and step and the code counter in agreement for 24 edges after every release (signoff sim, logic). The flow times tm against tck with 5 % derate: recovery slack 13.76 and 14.40 ns, removal slack 1.06 and 1.01 ns at the slow and fast corners (flow bench, run once outside CI).
    * - R18
      - minor
      - startup at about 1.35 s per ns of transient takes about 20 minutes a corner, and CI about 195 core-minutes.

@@ -19,7 +19,8 @@ xcore lo_p lo_n seq5 seq4 seq3 seq2 seq1 seq0 tm step out_p out_n vdd vss walkph
 
 .ends walkphase
 
-* the blocks below the sequencer, which the frozen-state solves drive directly
+* the blocks below the sequencer, which the static states, the frozen-state solves
+* and bias_start drive directly
 .subckt walkphase_core lo_p lo_n code5 code4 code3 code2 code1 code0 tm step out_p out_n vdd vss
 
 xweight code5 code4 code3 code2 code1 code0 tm

@@ -97,7 +97,7 @@ def supply_and_load(vdd, instance=TOP):
     ])
 
 
-def divider_nodeset(state, vdd, swing=0.5, margin=0.05, path="xdut.xcore"):
+def divider_nodeset(state, vdd, swing=0.5, margin=0.05, path="xdut"):
     """Seed the divider in one of its four quadrature states (I, Q signs of dcsolve)."""
     sign_i, sign_q = QUADRATURE[state]
     high, low = vdd - margin, vdd - margin - swing

@@ -53,3 +53,15 @@ The first cut's test pair compared step with a resistive reference at 0.67 vdd, 
 ## Adder common mode over the states
 
 The adder's output common mode moved by 45 mV over the states at tt and 47 mV at fast_hot (signoff sim, states, DAC and adder extracted), against the 30 mV of the plan. The load current is 31/8 of ref_i + ref_q, and with cQ = 15 - cI the sum r(cI) + r(cQ) falls as the square of the magnitude folded about 7.5, so the current missing from a state is exactly 2d (v^2 + v) weighting units, where d is the law's square coefficient and v = mag[2:0] xor mag3. The earlier complement held the load current at its all-on value, 16 % above the mean, and failed the test-mode prediction at fast_hot. ref_weighting now adds only the missing current, from six switched mirror branches of the weighting fingers and a small keep-alive branch, mirrored 31 to 8 into the dump node, whose current the adder returns equally to both loads. The load current then stays at its value near 45 deg and its mean rises by about 3 %. The movement fell to 6.3, 9.4 and 5.3 mV at tt, slow_cold and fast_hot, and the test-mode prediction error at fast_hot went from 0.56 to 0.67 deg.
+
+## Sequencer flops never cleared in the circuit simulation
+
+The first run of the steps bench through the sequencer failed at tt because the sequencer's code outputs sat at the bridges' undefined level, vdd/2, from the rise of tm until the first tck edge (signoff sim, steps, tt). ngspice hands the pins' start levels to Icarus with no event, so a deck that starts with tm low never gives the flops the falling edge of their asynchronous clear, and a flop that was never cleared stays unknown. The same run with the first RTL left step unknown in functional mode, which would have put vdd/2 on the LO buffer's step input in every states run. The RTL now gates step with tm and holds its state clear until the release has passed both flops, and the circuit simulation loads the RTL through a wrapper that holds the clear for the first picosecond. The logic bench's reset test also powers one copy up with tm low and no edge, and counts 0 unknown outputs.
+
+## A co-simulated deck runs one analysis
+
+bias_start runs an operating point and then a transient in one ngspice session. With the sequencer in the top level, its second analysis stopped with "This VVP simulation has already run and can not be reused", because the Icarus run inside d_cosim cannot be restarted. bias_start judges the master reference alone, so it now instantiates the blocks below the sequencer (walkphase_core) with code and step held low, as the frozen-state solves of states and dnl do. Every deck that runs the whole top level runs one transient.
+
+## Static states through the co-simulated sequencer
+
+With the states bench running the whole top level, the adder's output common mode moved by 11.7 mV over the states at tt instead of 5.9 mV, and each state's phase differed by up to 0.074 deg from the earlier run (signoff sim, states, tt, DAC and adder extracted). d_cosim gives its outputs as 0 until the transient starts, so every state's operating point was solved at code 0 and the code stepped at the start of the transient. The adder's common mode settles with a time constant of about 4 ns, and 5 ns after the step it was still 2.7 mV short in state 5. The static states are a property of the blocks, so the states bench now drives the blocks below the sequencer with the code held from the operating point on, as its frozen-state solves already did. settling and startup still run the whole top level with the sequencer passing the code pins through.
