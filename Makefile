@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp build/rtl/sequencer_model.spice
 LAYOUTS := build/layout/adder.gds build/layout/dac.gds
 
-.PHONY: all netlists layout test check check-lo-pulse check-lo-lock extracted crossings crossings-process crossings-duty layout-png clean
+.PHONY: all netlists layout test check check-lo-pulse check-lo-lock extracted crossings crossings-process crossings-duty layout-png plots clean
 
 all: netlists layout
 	$(SIGNOFF) sim signoff/walkphase.toml states --corner tt
@@ -75,6 +75,12 @@ crossings-process: extracted
 
 crossings-duty: extracted
 	$(PYTHON) benches/crossings.py duty build/crossings/duty
+
+# the datasheet plots, from a whole signoff run of the main configuration; they
+# need matplotlib, which the pinned CI environment leaves out
+RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
+plots:
+	$(PYTHON) doc/plots.py build/signoff/walkphase/spec "$(RUN)"
 
 clean:
 	rm -rf build

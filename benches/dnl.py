@@ -209,6 +209,7 @@ def main():
     print(f"# readings checked in their divider state: {levels.size}")
     print(f"# quadrature skew {skew:.3f} deg")
     print(f"# worst step {worst} to {(worst + 1) % figures.STATES} of {steps[worst]:.4f} LSB")
+    print("# steps " + " ".join(f"{step - 1:.4f}" for step in steps))
     print(f"# ngspice {usage.ru_utime + usage.ru_stime:.1f} s cpu, {counts['Total iterations']} iterations, "
           f"{counts['Transient timepoints']} time points")
     print(f"phase_dnl_lsb = {dnl[worst]:.4f}")

@@ -1,0 +1,166 @@
+# walkphase datasheet
+
+walkphase is a 6-bit vector-sum phase modulator for SKY130. From a differential 1.6 GHz LO it makes an 800 MHz CML carrier at one of 64 phase states, 5.625 deg apart, chosen by a 6-bit code that can change at up to 100 MS/s. A divide-by-2 gives quadrature I and Q, two current DACs weight them, and a Gilbert-type adder sums them into a linear output driver. A code-dependent reference-weighting block scales each DAC's reference, so every state lands on its ideal phase with flat amplitude and no trim. In test mode the divider freezes in each of its four quadrature states in turn, and a tester solves the I and Q weights of every code from DC readings of the output.
+
+## Block diagram
+
+```
+ lo_p, lo_n ----[lo_buffer]--clk--[divider]--I, Q--[adder]--[output_driver]---- out_p, out_n
+                     ^ step                           ^ tails
+ tm, tck ------[sequencer]--step                      |
+ code5..code0 -[sequencer]--code--[ref_weighting]--[dac I]--+
+                                        \----------[dac Q]--+
+```
+
+The sequencer passes the code pins through in functional mode and owns the code and step in test mode. ref_weighting also holds the master reference, which sets every CML tail current.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+| --- | --- | --- | --- |
+| lo_p, lo_n | input | differential, AC-coupled, 100 ohm on-chip termination with its centre tap held at the input common mode | 1.6 GHz LO |
+| code5 to code0 | input | CMOS, 0 V and vdd | phase code k, code5 the most significant bit, ignored while tm is high |
+| tm | input | CMOS, 0 V and vdd | test mode, active high, and asynchronous clear of the sequencer while low |
+| tck | input | CMOS, 0 V and vdd | tester clock, ignored while tm is low |
+| out_p, out_n | output | CML with 50 ohm back-termination per side | 800 MHz carrier into 50 ohm per side to vdd |
+| vdd | supply | 1.62 to 1.98 V | supply of every block |
+| vss | ground | 0 V | ground |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+| --- | --- | --- | --- | --- |
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 105 | C |
+| LO frequency | | 1.6 | | GHz |
+| LO amplitude at the pins, peak differential | 0.15 | 0.5 | 0.5 | V |
+| LO duty cycle | 48 | 50 | 52 | % |
+| Code rate | | | 100 | MS/s |
+| Output load per side, to vdd | | 50 ohm and 0.3 pF | | |
+
+Every characteristic below was simulated with a 0.5 V LO of 50 % duty cycle, 50 ps edges and 50 ohm per side, through 20 pF coupling capacitors. The limits of LO amplitude and duty cycle come from runs outside CI on commit c3c6632, with the DAC and the adder extracted. At 0.15 V the divider was shown to divide at slow_cold only (one state, 261 mV of carrier), and 0.1 V is refused there because the divider no longer divides by exactly two. At 48 % and 52 % duty cycle the RMS phase error rises to 1.25 deg at tt, because the duty error skews the quadrature. Code, tm and tck were driven through 100 ohm with 200 ps edges.
+
+## Electrical characteristics
+
+The figures are the CI run of `bash .ci/run` on a clean clone of commit c3c6632, which ran `signoff run` whole. The DAC and the adder were simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with junction areas and estimated wire loads. That commit predates the sequencer, so tck drove step directly. Each row is without mismatch unless it says otherwise.
+
+| Parameter | Limit | tt | slow_cold | fast_hot | Unit |
+| --- | --- | --- | --- | --- | --- |
+| Monotonic steps of the 64 states | 64 | 64 | 64 | 64 | |
+| RMS phase error over 64 states, no trim | at most 3.0 | 0.49 | 0.38 | 0.58 | deg |
+| Amplitude spread over the states | at most 2.0 | 0.27 | 0.24 | 0.30 | dB |
+| Smallest carrier, peak differential | at least 200 | 301 | 272 | 305 | mV |
+| Test-mode DC prediction, worst state | within 1.5 | 0.67 | 0.74 | 0.71 | deg |
+| Power | at most 54 at tt | 42.0 | 31.9 | 53.2 | mW |
+| Supply current | | 23.3 | 19.7 | 26.9 | mA |
+| Phase DNL, worst of 20 mismatch samples | at most 0.5 | 0.111 | 0.175 | 0.087 | LSB |
+| Phase error from 8 ns after a code step | at most 2.8 | 0.023 | 0.014 | 0.027 | deg |
+| Start-up after a 100 ns supply ramp | at most 500 | 93 | 121 | 44 | ns |
+| Adder output common-mode movement over the states | | 5.9 | 9.1 | 4.9 | mV |
+| Largest frozen test-mode level, of the driver's full swing | | 0.38 | 0.51 | 0.33 | |
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 105 C, low resistance and capacitance). The process crossings (slow and cold, fast and hot at 1.62 V, and passives against transistors) met every row that they ran, with RMS phase errors of 0.38 to 0.50 deg and smallest carriers of 249 to 310 mV.
+
+## Code and phase
+
+The code is k = 16 q + m, with the quadrant q = code[5:4] and the magnitude m = code[3:0]. State k lies at (k + 0.5) x 5.625 deg plus a phase offset common to every state, so the phase rises monotonically through 360 deg and no state sits on an axis. The offset is set by the delay from the LO pins to the output and is not specified. Each DAC gets a code c and a sign from the decoder:
+
+| Quadrant (code5, code4) | States | I DAC code | I sign | Q DAC code | Q sign |
+| --- | --- | --- | --- | --- | --- |
+| 0 0 | 0 to 15 | m | + | 15 - m | + |
+| 0 1 | 16 to 31 | 15 - m | + | m | - |
+| 1 0 | 32 to 47 | m | - | 15 - m | - |
+| 1 1 | 48 to 63 | 15 - m | - | m | + |
+
+A DAC of code c gives (c + 0.5) half-LSB units scaled by the weighting factor r(c), so the output is wI LO_I + wQ LO_Q with weights in proportion to sin((cI + 0.5) x 5.625 deg) and sin((cQ + 0.5) x 5.625 deg). LO_Q lags LO_I by 90 deg, and the carrier phase is atan2(wI, wQ) - 90 deg. A code change settles to within 2.8 deg of its final phase in 8 ns, which leaves 2 ns of a 10 ns code period for the path from the code pins through the sequencer.
+
+## Test mode
+
+In test mode the LO pair of the LO buffer is off, and each edge of the internal step signal, rising or falling, advances the divider by one quadrature state. With step still the divider holds its state, and the adder's DC gain is lowered four to six times so that the largest frozen level stays inside the driver's linear range. The DAC currents stay as in functional mode, so the weights solved from DC readings are the functional weights.
+
+### Procedure
+
+1. Hold tm low. The sequencer is cleared asynchronously to code 0 with step low, and the code pins drive the DACs.
+2. Hold the LO pins at rest. The frozen-state simulations hold both LO sources at their mean level.
+3. Raise tm between 1 and 5 ns after a rising edge of tck. The divider freezes in a state that is not known, and the sequencer takes code 0 from the rise of tm on.
+4. Clock tck with a period of at least 40 ns, which gives each state its 30 ns to settle after the sequencer's output delay of at most 10 ns. The release of the clear passes through two flops, so the first step toggle comes on the third rising tck edge after tm rose. From then on each rising edge toggles step, which advances one quadrature state, and every fourth rising edge also advances the code, from code 0 upwards.
+5. Read the DC level of out_p - out_n once per tck period, at the end of the period. Reading n (n = 0 to 255) is taken in the period after rising edge n + 2, counted from the rise of tm, and belongs to code n div 4 and quadrature position n mod 4. The 256 readings cover every code in four states.
+6. Lower tm to return to functional mode.
+
+If tm rises within the recovery or removal window of a tck edge, that edge may or may not count, and the first toggle then comes on the third or fourth edge. The window of step 3 keeps tm clear of both. There is no upper limit on the tck period, because every frozen state is a DC solution of the divider.
+
+### Solving the weights
+
+The four readings L0 to L3 of one code, in the order read, give the weights with the divider's output signs (I, Q) of the four positions, (+, -), (+, +), (-, +) and (-, -):
+
+| Weight | Solve |
+| --- | --- |
+| wI | (L0 + L1 - L2 - L3) / 4 |
+| wQ | (-L0 + L1 + L2 - L3) / 4 |
+| predicted phase of code k | atan2(wI, wQ) - 90 deg, modulo 360 deg |
+
+The state in which the divider froze is not known, so every code's solved phase is turned by the same whole number of quarter turns. That turn is common to every code, and removing the common phase offset removes it. The error of code k is its predicted phase less (k + 0.5) x 5.625 deg, wrapped to within 180 deg, less the circular mean of those differences over the 64 codes. The prediction agrees with the phase fitted to the RF carrier within 1.5 deg on every state at every corner (0.67 to 0.74 deg in the run above).
+
+## Sequencer
+
+The sequencer is one SystemVerilog module between the pins and the blocks, placed as 64 standard cells of the kit's high-density library (692 um² without fill and taps). The simulations above the cells run its RTL in ngspice through a co-simulation instance, with bridges at vdd/2.
+
+| tm | Code to the DACs | step | tck |
+| --- | --- | --- | --- |
+| low | code5 to code0 | held low | ignored, and every flop is cleared |
+| high | test counter, from 0 | toggles on each rising tck edge from the third | counted |
+
+The clear is asserted asynchronously by tm low and released through two flops clocked by tck, so the step flop and the code counter leave it on the same edge. The code counter wraps from 63 to 0.
+
+| Timing | Value |
+| --- | --- |
+| tck period as timed | 20 ns, with 0.2 ns setup and 0.05 ns hold uncertainty |
+| tm input delay | 1 to 5 ns after the rising tck edge |
+| code and step output delay to the blocks | at most 10 ns after the rising tck edge |
+| code pins to the DACs in functional mode | at most 2 ns |
+| worst setup slack, slow corner | 0.844 ns |
+| worst hold slack, fast corner | 0.155 ns |
+| routing DRC, antenna, slew, capacitance and fanout violations | 0 |
+| library recovery time of the cleared flops, slow corner | 0.38 ns |
+
+The timing comes from the kit's OpenROAD flow with a 5 % derate at its slow and fast corners, run by `signoff sim signoff/walkphase.toml flow` on commit c6e3c13. The logic bench and the reset test in Icarus passed in the same way with no failure and no unknown output.
+
+## Noise
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient run. The noise floor of the carrier is therefore an estimate from a .noise analysis of the signal path at the carrier frequency, taken into the model at each corner. It is not a simulated phase noise of the clocked circuit.
+
+| Parameter | tt | slow_cold | fast_hot | Source |
+| --- | --- | --- | --- | --- |
+| Noise floor of the model | to be filled from the states bench | to be filled from the states bench | to be filled from the states bench | model |
+
+## Plots
+
+Each plot is written by doc/plots.py from the run folders of a `signoff run` of the main configuration, and its footnote names the run and the netlists. The plots below come from the final CI run named in their footnotes, with the DAC and the adder from their extracted layouts and the other blocks from their schematics.
+
+![phase error and amplitude](states_phase.png)
+
+Phase error of each state, with the common offset removed, and carrier amplitude, at tt, slow_cold and fast_hot (states bench, extracted DAC and adder, schematic elsewhere, final CI run).
+
+![test-mode prediction](states_prediction.png)
+
+Phase solved from the frozen DC levels less the phase fitted to the carrier, for each state at the three corners (states bench, extracted DAC and adder, schematic elsewhere, final CI run).
+
+![phase DNL](dnl.png)
+
+Phase DNL of every step in each of 20 mismatch samples, overlaid per corner (dnl bench, extracted DAC and adder, schematic elsewhere, final CI run).
+
+![settling](settling.png)
+
+Phase less its settled value after the step that settles last in the settling chain, at the three corners, taken from one-cycle fits sliding along the segment (settling bench, extracted DAC and adder, schematic elsewhere, final CI run).
+
+![start-up](startup.png)
+
+Carrier amplitude from four-cycle fits after a 100 ns supply ramp, with the time from which it stays within 10 % of its settled value (startup bench, extracted DAC and adder, schematic elsewhere, final CI run).
+
+![DAC layout](dac_layout.png)
+
+The drawn DAC, placed twice: a 3 by 13 point-symmetric unit array in a ring of dummies, with the steering switches below (drawn layout, `make layout-png`).
+
+![adder layout](adder_layout.png)
+
+The drawn adder, each Gilbert quad a mirrored row of split switches around a common centroid (drawn layout, `make layout-png`).
