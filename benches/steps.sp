@@ -94,7 +94,7 @@ rdirect_tm direct_tm_src direct_tm 100
 * .ic without uic and lies beyond the latch swing, so its release cannot flip it.
 .ic v(xdut.xcore.i_p)={vdd} v(xdut.xcore.i_n)={vdd-1} v(xdut.xcore.q_p)={vdd} v(xdut.xcore.q_n)={vdd-1}
 .ic v(xdirect.i_p)={vdd} v(xdirect.i_n)={vdd-1} v(xdirect.q_p)={vdd} v(xdirect.q_n)={vdd-1}
-.options method=gear
+.options method=gear klu
 
 .control
 set num_threads=1
