@@ -4,12 +4,14 @@ walkphase is a 6-bit vector-sum phase modulator IP on SKY130 for the 2.4 GHz tra
 
 ```
  lo_p/lo_n --[lo_buffer]--clk--[divider]--I,Q--[adder]--[output_driver]-- out_p/out_n
- tck, tm ------^ (step clock, test mode)          ^ tails
- code[5:0] --[ref_weighting: decode, steer, weight, bias]--[dac I]--+
-                                                  \--[dac Q]--------+
+                 ^ step                            ^ tails
+ tm, tck, code[5:0] --[sequencer]--code--[ref_weighting: decode, steer, weight, bias]--[dac I]--+
+                                                                          \--[dac Q]--------+
 ```
 
 Every CML tail follows one master reference, a low-Vt Vgs/R loop on a high_po resistor, so each tail current times its high_po load stays within about 10 % over the corners and every swing with it. The weighting mirrors are built of identical 0.75 um fingers, and a complement of the reference sum is returned to the adder loads, so the adder's output common mode holds within 10 mV over the states. In test mode a tm-gated, resistor-loaded predriver drives the LO buffer's test pair, so each edge of step advances the divider by one state with a clock as symmetric as the LO's. The DAC (placed twice) and the adder are drawn in Magic Tcl and simulated from their extracted netlists in every bench.
+
+The test-mode sequencer (rtl/sequencer.sv) sits between the pins and the blocks. With tm low it passes the code pins through and holds step low. With tm high each rising tck edge toggles step, which advances the divider by one quadrature state, and every fourth also advances the code, from code 0 upwards. The clear is released through two tck flops, so the first step comes on the third rising tck edge after tm rises. In ngspice the sequencer runs as its RTL in Icarus through a d_cosim instance, and it goes through the stock OpenROAD flow on sky130hd as a block of 64 cells. The datasheet (doc/datasheet.md) describes the IP for its user.
 
 | Drawn cell | Layout | Area |
 | --- | --- | --- |
@@ -79,12 +81,14 @@ The CI run took 30.0 minutes of wall time on 8 cores, of which the main configur
 | layout/ | Magic Tcl scripts that draw the DAC and the adder into build/layout/, and the script of the layout pictures |
 | benches/ | ngspice decks and their post scripts, the block decks of the drawn cells, and the crossings sweeps |
 | walkphase/ | measurement code: raw-file reading, the sine fit, the carrier phase against the LO, the frozen-state solve, the figures, and corners for runs outside signoff |
+| rtl/ | the sequencer, and the wrapper through which the circuit simulation loads it |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and timing scripts |
 | tests/ | pytest cases, and in tests/faults/ the planted faults that signoff applies to a copy |
 | signoff/ | the sign-off configurations (the whole circuit, and the DAC and adder layouts), the locked limits and the pending list |
-| doc/ | the design review table, the record of design failures and the layout pictures, which `make layout-png` writes |
+| doc/ | the datasheet and the script of its plots, the design review table, the record of design failures and the layout pictures, which `make layout-png` writes |
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run` on each configuration in signoff/ is signed off.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (and matplotlib for `make plots` alone), and `signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run` on each configuration in signoff/ is signed off.
 
 `make` netlists the leaf schematics, draws the layouts into build/ and runs the states bench at tt. It ends non-zero while the states bench prints no model figures. The test command is `make check`, which runs the pytest cases and then `signoff run` on every configuration in signoff/. `bash .ci/run` installs a pinned Python environment, runs `make check`, prints signoff/pending whatever the checks returned, and fails when they failed. `make crossings` runs the sweeps above, and `make check-lo-pulse` and `make check-lo-lock` pass when the states bench refuses a pulse LO source at tt and an LO too small to divide at slow_cold.
