@@ -36,14 +36,15 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 # the top level runs the sequencer's RTL in Icarus through d_cosim, which must
-# be given the exact file that iverilog wrote
+# be given the exact file that iverilog wrote. Its outputs lag by 1 ns, about
+# the routed code path's delay at the slow corner.
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
 
 build/rtl/sequencer_model.spice: build/rtl/sequencer.vvp
 	echo '* written by make from rtl/sequencer.sv and rtl/sequencer_cosim.sv' > $@
-	echo '.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$(abspath $<)"]' >> $@
+	echo '.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$(abspath $<)"] delay=1e-9' >> $@
 
 test:
 	$(PYTHON) -m pytest -q tests
