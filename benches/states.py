@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from walkphase import bench, dcsolve, figures
+from walkphase import bench, dcsolve, figures, model, model_runs
 from walkphase.carrier import CARRIER, carrier_phase
 from walkphase.rawfile import read_raw
 
@@ -133,8 +133,10 @@ def main():
     codes = range(figures.STATES)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
+        model_started = model_runs.begin(corner, folder / "model", pool)
         frozen_jobs = [pool.submit(measure_frozen, corner, folder, state) for state in range(4)]
         state_jobs = [pool.submit(measure_state, corner, folder, code, {}) for code in codes]
+        parameters, model_details = model_runs.finish(corner, folder / "model", pool, model_started)
         frozen = [job.result() for job in frozen_jobs]
         results = [job.result() for job in state_jobs]
 
@@ -165,6 +167,17 @@ def main():
     print(f"dc_prediction_error_deg = {np.abs(prediction).max():.4f}")
     print(f"frozen_level_of_range = {np.abs(levels).max() / driver_range:.4f}")
     print(f"adder_cm_movement_mv = {np.ptp(adder_common) * 1e3:.2f}")
+
+    model_rms = model.rms_phase_error(parameters)
+    for line in model_runs.describe(parameters, model_details):
+        print(f"# {line}")
+    print(f"model_rms_phase_error_deg = {model_rms:.4f}")
+    print(f"model_noise_deg = {parameters.noise_deg:.4f}")
+    difference = figures.prediction_errors(model.state_phases(parameters), phases)
+    print(f"# model against transistors state by state: {np.sqrt(np.mean(difference ** 2)):.3f} deg RMS, "
+          f"worst {np.abs(difference).max():.3f} deg")
+    print(f"model_agreement_deg = {abs(model_rms - figures.rms_phase_error(phases)):.4f}")
+    print(f"evm_db = {model.model_evm_db(parameters):.2f}")
 
 
 if __name__ == "__main__":

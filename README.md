@@ -91,4 +91,4 @@ The CI run took 30.0 minutes of wall time on 8 cores, of which the main configur
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (and matplotlib for `make plots` alone), and `signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run` on each configuration in signoff/ is signed off.
 
-`make` netlists the leaf schematics, draws the layouts into build/ and runs the states bench at tt. It ends non-zero while the states bench prints no model figures. The test command is `make check`, which runs the pytest cases and then `signoff run` on every configuration in signoff/. `bash .ci/run` installs a pinned Python environment, runs `make check`, prints signoff/pending whatever the checks returned, and fails when they failed. `make crossings` runs the sweeps above, and `make check-lo-pulse` and `make check-lo-lock` pass when the states bench refuses a pulse LO source at tt and an LO too small to divide at slow_cold.
+`make` netlists the leaf schematics, draws the layouts into build/ and runs the states bench at tt. The test command is `make check`, which runs the pytest cases and then `signoff run` on every configuration in signoff/. `bash .ci/run` installs a pinned Python environment, runs `make check`, prints signoff/pending whatever the checks returned, and fails when they failed. `make crossings` runs the sweeps above, and `make check-lo-pulse` and `make check-lo-lock` pass when the states bench refuses a pulse LO source at tt and an LO too small to divide at slow_cold.
