@@ -83,18 +83,22 @@ TOP = "xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck out_p out_n vdd
 CORE = "xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm step out_p out_n vdd 0 walkphase_core"
 
 
-def supply_and_load(vdd, instance=TOP):
-    """Supply, output load and the circuit: the whole top level, or with CORE the
-    blocks below the sequencer, whose code and step nets the bench then drives."""
-    return "\n".join([
+def supply_lines(vdd):
+    """The supply, and the output load of 50 ohm and 0.3 pF per side to vdd."""
+    return [
         f"vdd vdd 0 DC {vdd}",
         f"vload vload 0 DC {vdd}",
         "rload_p out_p vload 50",
         "rload_n out_n vload 50",
         "cload_p out_p 0 0.3p",
         "cload_n out_n 0 0.3p",
-        instance,
-    ])
+    ]
+
+
+def supply_and_load(vdd, instance=TOP):
+    """Supply, output load and the circuit: the whole top level, or with CORE the
+    blocks below the sequencer, whose code and step nets the bench then drives."""
+    return "\n".join([*supply_lines(vdd), instance])
 
 
 def divider_nodeset(state, vdd, swing=0.5, margin=0.05, path="xdut"):

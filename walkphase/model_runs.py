@@ -37,12 +37,7 @@ def blocks(dac_tails, vdd):
         f"xdacq {controls.format('q')} ref_q dac_qp dac_qn dac_dump_q 0 dac",
         "xadd i_p i_n q_p q_n tail_ip tail_in tail_qp tail_qn dump tm sum_p sum_n vdd 0 adder",
         "xdrv sum_p sum_n ibias_drv out_p out_n vdd 0 output_driver",
-        f"vdd vdd 0 DC {vdd}",
-        f"vload vload 0 DC {vdd}",
-        "rload_p out_p vload 50",
-        "rload_n out_n vload 50",
-        "cload_p out_p 0 0.3p",
-        "cload_n out_n 0 0.3p",
+        *bench.supply_lines(vdd),
     ]
     wires = [("clk_p", 15), ("clk_n", 15), ("i_p", 20), ("i_n", 20), ("q_p", 20), ("q_n", 20),
              ("sum_p", 15), ("sum_n", 15), ("ref_i", 30), ("ref_q", 30), ("dump", 40)]
