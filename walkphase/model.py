@@ -72,7 +72,8 @@ def draw_mismatch(sigma, rng):
 class Parameters:
     weights: np.ndarray
     skew_deg: float = 0.0
-    tails: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
+    tails_i: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
+    tails_q: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
     gain_i: np.ndarray = field(default_factory=lambda: np.array([1.0 + 0j, 1.0 + 0j]))
     gain_q: np.ndarray = field(default_factory=lambda: np.array([1.0 + 0j, 1.0 + 0j]))
     compression: complex = 1.0 + 0j
@@ -87,8 +88,10 @@ class Parameters:
             raise ModelError(f"expected 64 x 2 weights, got {self.weights.shape}")
         if not np.all(np.isfinite(self.weights)) or np.any(self.weights == 0):
             raise ModelError("every weight must be finite and non-zero")
-        if len(self.tails) != len(self.gain_i) or len(self.tails) != len(self.gain_q):
+        if len(self.tails_i) != len(self.gain_i) or len(self.tails_q) != len(self.gain_q):
             raise ModelError("gains and tail levels differ in length")
+        if np.any(np.diff(self.tails_i) <= 0) or np.any(np.diff(self.tails_q) <= 0):
+            raise ModelError("the tail levels of each path must rise")
 
 
 def path_gain(gains, tails, tail):
@@ -116,8 +119,8 @@ def blend(single, both, turn):
 def adder_sum(parameters, weights):
     """Adder output phasor of every state, I at 0 deg and Q lagging it by 90 deg plus the skew."""
     q_phasor = np.exp(-1j * np.radians(90.0 + parameters.skew_deg))
-    gain_i = path_gain(parameters.gain_i, parameters.tails, np.abs(weights[:, 0]))
-    gain_q = path_gain(parameters.gain_q, parameters.tails, np.abs(weights[:, 1]))
+    gain_i = path_gain(parameters.gain_i, parameters.tails_i, np.abs(weights[:, 0]))
+    gain_q = path_gain(parameters.gain_q, parameters.tails_q, np.abs(weights[:, 1]))
     linear = gain_i * weights[:, 0] + gain_q * weights[:, 1] * q_phasor
     return linear * blend(1.0, parameters.compression, harmonic_turn(weights))
 

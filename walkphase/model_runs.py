@@ -299,8 +299,6 @@ def finish(corner, folder, pool, started):
             column = 0 if path == "i" else 1
             gains[path].append(summed / (weights[code, column] * references[path]))
             tails[path].append(abs(weights[code, column]))
-    if not np.allclose(tails["i"], tails["q"], rtol=0.02):
-        raise ReadError(f"I and Q paths ran at tails {tails['i']} and {tails['q']} A")
 
     # the driver with one path alone at the largest tail, where its input is as
     # large as in the states
@@ -309,7 +307,8 @@ def finish(corner, folder, pool, started):
     parameters = model.Parameters(
         weights=weights,
         skew_deg=skew,
-        tails=np.array(tails["i"]),
+        tails_i=np.array(tails["i"]),
+        tails_q=np.array(tails["q"]),
         gain_i=np.array(gains["i"]),
         gain_q=np.array(gains["q"]),
         driver_single=complex(driver_single),
@@ -321,7 +320,7 @@ def finish(corner, folder, pool, started):
     code = PATH_RUNS[-1][1]
     _, _, summed, out = phasors[-1]
     turn = model.harmonic_turn(weights[code:code + 1])[0]
-    alone = model.Parameters(weights=weights, skew_deg=skew, tails=parameters.tails,
+    alone = model.Parameters(weights=weights, skew_deg=skew, tails_i=parameters.tails_i, tails_q=parameters.tails_q,
                              gain_i=parameters.gain_i, gain_q=parameters.gain_q)
     expected = model.adder_sum(alone, weights[code:code + 1])[0]
     parameters.compression = complex((2 * summed / expected - 1 - turn) / (1 - turn))
@@ -337,13 +336,16 @@ def describe(parameters, details):
     def gains(values):
         return " ".join(f"{abs(value):.1f}/{np.degrees(np.angle(value)):.2f}" for value in values)
 
-    tails = " ".join(f"{tail * 1e6:.1f}" for tail in parameters.tails)
+    def levels(values):
+        return " ".join(f"{tail * 1e6:.1f}" for tail in values)
+
     skews = " ".join(f"{skew:.3f}" for skew in details["skews"])
     return [
         f"model weights, DAC tails from {np.abs(parameters.weights).min() * 1e6:.1f} "
         f"to {np.abs(parameters.weights).max() * 1e6:.1f} uA, alone {model.rms_phase_error(model.Parameters(parameters.weights)):.3f} deg RMS",
         f"model quadrature skew {parameters.skew_deg:.3f} deg (runs {skews})",
-        f"model adder gains (ohm/deg) at tails {tails} uA: I {gains(parameters.gain_i)}, Q {gains(parameters.gain_q)}",
+        f"model adder gains (ohm/deg): I {gains(parameters.gain_i)} at tails {levels(parameters.tails_i)} uA, "
+        f"Q {gains(parameters.gain_q)} at tails {levels(parameters.tails_q)} uA",
         f"model adder both paths against their sum {abs(parameters.compression):.4f} at "
         f"{np.degrees(np.angle(parameters.compression)):.3f} deg",
         f"model driver gain {abs(parameters.driver_single):.4f} at {np.degrees(np.angle(parameters.driver_single)):.3f} deg "
