@@ -55,6 +55,11 @@ def test_path_imbalance_moves_the_phase():
     assert model.rms_phase_error(balanced) < 1e-9
 
 
+def test_tail_levels_out_of_order_are_refused():
+    with pytest.raises(model.ModelError):
+        model.Parameters(model.ideal_weights(), tails_q=np.array([1.0, 0.5]))
+
+
 def test_mismatch_draw_is_seeded_and_sized():
     parameters = model.Parameters(model.ideal_weights(), unit_sigma=0.015)
     first = model.mismatched_weights(parameters, np.random.default_rng(3))
