@@ -65,3 +65,7 @@ bias_start runs an operating point and then a transient in one ngspice session. 
 ## Static states through the co-simulated sequencer
 
 With the states bench running the whole top level, the adder's output common mode moved by 11.7 mV over the states at tt instead of 5.9 mV, and each state's phase differed by up to 0.074 deg from the earlier run (signoff sim, states, tt, DAC and adder extracted). d_cosim gives its outputs as 0 until the transient starts, so every state's operating point was solved at code 0 and the code stepped at the start of the transient. The adder's common mode settles with a time constant of about 4 ns, and 5 ns after the step it was still 2.7 mV short in state 5. The static states are a property of the blocks, so the states bench now drives the blocks below the sequencer with the code held from the operating point on, as its frozen-state solves already did. settling and startup still run the whole top level with the sequencer passing the code pins through.
+
+## Model refused a circuit with unequal I and Q weights
+
+With the planted fault weighting_bit2_sized_as_bit3, the first model stopped the states bench with "I and Q paths ran at tails ... A" (signoff sim, states, tt, on a copy with the patch applied). The model took one set of tail levels for the gains of both adder paths and refused a circuit whose I and Q DACs gave different currents at the codes of its gain runs, which is exactly the circuit that a weighting fault makes. Each path now keeps its own tail levels, and the model refuses only levels out of order. With the fault the model's RMS phase error rose from 0.619 deg to 1.569 deg and the transistors' from 0.490 deg to 1.362 deg.
