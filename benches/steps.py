@@ -135,9 +135,11 @@ def main():
     if totals:
         print(f"# transient of {totals[1]} time points in {totals[0]:.1f} s")
 
-    # the smallest reading goes with the count, so that a mismatch run shows its draw
-    print(f"smallest_reading_mv = {min(direct_smallest, sequencer_smallest) * 1e3:.1f}")
-    print(f"missed_states = {direct_missed + sequencer_missed}")
+    # the smallest reading goes with each count, so that a mismatch run shows its draw
+    print(f"smallest_reading_mv = {direct_smallest * 1e3:.1f}")
+    print(f"missed_states = {direct_missed}")
+    print(f"sequencer_smallest_reading_mv = {sequencer_smallest * 1e3:.1f}")
+    print(f"sequencer_missed_states = {sequencer_missed}")
 
 
 if __name__ == "__main__":

@@ -63,7 +63,7 @@ def run(path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     steps.main()
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    return int(lines["missed_states"])
+    return int(lines["missed_states"]) + int(lines["sequencer_missed_states"])
 
 
 def test_a_divider_that_advances_every_edge_misses_none(tmp_path, monkeypatch, capsys):
