@@ -87,7 +87,9 @@ In test mode the LO pair of the LO buffer is off, and each edge of the internal 
 5. Read the DC level of out_p - out_n once per tck period, at the end of the period. Reading n (n = 0 to 255) is taken in the period after rising edge n + 2, counted from the rise of tm, and belongs to code n div 4 and quadrature position n mod 4. The 256 readings cover every code in four states.
 6. Lower tm to return to functional mode.
 
-If tm rises within the recovery or removal window of a tck edge, that edge may or may not count, and the first toggle then comes on the third or fourth edge. The window of step 3 keeps tm clear of both. There is no upper limit on the tck period, because every frozen state is a DC solution of the divider.
+If tm rises within the recovery or removal window of a tck edge, that edge may or may not count, and the first toggle then comes on the third or fourth edge. The window of step 3 keeps tm clear of both.
+
+At slow_cold the divider can stay undecided after the rise of tm until the first step toggle, so readings 0 and 1 are not valid there and the first toggle may not advance exactly one state (steps bench, listed as unmet). Every later toggle advances one state. Until this is mended, the tester must continue for four more tck periods after reading 255, when the counter has wrapped to code 0, and take code 0 from readings 256 to 259. There is no upper limit on the tck period, because every frozen state is a DC solution of the divider.
 
 ### Solving the weights
 

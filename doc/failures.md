@@ -69,3 +69,7 @@ With the states bench running the whole top level, the adder's output common mod
 ## Model refused a circuit with unequal I and Q weights
 
 With the planted fault weighting_bit2_sized_as_bit3, the first model stopped the states bench with "I and Q paths ran at tails ... A" (signoff sim, states, tt, on a copy with the patch applied). The model took one set of tail levels for the gains of both adder paths and refused a circuit whose I and Q DACs gave different currents at the codes of its gain runs, which is exactly the circuit that a weighting fault makes. Each path now keeps its own tail levels, and the model refuses only levels out of order. With the fault the model's RMS phase error rose from 0.619 deg to 1.569 deg and the transistors' from 0.490 deg to 1.362 deg.
+
+## Divider undecided after the rise of tm at slow_cold (open)
+
+The first CI run with the sequencer failed divider_steps at slow_cold: 3 edges missed in the nominal run and 1 to 5 in each of the 20 mismatch samples (CI run of 0948854). Every miss was in the part of the steps bench that goes through the sequencer, and every later edge advanced exactly one state. When tm rises, the LO pair of the LO buffer hands the clock to the test pair, and at slow_cold the divider then sits near its balanced point, for example I at -0.013 V and Q at -0.236 V 28 ns later, with I and Q still drifting at the second release edge. The first step edge then starts from an undecided state. Running the LO through the rise of tm, rather than holding it at rest, gave the same readings (signoff sim, steps, slow_cold), so the collapse comes from the handover and not from a divider that had already stopped. The part of the bench that starts in test mode from a seeded whole state held it at 0.478 V and missed nothing. The moves through the sequencer are now a row of their own, sequencer_steps, which is listed in signoff/pending with this miss, and divider_steps keeps the direct stepping that it judged before. The circuit is not mended yet.
