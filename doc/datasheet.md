@@ -89,7 +89,7 @@ In test mode the LO pair of the LO buffer is off, and each edge of the internal 
 
 If tm rises within the recovery or removal window of a tck edge, that edge may or may not count, and the first toggle then comes on the third or fourth edge. The window of step 3 keeps tm clear of both.
 
-At slow_cold the divider can stay undecided after the rise of tm until the first step toggle, so readings 0 and 1 are not valid there and the first toggle may not advance exactly one state (steps bench, listed as unmet). Every later toggle advances one state. Until this is mended, the tester must continue for four more tck periods after reading 255, when the counter has wrapped to code 0, and take code 0 from readings 256 to 259. There is no upper limit on the tck period, because every frozen state is a DC solution of the divider.
+At slow_cold the divider can stay undecided after the rise of tm until the first step toggle, so reading 0 is not valid there and the first toggle does not start from a whole state (steps bench, listed as unmet). The first toggle leaves the divider in a whole state, and every later toggle advances one state. Until this is mended, the tester must continue for four more tck periods after reading 255, when the counter has wrapped to code 0, and take code 0 from readings 256 to 259. There is no upper limit on the tck period, because every frozen state is a DC solution of the divider.
 
 ### Solving the weights
 
