@@ -80,7 +80,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - With no reset and no agreed count the sequencer may start at any code or count both tck edges.
      - tm low clears the sequencer asynchronously to code 0 with step low. With tm high each rising tck edge toggles step and every fourth advances the code.
-     - Fixed. The logic bench compares 1412 outputs with a reference model (pass-through of all 64 codes, the clear count, a walk through all 256 states past the wrap with the code pins scrambled, tm dropped mid-walk) and found 0 failures (signoff sim, logic). steps at tt steps the transistor divider through the sequencer: the two release edges left it in its state, the next eight each advanced one state, and the sequencer's outputs read codes 0, 1 and 2 in turn, with 0 states missed (signoff sim, steps, tt, no samples). The planted fault sequencer_single_flop_release was caught by logic_bench with 1341 failures (signoff run, faults check).
+     - Fixed. The logic bench compares 1412 outputs with a reference model (pass-through of all 64 codes, the clear count, a walk through all 256 states past the wrap with the code pins scrambled, tm dropped mid-walk) and found 0 failures (signoff sim, logic). steps at tt steps the transistor divider through the sequencer: the two release edges left it in its state, the next eight each advanced one state, and the sequencer's outputs read codes 0, 1 and 2 in turn, with 0 states missed (signoff sim, steps, tt, no samples). At slow_cold the test clock builds up slowly after tm rises, so the release edges and the first step read as missed there. That case is a row of its own, sequencer_steps, listed in signoff/pending and recorded in the record of design failures. The planted fault sequencer_single_flop_release was caught by logic_bench with 1341 failures (signoff run, faults check).
    * - R15
      - serious
      - bias_start with uic steps vdd in the first time step, which kicks the reference on.
@@ -125,7 +125,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - The README's main command exits 2 on a clean clone while the states bench prints no model_agreement_deg or evm_db.
      - The main command ends 0 once every row of its bench prints.
-     - Open, listed. The model is not built yet.
+     - Fixed. `make` on a clean clone of 5cffac7 with an empty HOME, with the pinned Python environment of .ci/run first on PATH, netlisted the leaves, drew the layouts, ran the states bench at tt with every row printed (model_agreement_deg 0.1288, evm_db -30.32) and exited 0 after 912 s.
    * - R24
      - minor
      - .ci/run stopped under set -e before it printed signoff/pending when make check failed.
