@@ -24,7 +24,7 @@ The test-mode sequencer (rtl/sequencer.sv) sits between the pins and the blocks.
 
 ## Results
 
-The table is the CI run of `bash .ci/run` on a clean clone of commit c3c6632 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/. The DAC and the adder were simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with junction areas and estimated wire loads, as the whole circuit in ngspice. The DAC and adder configurations ended SIGNOFF PASS (DRC, LVS and their own rows), and the main configuration ended SIGNOFF OPEN, with only the model, logic and flow rows open. A second CI run on d7f5ae9, which changed only post-script comments and make prerequisites, gave every figure identically in 31.1 minutes. Rows without mismatch unless the row says so.
+The table is the CI run of `bash .ci/run` on a clean clone of commit 5cffac7 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/ and exited 0 after 42.0 minutes. The DAC and the adder were simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with junction areas and estimated wire loads, as the whole circuit in ngspice, with the sequencer's RTL in Icarus. The DAC and adder configurations ended SIGNOFF PASS (DRC, LVS and their own rows). The main configuration ended SIGNOFF OPEN: every locked row was met, and the one open item is the project's own row sequencer_steps at slow_cold, which is listed in signoff/pending. Rows without mismatch unless the row says so.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -33,16 +33,38 @@ The table is the CI run of `bash .ci/run` on a clean clone of commit c3c6632 wit
 | Amplitude spread | at most 2.0 dB | 0.27 dB | 0.24 dB | 0.30 dB | states |
 | Smallest carrier, peak differential | at least 200 mV | 301 mV | 272 mV | 305 mV | states |
 | Test-mode DC prediction | within 1.5 deg | 0.67 deg | 0.74 deg | 0.71 deg | states |
-| Power | at most 54 mW at tt | 42.0 mW | 31.9 mW | 53.2 mW | states |
+| Power | at most 54 mW at tt | 42.0 mW | | | states |
+| Model against transistors, RMS phase error (model) | within 0.7 deg | 0.13 deg | 0.09 deg | 0.21 deg | states |
+| Phase-only EVM, 64-QAM OFDM (model, stretch) | at most -27 dB | -30.3 dB | -30.6 dB | -30.0 dB | states |
 | Phase DNL, worst of 20 mismatch samples | at most 0.5 LSB | 0.111 LSB | 0.175 LSB | 0.087 LSB | dnl |
-| Settling from 8 ns after a step | at most 2.8 deg | 0.023 deg | 0.014 deg | 0.027 deg | settling |
+| Settling from 8 ns after a step | at most 2.8 deg | 0.028 deg | 0.017 deg | 0.035 deg | settling |
 | Start-up after a 100 ns ramp | at most 500 ns | 93 ns | 121 ns | 44 ns | startup |
-| Divider steps missed in test mode | 0 | 0 | 0, and 0 in 20 mismatch samples | 0 | steps |
+| Divider steps missed in test mode, stepped directly | 0 | 0 | 0, and 0 in 20 mismatch samples | 0 | steps |
+| Divider moves missed through the sequencer | 0 | 0 | 3 (open, listed) | 0 | steps |
+| DC weights, RMS phase error with ideal quadrature | at most 0.31 deg | 0.044 deg | 0.033 deg | 0.094 deg | weights |
 | Master reference start from zero current | at least 0.9 | 1.000 | 1.000 | 1.000 | bias_start |
+| Logic bench failures and reset-test unknowns | 0 | 0 and 0 | | | logic |
+| Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.844 and 0.155 ns | | | flow |
+| Sequencer routing, antenna, slew, capacitance and fanout violations | 0 | 0 | | | flow |
 | DAC group weight error (drawn DAC alone) | at most 1 % | 0.12 % | 0.33 % | 0.01 % | dac_dc |
 | Adder switched output (drawn adder alone) | at least 500 mV | 834 mV | 955 mV | 692 mV | adder_dc |
 
-The last two rows are the drawn cells' own, from the extracted DAC and adder alone in the same CI run. The phase DNL without mismatch, which the plan holds to 0.1 LSB, was 0.024, 0.059 and 0.027 LSB at tt, slow_cold and fast_hot (signoff sim, dnl, no samples, on commit 4f50d5e with the same extracted core and before the common-mode complement). The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33) and the movement of the adder's output common mode over the states (5.9, 9.1 and 4.9 mV). The supply current spreads 1.37 to 1 over the corners (23.3, 19.7 and 26.9 mA). The model, the sequencer with its logic and flow benches, two planted faults and the datasheet are not built yet and are listed in signoff/pending. Each design failure met so far is in the record of design failures.
+The last two rows are the drawn cells' own, from the extracted DAC and adder alone in the same CI run. The rows of the divider moves, the DC weights and the master reference are the project's own, and the others are the specification's. At slow_cold the test pair's clock builds up over tens of ns after tm rises, and the divider runs free meanwhile, so the two release edges and the first step edge through the sequencer read as missed. Every later edge advanced one state, and the datasheet gives the tester a workaround. The cause is in the record of design failures, and the test clock's start-up is not mended yet. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33) and the movement of the adder's output common mode over the states (5.9, 9.1 and 4.9 mV). The supply current spreads 1.37 to 1 over the corners.
+
+### Model
+
+walkphase/model.py gives each state's phase and amplitude from the DC weights that ref_weighting and both DACs realise, the quadrature skew, the adder's I and Q gains against tail current, the change in gain with both paths on, and the driver. Each parameter comes from block runs at the corner inside the states bench (walkphase/model_runs.py). In the CI run the skew was 0.05, 0.07 and 0.01 deg, unit mismatch (from the kit's Pelgrom values at the unit's gm/Id) 1.3, 1.7 and 1.1 % at one sigma, and the model's RMS phase error 0.62, 0.47 and 0.78 deg against the transistors' 0.49, 0.38 and 0.58 deg at tt, slow_cold and fast_hot. The largest term is the driver's phase, which depends on the third harmonic that the divider's square waves put into the sum and gives a pattern repeating every 16 states of about 0.6 deg. The noise floor is an estimate from .noise of the static circuit at the carrier, 0.009 deg RMS in 20 MHz at each corner, because ngspice has no periodic noise analysis. A res_high_po resistor gave 7.754 nV/sqrt(Hz) in .noise against 7.755 from 4kTR, so the kit's resistors make noise there (one run outside the bench). The EVM uses one seeded mismatch draw and the noise floor on a seeded 64-QAM OFDM record of 40 symbols at 100 MS/s, whose 6-bit quantisation alone gives about -31 dB.
+
+### Planted faults
+
+| Fault | Slip | Caught by |
+| --- | --- | --- |
+| startup_branch_cut | the master reference's start-up device removed | master_reference_start (bias_start) |
+| weighting_bit2_sized_as_bit3 | the I weighting branch of bit 2 sized as bit 3 | weighting_law (weights) |
+| sequencer_single_flop_release | the sequencer's state released from the first synchroniser flop | logic_bench (logic) |
+| quad_drain_swapped | two drains of an adder quad swapped in the layout | LVS of the adder |
+
+Each was caught in the CI run. With weighting_bit2_sized_as_bit3 applied to a copy, the states bench at tt gave an RMS phase error of 1.36 deg on the transistors and 1.57 deg on the model, against 0.49 and 0.62 deg without it, and an EVM of -27.9 dB (signoff sim, states, tt, on a clone of 7752fdd with the model files of 657f1e6 and the patch applied).
 
 ### Crossings
 
@@ -61,16 +83,20 @@ A duty error of 2 % skews the quadrature, which raises the RMS phase error from 
 
 ### Simulation cost
 
-The CI run took 30.0 minutes of wall time on 8 cores, of which the main configuration's rows took 29.4, within the 60-minute budget and at the specification's 30-minute aim. Every ngspice run is single-threaded. Run time of each bench on the extracted core in that run, from ngspice's own totals, or for states from the times of its run files:
+The CI run took 42.0 minutes of wall time on 8 cores, within the 60-minute budget but above the specification's 30-minute aim. The steps bench, which now runs the whole top level through the sequencer beside the blocks stepped directly, and the model's block runs added most of the 12 minutes. Every ngspice run is single-threaded. Run time of each bench in that run, from ngspice's own totals, or for states from the times of its run files:
 
 | Bench | tt | slow_cold | fast_hot | Content |
 | --- | --- | --- | --- | --- |
-| states | 45 run-min | 46 run-min | 45 run-min | 64 transients of 10.1 ns and four frozen runs of 64 settles of 2 ns, in four workers, about 11.5 minutes of wall time a corner |
-| dnl | 75 to 99 s a run | 57 to 76 s a run | 54 to 62 s a run | 20 ns of LO and one frozen transient at the default tolerance, 20 samples a corner |
-| settling | 222 s | 215 s | 229 s | one transient of 200 ns, 43,663 time points |
-| startup | 710 s | 716 s | 737 s | one transient of 700 ns, 152,336 time points |
-| steps | 27 s | 27 s, and 24 to 33 s for each of 20 samples | 36 s | one transient of 630 ns, about 6,800 time points |
-| bias_start | 5 s | 6 s | 4 s | one transient of 1 us, about 1,040 time points |
+| states | 15.4 min | 15.7 min | 15.4 min | 64 transients of 10.1 ns, four frozen runs of 64 settles of 2 ns, and the model's block runs (282 to 310 s of ngspice time), in four workers, wall time a corner |
+| dnl | 57 to 92 s a run | | | 20 ns of LO and one frozen transient at the default tolerance, 20 samples a corner |
+| settling | 257 s | 256 s | 259 s | one transient of 200 ns, about 45,000 time points |
+| startup | 919 s | 869 s | 1037 s | one transient of 700 ns, 156,826 time points |
+| steps | 109 s | 163 s, and 125 to 366 s for each of 20 samples | 88 s | one transient of 630 ns of two circuits, the whole top level and the blocks below the sequencer |
+| weights | about 15 s a corner | | | 64 operating points of the six blocks |
+| logic | about 2 s | | | the self-checking bench and the reset test in Icarus, no corners |
+| flow | about 1 min | | | the stock OpenROAD flow on sky130hd on two cores, no corners |
+
+The sequencer adds three XSPICE instances and no transistors to the whole top level, which holds 630 transistors, 33 high_po resistors and one MIM capacitor with or without it. One state of the states deck took 9.10 s of transient time through the sequencer and 8.28 s on the blocks below it (state 5, tt, run alone). The states bench runs its static states on the blocks below the sequencer, because the co-simulated sequencer gives code 0 at the operating point (record of design failures).
 
 ## Layout of the repository
 
