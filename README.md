@@ -68,7 +68,7 @@ Each was caught in the CI run. With weighting_bit2_sized_as_bit3 applied to a co
 
 ### Crossings
 
-The crossings of the corners run outside CI on the final circuit, with the DAC and the adder extracted as in CI (`make crossings-process`, `make crossings-duty`, `make check-lo-lock`, commit c3c6632). Each process crossing runs bias_start, steps and all 64 states of the states bench without its frozen-state solve. Every crossing met every row that it ran, and none was mended.
+The crossings of the corners ran outside CI on the circuit of commit c3c6632, before the sequencer was added, with the DAC and the adder extracted as in CI (`make crossings-process`, `make crossings-duty`, `make check-lo-lock`). They were not run again on the final circuit, whose blocks are unchanged since that commit. Each process crossing runs bias_start, steps and all 64 states of the states bench without its frozen-state solve. Every crossing met every row that it ran, and none was mended.
 
 | Crossing | bias_start | Steps missed | RMS phase error | Amplitude spread | Smallest carrier | Power |
 | --- | --- | --- | --- | --- | --- | --- |

@@ -42,7 +42,7 @@ Every characteristic below was simulated with a 0.5 V LO of 50 % duty cycle, 50 
 
 ## Electrical characteristics
 
-The figures are the CI run of `bash .ci/run` on a clean clone of commit c3c6632, which ran `signoff run` whole. The DAC and the adder were simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with junction areas and estimated wire loads. That commit predates the sequencer, so tck drove step directly. Each row is without mismatch unless it says otherwise.
+The figures are the CI run of `bash .ci/run` on a clean clone of commit 5cffac7, which ran `signoff run` whole. The DAC and the adder were simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with junction areas and estimated wire loads, with the sequencer's RTL in Icarus. Each row is without mismatch unless it says otherwise, and the two model rows come from the model with parameters from block runs at the same corner.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit |
 | --- | --- | --- | --- | --- | --- |
@@ -51,12 +51,13 @@ The figures are the CI run of `bash .ci/run` on a clean clone of commit c3c6632,
 | Amplitude spread over the states | at most 2.0 | 0.27 | 0.24 | 0.30 | dB |
 | Smallest carrier, peak differential | at least 200 | 301 | 272 | 305 | mV |
 | Test-mode DC prediction, worst state | within 1.5 | 0.67 | 0.74 | 0.71 | deg |
-| Power | at most 54 at tt | 42.0 | 31.9 | 53.2 | mW |
-| Supply current | | 23.3 | 19.7 | 26.9 | mA |
+| Power | at most 54 at tt | 42.0 | | | mW |
 | Phase DNL, worst of 20 mismatch samples | at most 0.5 | 0.111 | 0.175 | 0.087 | LSB |
-| Phase error from 8 ns after a code step | at most 2.8 | 0.023 | 0.014 | 0.027 | deg |
+| Phase error from 8 ns after a code step | at most 2.8 | 0.028 | 0.017 | 0.035 | deg |
 | Start-up after a 100 ns supply ramp | at most 500 | 93 | 121 | 44 | ns |
 | Adder output common-mode movement over the states | | 5.9 | 9.1 | 4.9 | mV |
+| RMS phase error of the model, against the transistors' (model) | within 0.7 | 0.62 | 0.47 | 0.78 | deg |
+| Phase-only EVM, 20 MHz 64-QAM OFDM at 100 MS/s, 6 bits (model) | at most -27 | -30.3 | -30.6 | -30.0 | dB |
 | Largest frozen test-mode level, of the driver's full swing | | 0.38 | 0.51 | 0.33 | |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 105 C, low resistance and capacitance). The process crossings (slow and cold, fast and hot at 1.62 V, and passives against transistors) met every row that they ran, with RMS phase errors of 0.38 to 0.50 deg and smallest carriers of 249 to 310 mV.
@@ -125,39 +126,40 @@ The clear is asserted asynchronously by tm low and released through two flops cl
 | routing DRC, antenna, slew, capacitance and fanout violations | 0 |
 | library recovery time of the cleared flops, slow corner | 0.38 ns |
 
-The timing comes from the kit's OpenROAD flow with a 5 % derate at its slow and fast corners, run by `signoff sim signoff/walkphase.toml flow` on commit c6e3c13. The logic bench and the reset test in Icarus passed in the same way with no failure and no unknown output.
+The timing comes from the kit's OpenROAD flow with a 5 % derate at its slow and fast corners, in the CI run of 5cffac7. The logic bench and the reset test in Icarus passed in the same run with no failure and no unknown output.
 
 ## Noise
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient run. The noise floor of the carrier is therefore an estimate from a .noise analysis of the signal path at the carrier frequency, taken into the model at each corner. It is not a simulated phase noise of the clocked circuit.
 
-| Parameter | tt | slow_cold | fast_hot | Source |
+| Parameter | tt | slow_cold | fast_hot | Unit and source |
 | --- | --- | --- | --- | --- |
-| Noise floor of the model | to be filled from the states bench | to be filled from the states bench | to be filled from the states bench | model |
+| Output noise density at 800 MHz, static circuit at code 8 | 10.4 | 9.6 | 10.5 | nV/sqrt(Hz), .noise |
+| Phase noise in 20 MHz, as used by the model | 0.0087 | 0.0089 | 0.0086 | deg RMS, model |
 
 ## Plots
 
-Each plot is written by doc/plots.py from the run folders of a `signoff run` of the main configuration, and its footnote names the run and the netlists. The plots below come from the final CI run named in their footnotes, with the DAC and the adder from their extracted layouts and the other blocks from their schematics.
+Each plot is written by doc/plots.py from the run folders of a `signoff run` of the main configuration, and its footnote names the run and the netlists. The plots below come from the CI run of 5cffac7, as their footnotes say, with the DAC and the adder from their extracted layouts and the other blocks from their schematics.
 
 ![phase error and amplitude](states_phase.png)
 
-Phase error of each state, with the common offset removed, and carrier amplitude, at tt, slow_cold and fast_hot (states bench, extracted DAC and adder, schematic elsewhere, final CI run).
+Phase error of each state, with the common offset removed, and carrier amplitude, at tt, slow_cold and fast_hot (states bench, extracted DAC and adder, schematic elsewhere, CI run of 5cffac7).
 
 ![test-mode prediction](states_prediction.png)
 
-Phase solved from the frozen DC levels less the phase fitted to the carrier, for each state at the three corners (states bench, extracted DAC and adder, schematic elsewhere, final CI run).
+Phase solved from the frozen DC levels less the phase fitted to the carrier, for each state at the three corners (states bench, extracted DAC and adder, schematic elsewhere, CI run of 5cffac7).
 
 ![phase DNL](dnl.png)
 
-Phase DNL of every step in each of 20 mismatch samples, overlaid per corner (dnl bench, extracted DAC and adder, schematic elsewhere, final CI run).
+Phase DNL of every step in each of 20 mismatch samples, overlaid per corner (dnl bench, extracted DAC and adder, schematic elsewhere, CI run of 5cffac7).
 
 ![settling](settling.png)
 
-Phase less its settled value after the step that settles last in the settling chain, at the three corners, taken from one-cycle fits sliding along the segment (settling bench, extracted DAC and adder, schematic elsewhere, final CI run).
+Phase less its settled value after the step that settles last in the settling chain, at the three corners, taken from one-cycle fits sliding along the segment (settling bench, extracted DAC and adder, schematic elsewhere, CI run of 5cffac7).
 
 ![start-up](startup.png)
 
-Carrier amplitude from four-cycle fits after a 100 ns supply ramp, with the time from which it stays within 10 % of its settled value (startup bench, extracted DAC and adder, schematic elsewhere, final CI run).
+Carrier amplitude from four-cycle fits after a 100 ns supply ramp, with the time from which it stays within 10 % of its settled value (startup bench, extracted DAC and adder, schematic elsewhere, CI run of 5cffac7).
 
 ![DAC layout](dac_layout.png)
 
