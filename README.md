@@ -24,7 +24,7 @@ The test-mode sequencer (rtl/sequencer.sv) sits between the pins and the blocks.
 
 ## Results
 
-The table is the CI run of `bash .ci/run` on a clean clone of commit 5cffac7 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/ and exited 0 after 42.0 minutes. The DAC and the adder were simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with junction areas and estimated wire loads, as the whole circuit in ngspice, with the sequencer's RTL in Icarus. The DAC and adder configurations ended SIGNOFF PASS (DRC, LVS and their own rows). The main configuration ended SIGNOFF OPEN: every locked row was met, and the one open item is the project's own row sequencer_steps at slow_cold, which is listed in signoff/pending. Rows without mismatch unless the row says so.
+The table is the CI run of `bash .ci/run` on a clean clone of commit 5cffac7 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/ and exited 0 after 42.0 minutes. The DAC and the adder were simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with junction areas and estimated wire loads, as the whole circuit in ngspice, with the sequencer's RTL in Icarus. The DAC and adder configurations ended SIGNOFF PASS (DRC, LVS and their own rows). The main configuration ended SIGNOFF OPEN: every locked row was met, and the one open item is the project's own row sequencer_steps at slow_cold, which is listed in signoff/pending. A second CI run on ad68753, which changed only documents, the plots and the reason text in signoff/pending, gave every figure identically and exited 0 after 43.7 minutes. Rows without mismatch unless the row says so.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
