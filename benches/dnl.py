@@ -79,7 +79,7 @@ def deck(corner):
         "walkphase phase dnl",
         corner.includes(),
         ".param lo_delay=0",
-        bench.supply_and_load(vdd, bench.CORE),
+        bench.supply_and_load(vdd),
         *lo,
         *[bench.cmos_source(pin, 0, vdd, code_wave(pin)) for pin in bench.CODE_PINS],
         bench.cmos_source("tm", 0, vdd),

@@ -33,7 +33,7 @@ def state_deck(corner, code, lo_options):
     return "\n".join([
         f"walkphase state {code}",
         corner.includes(),
-        bench.supply_and_load(corner.vdd, bench.CORE),
+        bench.supply_and_load(corner.vdd),
         bench.lo_source(**lo_options),
         *sources,
         bench.divider_nodeset(0, corner.vdd),
@@ -75,7 +75,7 @@ def frozen_deck(corner, state):
     lines = [
         f"walkphase frozen state {state}",
         corner.includes(),
-        bench.supply_and_load(corner.vdd, bench.CORE),
+        bench.supply_and_load(corner.vdd),
         bench.lo_source(),
         *[bench.cmos_source(pin, 0, corner.vdd) for pin in bench.CODE_PINS],
         bench.cmos_source("tm", 1, corner.vdd),

@@ -78,11 +78,16 @@ def divider_state(data, path, time):
     return state, i_level, q_level
 
 
-def count_missed(label, data, path, edges, codes, advances):
-    """Edges after which the divider did not move by its due advance, one reading per hold."""
+def reading_times(data, edges):
+    """One reading at the end of each hold, before each edge and after the last."""
     readings = np.append(edges, edges[-1] + HOLD) - READ_BEFORE
     if data["time"][-1] < readings[-1]:
         raise BenchError(f"the run stops at {data['time'][-1] * 1e9:.2f} ns, before the last reading")
+    return readings
+
+
+def count_missed(label, data, path, edges, readings, codes, advances):
+    """Edges after which the divider did not move by its due advance."""
     states = [divider_state(data, path, time) for time in readings]
     state, i_level, q_level = states[0]
     print(f"# {label}: start in state {state} (I {i_level:+.3f} V, Q {q_level:+.3f} V), seeded {FIRST_STATE}")
@@ -99,23 +104,23 @@ def count_missed(label, data, path, edges, codes, advances):
 
 def direct(data, vdd):
     edges = check_edges(data, "v(step)", DIRECT_EDGES, vdd)
-    readings = np.append(edges, edges[-1] + HOLD) - READ_BEFORE
+    readings = reading_times(data, edges)
     codes = [code_at(data, DIRECT_CODE_NETS, time, vdd) for time in readings]
     due = [DIRECT_CODES[index // EDGES_PER_CODE] for index in range(DIRECT_EDGES + 1)]
     if codes != due:
         raise BenchError(f"direct codes {codes} where {due} were due")
-    return count_missed("direct", data, DIRECT_DIVIDER, edges, codes, [1] * DIRECT_EDGES)
+    return count_missed("direct", data, DIRECT_DIVIDER, edges, readings, codes, [1] * DIRECT_EDGES)
 
 
 def sequencer(data, vdd):
     edges = check_edges(data, "v(tck)", SEQUENCER_EDGES, vdd, rising_only=True)
-    readings = np.append(edges, edges[-1] + HOLD) - READ_BEFORE
+    readings = reading_times(data, edges)
     codes = [code_at(data, SEQUENCER_CODE_NETS, time, vdd) for time in readings]
     due = [max(index - RELEASE_EDGES, 0) // 4 for index in range(SEQUENCER_EDGES + 1)]
     if codes != due:
         raise BenchError(f"sequencer codes {codes} where {due} were due")
     advances = [0] * RELEASE_EDGES + [1] * SEQUENCER_STEPS
-    return count_missed("sequencer", data, SEQUENCER_DIVIDER, edges, codes, advances)
+    return count_missed("sequencer", data, SEQUENCER_DIVIDER, edges, readings, codes, advances)
 
 
 def main():

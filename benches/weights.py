@@ -18,11 +18,11 @@ def main():
     # the DC weights alone, with an ideal quadrature and adder
     phases = model.state_phases(model.Parameters(weights))
     errors = figures.phase_errors(phases)
-    worst = int(np.argmax(np.abs(errors)))
+    worst, worst_error = figures.worst_state(phases)
     for code in range(figures.STATES):
         print(f"# code {code:2d} weights I {weights[code, 0] * 1e6:8.2f} uA Q {weights[code, 1] * 1e6:8.2f} uA "
               f"error {errors[code]:7.3f} deg")
-    print(f"# worst code {worst} at {errors[worst]:.3f} deg")
+    print(f"# worst code {worst} at {worst_error:.3f} deg")
     print(f"weight_phase_error_deg = {np.sqrt(np.mean(errors ** 2)):.4f}")
 
 

@@ -79,10 +79,6 @@ def code_levels(code):
     return {pin: (code >> (5 - index)) & 1 for index, pin in enumerate(CODE_PINS)}
 
 
-TOP = "xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck out_p out_n vdd 0 walkphase"
-CORE = "xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm step out_p out_n vdd 0 walkphase_core"
-
-
 def supply_lines(vdd):
     """The supply, and the output load of 50 ohm and 0.3 pF per side to vdd."""
     return [
@@ -95,21 +91,24 @@ def supply_lines(vdd):
     ]
 
 
-def supply_and_load(vdd, instance=TOP):
-    """Supply, output load and the circuit: the whole top level, or with CORE the
-    blocks below the sequencer, whose code and step nets the bench then drives."""
-    return "\n".join([*supply_lines(vdd), instance])
+def supply_and_load(vdd):
+    """Supply, output load and the blocks below the sequencer, whose code and step
+    nets the bench then drives."""
+    return "\n".join([
+        *supply_lines(vdd),
+        "xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm step out_p out_n vdd 0 walkphase_core",
+    ])
 
 
-def divider_nodeset(state, vdd, swing=0.5, margin=0.05, path="xdut"):
+def divider_nodeset(state, vdd, swing=0.5, margin=0.05):
     """Seed the divider in one of its four quadrature states (I, Q signs of dcsolve)."""
     sign_i, sign_q = QUADRATURE[state]
     high, low = vdd - margin, vdd - margin - swing
     level = {1: (high, low), -1: (low, high)}
     i_p, i_n = level[sign_i]
     q_p, q_n = level[sign_q]
-    return (f".nodeset v({path}.i_p)={i_p:.3f} v({path}.i_n)={i_n:.3f} "
-            f"v({path}.q_p)={q_p:.3f} v({path}.q_n)={q_n:.3f}")
+    return (f".nodeset v(xdut.i_p)={i_p:.3f} v(xdut.i_n)={i_n:.3f} "
+            f"v(xdut.q_p)={q_p:.3f} v(xdut.q_n)={q_n:.3f}")
 
 
 def transient_totals(folder):

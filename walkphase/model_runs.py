@@ -353,5 +353,5 @@ def describe(parameters, details):
         f"model unit mismatch {parameters.unit_sigma * 100:.2f} % (1 sigma, gm/Id {details['gm_over_id']:.2f} /V)",
         f"model noise {details['density'] * 1e9:.2f} nV/sqrt(Hz) at the output, {parameters.noise_deg:.4f} deg RMS in 20 MHz "
         "(an estimate from .noise of the static circuit)",
-        f"model block runs {details['seconds']:.1f} s of ngspice time",
+        f"model block runs {details['seconds']:.1f} s, summed over the runs as they ran",
     ]

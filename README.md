@@ -87,7 +87,7 @@ The CI run took 42.0 minutes of wall time on 8 cores, within the 60-minute budge
 
 | Bench | tt | slow_cold | fast_hot | Content |
 | --- | --- | --- | --- | --- |
-| states | 15.4 min | 15.7 min | 15.4 min | 64 transients of 10.1 ns, four frozen runs of 64 settles of 2 ns, and the model's block runs (282 to 310 s of ngspice time), in four workers, wall time a corner |
+| states | 15.4 min | 15.7 min | 15.4 min | 64 transients of 10.1 ns, four frozen runs of 64 settles of 2 ns, and the model's block runs (282 to 310 s summed over the runs, each timed as it ran beside the others), in four workers, wall time a corner |
 | dnl | 57 to 92 s a run | | | 20 ns of LO and one frozen transient at the default tolerance, 20 samples a corner |
 | settling | 257 s | 256 s | 259 s | one transient of 200 ns, about 45,000 time points |
 | startup | 919 s | 869 s | 1037 s | one transient of 700 ns, 156,826 time points |
