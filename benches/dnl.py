@@ -7,8 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from walkphase import bench, dcsolve, figures
-from walkphase.carrier import CARRIER, check_half_rate, check_lo_centred
-from walkphase.fit import fit_sine
+from walkphase.carrier import CARRIER, check_lo_centred, quadrature_lag
 from walkphase.rawfile import read_raw
 
 LO_START = 5e-9
@@ -169,14 +168,7 @@ def quadrature_skew(folder):
     i_wave = data["v(xdut.i_p)"] - data["v(xdut.i_n)"]
     q_wave = data["v(xdut.q_p)"] - data["v(xdut.q_n)"]
     check_lo_centred(time, lo, LO_START, LO_STOP)
-    check_half_rate(time, lo, i_wave, LO_START, LO_STOP)
-    check_half_rate(time, lo, q_wave, LO_START, LO_STOP)
-
-    _, i_phase, _ = fit_sine(time, i_wave, CARRIER, LO_START, LO_CYCLES)
-    _, q_phase, _ = fit_sine(time, q_wave, CARRIER, LO_START, LO_CYCLES)
-    lag = float(figures.wrap(i_phase - q_phase))
-    if abs(lag - 90) > 45:
-        raise bench.SimulationError(f"Q lags I by {lag:.2f} deg")
+    lag, _, _ = quadrature_lag(time, lo, i_wave, q_wave, LO_START, LO_CYCLES)
     return lag - 90
 
 

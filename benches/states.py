@@ -22,16 +22,28 @@ SIGNALS = ["v(lo_p)", "v(lo_n)", "v(xdut.i_p)", "v(xdut.i_n)", "v(out_p)", "v(ou
 STEP_LEVEL = {0: 1, 1: 0, 2: 1, 3: 0}
 
 
+# codes run in one ngspice session each, because loading and expanding the
+# netlist took 7 s of the 17 s that one state took alone (tt, five cells drawn)
+BATCH = 8
+
+# largest time step of the state runs. Against 5 ps, 10 ps moved every state's
+# phase by the same 0.28 deg, which the figures remove, with 0.004 deg of spread
+# between states and half the CPU time (eight states at tt outside signoff, record
+# of design failures)
+STEP = 10e-12
+
+
 # the blocks below the sequencer, because the co-simulated sequencer gives code 0
 # at the operating point, and the adder's common mode then needs more than the
-# settling time to reach its static value
-def state_deck(corner, code, lo_options):
-    sources = [bench.cmos_source(pin, level, corner.vdd) for pin, level in bench.code_levels(code).items()]
+# settling time to reach its static value. Each code's run starts from its own
+# operating point, as in a deck of its own.
+def states_deck(corner, codes, lo_options):
+    sources = [bench.cmos_source(pin, level, corner.vdd) for pin, level in bench.code_levels(codes[0]).items()]
     sources.append(bench.cmos_source("tm", 0, corner.vdd))
     sources.append(bench.cmos_source("step", 0, corner.vdd))
     saved = " ".join(SIGNALS)
-    return "\n".join([
-        f"walkphase state {code}",
+    lines = [
+        f"walkphase states {' '.join(str(code) for code in codes)}",
         corner.includes(),
         bench.supply_and_load(corner.vdd),
         bench.lo_source(**lo_options),
@@ -41,17 +53,30 @@ def state_deck(corner, code, lo_options):
         ".control",
         "set num_threads=1",
         f"save {saved}",
-        f"tran 5p {STOP * 1.01:.4e} 0 5p",
-        f"write state{code}.raw {saved}",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]
+    for code in codes:
+        for pin, level in bench.code_levels(code).items():
+            lines.append(f"alter v{pin} dc={corner.vdd * level}")
+        lines += [
+            f"tran {STEP:.0e} {STOP * 1.01:.4e} 0 {STEP:.0e}",
+            f"write state{code}.raw {saved}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_states(corner, folder, codes, lo_options):
+    codes = list(codes)
+    bench.run(states_deck(corner, codes, lo_options), folder, f"states{codes[0]}")
+    return [read_state(corner, folder, code) for code in codes]
 
 
 def measure_state(corner, folder, code, lo_options):
-    bench.run(state_deck(corner, code, lo_options), folder, f"state{code}")
+    return measure_states(corner, folder, [code], lo_options)[0]
+
+
+def read_state(corner, folder, code):
     data = read_raw(folder / f"state{code}.raw")
     time = data["time"]
     lo = data["v(lo_p)"] - data["v(lo_n)"]
@@ -135,10 +160,11 @@ def main():
     with ThreadPoolExecutor(max_workers=workers) as pool:
         model_started = model_runs.begin(corner, folder / "model", pool)
         frozen_jobs = [pool.submit(measure_frozen, corner, folder, state) for state in range(4)]
-        state_jobs = [pool.submit(measure_state, corner, folder, code, {}) for code in codes]
+        batches = [codes[start:start + BATCH] for start in range(0, len(codes), BATCH)]
+        state_jobs = [pool.submit(measure_states, corner, folder, batch, {}) for batch in batches]
         parameters, model_details = model_runs.finish(corner, folder / "model", pool, model_started)
         frozen = [job.result() for job in frozen_jobs]
-        results = [job.result() for job in state_jobs]
+        results = [result for job in state_jobs for result in job.result()]
 
     amplitudes = np.array([result[0] for result in results])
     phases = np.array([result[1] for result in results])

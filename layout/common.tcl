@@ -67,6 +67,26 @@ proc bus_spot {net x y} {
     lappend stubs [list $net $x $y]
 }
 
+# the x of each finger's gate pad about the device centre, as {top bottom}: every pad on top, or for
+# short fingers alternately top and bottom, where the generator puts them
+proc gate_pads {nf pitch alternate} {
+    set top_pads {}
+    set bottom_pads {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx [expr {($k - ($nf - 1) / 2.0) * $pitch}]
+        if {!$alternate || $k % 2 == 1} {lappend top_pads $gx}
+        if {$alternate && $k % 2 == 0} {lappend bottom_pads $gx}
+    }
+    return [list $top_pads $bottom_pads]
+}
+
+# a metal1 gate strap at height y over the pads of a device centred at x, out to its gate column
+proc gate_strap {x y pads column} {
+    set xs [concat $pads $column]
+    rect m1 [expr {$x + [tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.16}] \
+        [expr {$x + [tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.16}]
+}
+
 proc mos {generator left bottom w l nf pmos {net_gate ""} {net_drain ""} {net_source ""} {net_body ""}} {
     set finger [expr {$w / double($nf)}]
     set cell [string map {. p} "walkphase_${generator}_${finger}_${l}_${nf}"]
@@ -95,22 +115,12 @@ proc mos {generator left bottom w l nf pmos {net_gate ""} {net_drain ""} {net_so
     }
 
     # gate straps, top row and for alternating contacts the bottom row
-    set top_pads {}
-    set bottom_pads {}
-    for {set k 0} {$k < $nf} {incr k} {
-        set gx [expr {($k - ($nf - 1) / 2.0) * $pitch}]
-        if {!$alternate || $k % 2 == 1} {lappend top_pads $gx}
-        if {$alternate && $k % 2 == 0} {lappend bottom_pads $gx}
-    }
+    lassign [gate_pads $nf $pitch $alternate] top_pads bottom_pads
     set strip_y [expr {$pad_y + 0.045}]
-    set xs [concat $top_pads $column_gate]
-    rect m1 [expr {$x + [tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$yc + $strip_y - 0.16}] \
-        [expr {$x + [tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$yc + $strip_y + 0.16}]
+    gate_strap $x [expr {$yc + $strip_y}] $top_pads $column_gate
     spot $net_gate [expr {$x + $column_gate}] [expr {$yc + $strip_y}]
     if {$alternate} {
-        set xs [concat $bottom_pads $column_gate]
-        rect m1 [expr {$x + [tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$yc - $strip_y - 0.16}] \
-            [expr {$x + [tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$yc - $strip_y + 0.16}]
+        gate_strap $x [expr {$yc - $strip_y}] $bottom_pads $column_gate
         spot $net_gate [expr {$x + $column_gate}] [expr {$yc - $strip_y}]
     } elseif {$nf == 1} {
         # the lone bottom contact is below the metal1 minimum area
@@ -160,14 +170,20 @@ proc end_spot {net x_end x y} {
     spot $net $x $y
 }
 
-# stubs run down from every spot to the net's track
+# stubs run down from every spot to the net's track: places the tracks below channel_top, draws the
+# stubs down to them and the tracks, and returns the channel's bottom
 proc route {channel_top} {
     global stubs tracks track_width extent
     set extent [dict create]
     set y $channel_top
     foreach net [dict keys $tracks] {
         set width [dict get $track_width $net]
-        set y [expr {$y - 0.4 - $width / 2.0}]
+        # a script may ask for more than the least spacing above a track
+        set space 0.4
+        if {[info exists ::track_space] && [dict exists $::track_space $net]} {
+            set space [dict get $::track_space $net]
+        }
+        set y [expr {$y - $space - $width / 2.0}]
         dict set tracks $net $y
         set y [expr {$y - $width / 2.0}]
     }
@@ -188,12 +204,19 @@ proc route {channel_top} {
     }
 
     foreach stub $stubs {
-        lassign $stub net x y
+        lassign $stub net x stub_y
         set ty [dict get $tracks $net]
-        rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$ty - 0.2}]
+        rect m3 [expr {$x - 0.2}] $stub_y [expr {$x + 0.2}] [expr {$ty - 0.2}]
         square via2 $x $ty 0.28
         dict lappend extent $net $x
     }
+    draw_tracks
+    return $y
+}
+
+# each channel track in metal2, over the span of its landings
+proc draw_tracks {} {
+    global tracks track_width extent
     foreach net [dict keys $tracks] {
         set ty [dict get $tracks $net]
         set half [expr {[dict get $track_width $net] / 2.0}]
@@ -201,7 +224,6 @@ proc route {channel_top} {
         rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - $half}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $half}]
     }
-    return $y
 }
 
 proc port_labels {ports} {

@@ -13,11 +13,11 @@ set sizes {
     XM01 {w 4 l 0.5 nf 1}
     XM11 {w 16 l 0.15 nf 4}  XM12 {w 16 l 0.15 nf 4}
     XM13 {w 16 l 0.15 nf 4}  XM14 {w 16 l 0.15 nf 4}
-    XM15 {w 20 l 0.15 nf 4}  XM16 {w 20 l 0.15 nf 4}
+    XM15 {w 32 l 0.15 nf 4}  XM16 {w 32 l 0.15 nf 4}
     XM17 {w 160 l 0.5 nf 40}
     XM21 {w 16 l 0.15 nf 4}  XM22 {w 16 l 0.15 nf 4}
     XM23 {w 16 l 0.15 nf 4}  XM24 {w 16 l 0.15 nf 4}
-    XM25 {w 20 l 0.15 nf 4}  XM26 {w 20 l 0.15 nf 4}
+    XM25 {w 32 l 0.15 nf 4}  XM26 {w 32 l 0.15 nf 4}
     XM27 {w 160 l 0.5 nf 40}
 }
 set load_size {w 6 l 4.44}
@@ -55,6 +55,10 @@ set rows [dict create \
 # (the output driver's script gives the kit's electromigration figures). Every coupling into the
 # clocks or ibias skews the quadrature, so vdd lies between the outputs and the clocks, ibias is
 # kept beside vss, and a vss shield on the axis gives clk_p the neighbour that vdd gives clk_n.
+# clk_p lies 2 um below clk_n: at the least spacing the two tracks coupled 22 fF, which counts
+# twice against the clock's differential edge and slowed it, so each offset of the clock path
+# gave more skew than on the schematic
+set track_space {clk_p 2.0}
 set channel_order {
     divider_latch1 {ibias 0.4 vss 1.4 l1_tail 1.0 l1_track 0.8 l1_hold 0.8
         q_n 0.4 q_p 0.4 i_n 0.5 i_p 0.5 vdd 1.4 clk_n 0.4 clk_p 0.4}
@@ -140,19 +144,22 @@ proc draw_latch {cell} {
         dict set tracks $net 0
         dict set track_width $net $width
     }
-    # route's return value is the last stub's height, not the channel's bottom
-    route -1.0
-    set bottom 0.0
-    dict for {net ty} $tracks {
-        set bottom [expr {min($bottom, $ty - [dict get $track_width $net] / 2.0)}]
-    }
+    set bottom [route -1.0]
 
-    # the outputs' tracks all span the same length, and so do the clocks'
+    # the outputs' tracks all span the same length, to the row's end, and so do the clocks',
+    # which end at the last clock device: a clock track run on to the row's end added wire
+    # capacitance that slows the clock edge
     set left [expr {$column - 0.3}]
-    foreach net [concat $::outputs $::clocks] {
+    set clock_end [tcl::mathfunc::max {*}[concat {*}[lmap net $::clocks {dict get $extent $net}]]]
+    foreach net $::outputs {
         set ty [dict get $tracks $net]
         set half [expr {[dict get $track_width $net] / 2.0}]
         rect m2 $left [expr {$ty - $half}] [expr {$row_end + 0.5}] [expr {$ty + $half}]
+    }
+    foreach net $::clocks {
+        set ty [dict get $tracks $net]
+        set half [expr {[dict get $track_width $net] / 2.0}]
+        rect m2 $left [expr {$ty - $half}] [expr {$clock_end + 0.3}] [expr {$ty + $half}]
     }
 
     # a second via2 cut where a stub meets a wide track

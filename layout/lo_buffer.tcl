@@ -14,10 +14,10 @@ set lower_gap 1.5
 
 # sizes, each device once; the pairs and the tail are drawn in two pieces
 set size [dict create \
-    XM11 {w 20 l 0.15 nf 4} XM12 {w 20 l 0.15 nf 4} \
+    XM11 {w 32 l 0.15 nf 8} XM12 {w 32 l 0.15 nf 8} \
     XM13 {w 20 l 0.15 nf 4} XM14 {w 20 l 0.15 nf 4} \
     XM5 {w 40 l 0.15 nf 8} XM7 {w 40 l 0.15 nf 8} \
-    XM9 {w 192 l 0.5 nf 48} XM2 {w 4 l 0.5 nf 1} \
+    XM9 {w 256 l 0.5 nf 64} XM2 {w 4 l 0.5 nf 1} \
     XM1 {w 20 l 0.15 nf 4} \
     XM3 {w 2 l 0.15 nf 1} XM4 {w 1 l 0.15 nf 1} \
     XM15 {w 2 l 0.15 nf 1} XM16 {w 1 l 0.15 nf 1} \
@@ -26,16 +26,16 @@ set size [dict create \
     XM25 {w 4 l 0.15 nf 1} XM26 {w 4 l 0.15 nf 1} XM27 {w 20 l 0.5 nf 5} XM8 {w 4 l 0.15 nf 1} \
     XM28 {w 8 l 0.15 nf 1} XM29 {w 1 l 0.15 nf 1} XM30 {w 1 l 0.15 nf 1} \
     XR1 {w 12 l 0.68} XR2 {w 12 l 0.68} XR3 {w 1 l 29.6} XR4 {w 1 l 49.08} XR5 {w 1 l 10.13} \
-    XR6 {w 2 l 12.19} XR7 {w 12 l 8.3} XR8 {w 12 l 8.3} XR9 {w 6 l 1.14} \
+    XR6 {w 2 l 12.19} XR7 {w 12 l 6.3} XR8 {w 12 l 6.3} XR9 {w 8 l 1.14} \
     XR10 {w 1 l 12} XR11 {w 1 l 12}]
 
 # electromigration limits, as cited in the output driver's script (SKY130 standard-cell technology LEF,
 # DC average at Tj 90 C): 2.8 mA/um on met1 and met2, 6.8 mA/um on met3, 0.29 mA a via1 cut and 0.48 mA a
-# via2 cut. The pairs, loads and tail carry 2.4 mA and the follower 0.3 mA, so the wide tracks and stubs
-# below stay under half the limit, and every heavy band lands on several via2 cuts.
+# via2 cut. The tail and top carry 3.2 mA, each load and pair half of it, and the follower 0.3 mA, so
+# the wide tracks and stubs below stay under half the limit, and every heavy band lands on several via2 cuts.
 foreach {net width} {
-    lo_p 0.6 lo_n 0.6 clk_n 1.2 clk_p 1.2 top 1.2 ct 0.6 vdd 1.5 test_p 0.4 test_n 0.4
-    tail_lo 1.0 tail_test 1.0 vss 2.0 tail 1.2 ibias 0.4 tm 0.4 tmb 0.4 step 0.4 step_inv 0.4
+    lo_p 0.6 lo_n 0.6 clk_n 1.2 clk_p 1.2 top 2.2 ct 0.6 vdd 2.4 test_p 0.4 test_n 0.4
+    tail_lo 1.2 tail_test 1.2 vss 2.4 tail 2.2 ibias 0.4 tm 0.4 tmb 0.4 step 0.4 step_inv 0.4
     on_mid 0.4 off_mid 0.4 step_on 0.4 step_off 0.4 pre_tail 0.4 pre_source 0.4 pre_top 0.4
     ref 0.4 vg 0.4
 } {
@@ -99,19 +99,10 @@ proc banded {generator center bottom parameters net_gate net_drain net_source st
     set column_gate -0.72
 
     # gate straps
-    set top_pads {}
-    set bottom_pads {}
-    for {set k 0} {$k < $nf} {incr k} {
-        set gx [expr {($k - ($nf - 1) / 2.0) * $pitch}]
-        if {!$alternate || $k % 2 == 1} {lappend top_pads $gx}
-        if {$alternate && $k % 2 == 0} {lappend bottom_pads $gx}
-    }
-    foreach pads [list $top_pads $bottom_pads] sign {1 -1} {
+    foreach pads [gate_pads $nf $pitch $alternate] sign {1 -1} {
         if {$pads eq ""} continue
         set y [expr {$yc + $sign * $strip_y}]
-        set xs [concat $pads $column_gate]
-        rect m1 [expr {$x + [tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.16}] \
-            [expr {$x + [tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.16}]
+        gate_strap $x $y $pads $column_gate
         spot $net_gate [expr {$x + $column_gate}] $y
     }
 
@@ -263,13 +254,7 @@ proc channel {channel_top} {
     dict set extent clk_p $clocks
     dict set extent clk_n $clocks
 
-    foreach net [dict keys $tracks] {
-        set ty [dict get $tracks $net]
-        set half [expr {[dict get $track_width $net] / 2.0}]
-        set xs [dict get $extent $net]
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - $half}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $half}]
-    }
+    draw_tracks
     return $y
 }
 

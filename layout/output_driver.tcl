@@ -94,19 +94,10 @@ proc piece {generator size xc yc gate drain source plates} {
     if {$nf == 1} {set column 0.0} else {set column -0.72}
 
     # gate straps
-    set top_pads {}
-    set bottom_pads {}
-    for {set k 0} {$k < $nf} {incr k} {
-        set gx [expr {($k - ($nf - 1) / 2.0) * $pitch}]
-        if {!$alternate || $k % 2 == 1} {lappend top_pads $gx}
-        if {$alternate && $k % 2 == 0} {lappend bottom_pads $gx}
-    }
-    foreach pads [list $top_pads $bottom_pads] sign {1 -1} {
+    foreach pads [gate_pads $nf $pitch $alternate] sign {1 -1} {
         if {$pads eq ""} continue
         set y [expr {$yc + $sign * $strip_y}]
-        set xs [concat $pads $column]
-        rect m1 [expr {$xc + [tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.16}] \
-            [expr {$xc + [tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.16}]
+        gate_strap $xc $y $pads $column
         if {$gate ne ""} {
             spot $gate [expr {$xc + $column}] $y
             lappend ::gate_spots [list $gate [expr {$xc + $column}] $y]

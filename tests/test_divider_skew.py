@@ -46,7 +46,7 @@ def test_a_skew_either_way_is_a_magnitude(tmp_path):
 
 
 def test_q_leading_i_fails(tmp_path):
-    with pytest.raises(divider_skew.BenchError):
+    with pytest.raises(divider_skew.QuadratureError):
         divider_skew.skew(record(tmp_path, -90))
 
 

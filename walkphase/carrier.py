@@ -69,3 +69,21 @@ def carrier_phase(time, lo, divider, out, start, cycles):
 
 
 __all__ = ["FitError", "LockError", "carrier_phase", "check_half_rate", "check_lo_centred", "fitted_phase", "lo_mean"]
+
+
+class QuadratureError(Exception):
+    pass
+
+
+def quadrature_lag(time, clock, i_wave, q_wave, start, cycles):
+    """Q's lag behind I in deg and the two amplitudes, from a sine fit of each over
+    whole carrier cycles, once both are checked to divide the clock by two."""
+    stop = start + cycles / CARRIER
+    check_half_rate(time, clock, i_wave, start, stop)
+    check_half_rate(time, clock, q_wave, start, stop)
+    i_amplitude, i_phase, _ = fit_sine(time, i_wave, CARRIER, start, cycles)
+    q_amplitude, q_phase, _ = fit_sine(time, q_wave, CARRIER, start, cycles)
+    lag = float(wrap(i_phase - q_phase))
+    if abs(lag - 90) > 45:
+        raise QuadratureError(f"Q lags I by {lag:.2f} deg")
+    return lag, i_amplitude, q_amplitude

@@ -53,13 +53,13 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l24 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l25 sig_type=std_logic lab=l1_hold}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {hold pair} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M15 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M15 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l27 sig_type=std_logic lab=l1_track}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l28 sig_type=std_logic lab=clk_p}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l29 sig_type=std_logic lab=l1_tail}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {clock pair, full switch at 0.4 V} 2140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M16 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {clock pair, full switch at 0.4 V, 32 um because its offset moves the clock edge} 2140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M16 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l31 sig_type=std_logic lab=l1_hold}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l32 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l33 sig_type=std_logic lab=l1_tail}
@@ -105,13 +105,13 @@ C {devices/lab_pin.sym} 2080 300 0 0 {name=l58 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 2120 330 0 0 {name=l59 sig_type=std_logic lab=l2_hold}
 C {devices/lab_pin.sym} 2120 300 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {hold pair} 2140 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M25 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M25 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l61 sig_type=std_logic lab=l2_track}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l62 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l63 sig_type=std_logic lab=l2_tail}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {clock pair, full switch at 0.4 V} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=M26 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {clock pair, full switch at 0.4 V, 32 um because its offset moves the clock edge} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=M26 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l65 sig_type=std_logic lab=l2_hold}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l66 sig_type=std_logic lab=clk_p}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l67 sig_type=std_logic lab=l2_tail}

@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l35 sig_type=std_logic lab=tail_lo}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l36 sig_type=std_logic lab=tmb}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {steering switch, LO pair with tm=0, 45 mV at 2.4 mA at slow_cold} 640 340 0 0 0.2 0.2 {}
+T {steering switch, LO pair with tm=0, about 60 mV at 3.2 mA at slow_cold} 640 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M7 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l43 sig_type=std_logic lab=tail_test}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l44 sig_type=std_logic lab=tm}
@@ -85,19 +85,19 @@ C {devices/lab_pin.sym} 1480 300 0 0 {name=l48 sig_type=std_logic lab=tm}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l49 sig_type=std_logic lab=pre_source}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {predriver switch, no current with tm=0} 1540 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M9 L=0.5 W=192 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M9 L=0.5 W=256 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l51 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l52 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {tail 48x diode, 2.4 mA, gate held in both modes} 1840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M11 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {tail 64x diode, 3.2 mA for a faster clock edge, gate held in both modes} 1840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M11 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l59 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l60 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l61 sig_type=std_logic lab=tail_lo}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {LO pair, lvt for headroom} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=M12 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {LO pair, lvt for headroom, 32 um because its offset moves the clock edge} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=M12 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l63 sig_type=std_logic lab=clk_p}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l64 sig_type=std_logic lab=lo_n}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l65 sig_type=std_logic lab=tail_lo}
@@ -108,28 +108,28 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l67 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l68 sig_type=std_logic lab=test_p}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l69 sig_type=std_logic lab=tail_test}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {test pair, as LO pair} 640 640 0 0 0.2 0.2 {}
+T {test pair, 20 um, its 1 V drive switches it fully} 640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 600 0 0 {name=M14 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l71 sig_type=std_logic lab=clk_p}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l72 sig_type=std_logic lab=test_n}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l73 sig_type=std_logic lab=tail_test}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {test pair, matched} 940 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R7 W=12 L=8.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R7 W=12 L=6.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l75 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l76 sig_type=std_logic lab=clk_p}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {about 260 ohm, 0.6 V swing, 12 um wide because load mismatch sets the duty cycle} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=R8 W=12 L=8.3 model=res_high_po spiceprefix=X mult=1}
+T {about 205 ohm, 0.65 V swing at 3.2 mA, 12 um wide because load mismatch sets the duty cycle} 1240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=R8 W=12 L=6.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 570 0 0 {name=l78 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1500 630 0 0 {name=l79 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {matched load} 1540 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R9 W=6 L=1.14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R9 W=8 L=1.14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 630 0 0 {name=l82 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {about 125 ohm, drops clk CM to 1.2 V} 1840 640 0 0 0.2 0.2 {}
+T {about 98 ohm, drops clk CM to 1.2 V at 3.2 mA} 1840 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l86 sig_type=std_logic lab=step}

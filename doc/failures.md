@@ -91,3 +91,20 @@ The first drawn divider gave 0.34 to 0.48 deg of skew extracted against at most 
 ## Merged and unmerged extractions
 
 Magic writes every finger as its own device and renames every device. The dnl bench reads two delvto values by their schematic names to check that its reset drew no new mismatch, so an unmerged extraction of the divider stops it with "no such device". The merge keeps each schematic device's name. Without mismatch, dnl at tt gave 0.1088 deg of skew and 0.0232 LSB on the merged netlist against 0.1412 deg and 0.0238 LSB on the unmerged one (runs outside signoff on 8f592a3, the unmerged one with the name check left out). The figures differ because the kit's delvto carries narrow-width terms in the device's w, which is a finger's width in the unmerged netlist and the total width in the schematic and in the merged one. The merged netlist follows the schematic's convention, and the difference of 0.03 deg is recorded, not removed. With mismatch the two netlists draw differently, one draw per finger against one per device, so a sample cannot give the same figures on both. State 5 at tt took 16.1 s of ngspice time merged and 41.2 s unmerged, with the same phase within 0.004 deg.
+
+## Quadrature skew with mismatch on the extracted cells
+
+With the LO buffer and the divider extracted, the worst of 20 samples was 0.97, 1.01 and 1.12 deg at tt, slow_cold and fast_hot (CI run of 8f592a3), against 0.47, 0.59 and 0.60 deg on their schematics with the same sizes. The sensitivity run of `make skew-split` at tt, on both netlists (runs outside CI on 8afa3a6), showed why: the hold and track pairs gave the same skew per offset on both, but the LO pair gave 0.21 deg sigma extracted against 0.12 on the schematic, and each of the divider's clock pairs 0.24 against 0.14. The extracted clock lines carried about 45 fF of wiring in the LO buffer and 75 fF in the divider, 22 fF of it between clk_p and clk_n, which counts twice against a differential edge, so the clock edge was slower than on the schematic and each offset of the clock path moved it further. This was the third attempt on the row, after the larger pairs and the wider loads above. Its steps, each measured by the same sensitivity run at tt (sigma of the LO pair, sigma of one clock pair):
+- The divider's clock tracks now end at the last clock device rather than at the row's end, and clk_p lies 2 um from clk_n: 50 fF per line with 5 fF between them, and 0.186 and 0.210 deg.
+- Smaller clock pairs (W 12) gave 0.195 and 0.322 deg and were not kept: the offset grew faster than the load fell.
+- Clock pairs of W 32 at L 0.15 (four fingers of 8 um): 0.198 and 0.147 deg.
+- With them, an LO pair of W 32 and the LO buffer's tail raised from 2.4 to 3.2 mA at the same swing (loads W 12 L 6.3, about 205 ohm, and the common resistor W 8 L 1.14, about 98 ohm): 0.118 and 0.116 deg. This is the change kept. It costs about 1.3 mW at tt (43.2 mW in the states run at tt).
+The LO pair is drawn with eight fingers of 4 um, because the first drawing with four fingers of 8 um failed the via1 enclosure rules of its drawn bands. Over 20 samples the worst skew is now 0.757, 0.896 and 0.783 deg at tt, slow_cold and fast_hot, with one sample over 0.75 deg at each corner (sample 15 every time), and phase_dnl at most 0.139 LSB (signoff sim, dnl, 20 samples at each corner, on 8afa3a6 with this change). The row stays unmet and listed, with these as its best figures.
+
+## The model's 16-state pattern after the clock path change
+
+With the clock path of the third skew attempt, model_state_difference_deg rose from 0.2967 to 0.3287 deg at slow_cold (signoff sim, states, slow_cold, on 8afa3a6 with the change) and from 0.17 to 0.2066 deg at tt, over its 0.3 deg limit at slow_cold. A run with the LO buffer's tail kept at 2.4 mA and only the pairs and the divider's tracks changed gave 0.316 deg, so the rise does not come from the current alone. The transistors' RMS phase error fell, from 0.18 to 0.1698 deg at slow_cold. A fit of the difference over the 64 states of that run (a script outside the project, reading the run's block runs and states) shows where the model departs: the component that turns four times over the 64 states (the -4 phi term of the driver's and adder's harmonic blend) is 0.458 deg in the model against 0.141 deg in the transistors, and the one that turns eight times is 0.324 deg against 0.034 deg. The model's driver term, measured with one path alone and with both at 45 deg, moves the phase by 0.79 deg between the two (-3.27 and -4.07 deg), which the whole circuit does not show. The row is listed in signoff/pending until the model's driver term follows the circuit, which is the next issue's work on the driver's AM-PM.
+
+## The states bench's cost
+
+CI's ngspice time was 156 CPU-minutes against a budget of 150, and the states bench took 64 of them. Of the 17 s that one state took at tt, 7 s went to loading and expanding the netlist (ngspice's rusage). The bench now runs eight codes in one ngspice session, each code from its own operating point; eight codes at tt gave the same amplitude, phase, power and common mode to six digits as eight decks of their own, in 86 against 117 CPU-seconds (runs outside signoff on 8afa3a6). The state runs' largest step went from 5 ps to 10 ps: at tt, on eight states, every phase moved by 0.28 deg with a spread of 0.004 deg between states, which the figures remove with the common offset. A whole states run at slow_cold gave the same RMS phase error (0.1698 deg), power and model agreement, an amplitude spread of 0.1594 against 0.1616 dB, a smallest carrier of 265.88 against 265.98 mV, a test-mode prediction of 0.9611 against 0.9562 deg and a state-by-state model difference of 0.3277 against 0.3287 deg, in 650 against 949 CPU-seconds (signoff sim, states, slow_cold, both steps, on 8afa3a6 with the skew change).
