@@ -110,16 +110,9 @@ crossings-duty: extracted
 SPLIT_CORNER ?= fast_hot
 SPLIT_SAMPLES ?= 20
 SPLIT := build/skew_split/$(SPLIT_CORNER)
-skew-split: venv netlists layout merged
+skew-split: venv netlists layout merged benches/skew_split.toml
 	@mkdir -p $(SPLIT)
-	{ cat signoff/walkphase.toml; \
-	  printf '\n[[bench]]\nname = "skew_split"\ncommand = "python3 benches/skew_split.py"\ncell = ["lo_buffer", "divider", "dac", "ref_weighting", "adder", "output_driver"]\n'; \
-	  printf '\n[[bench]]\nname = "skew_sensitivity"\ncommand = "python3 benches/skew_split.py sensitivity"\ncell = ["lo_buffer", "divider", "dac", "ref_weighting", "adder", "output_driver"]\n'; \
-	  for block in lo_buffer divider; do \
-	    printf '\n[[spec]]\nname = "skew_%s_alone"\nfigure = "skew_split.skew_%s_deg"\nmin = -90\nmax = 90\nunit = "deg"\nsamples = 20\n' $$block $$block; \
-	  done; \
-	  printf '\n[[spec]]\nname = "skew_sigma_lo_pair"\nfigure = "skew_sensitivity.sigma_lo_buffer_xm11_deg"\nmax = 90\nunit = "deg"\n'; \
-	} > $(SPLIT)/walkphase.toml
+	cat signoff/walkphase.toml benches/skew_split.toml > $(SPLIT)/walkphase.toml
 	$(SIGNOFF) sim -j 3 $(SPLIT)/walkphase.toml skew_split --corner $(SPLIT_CORNER) \
 	  --samples $(SPLIT_SAMPLES) --out $(SPLIT)/samples | tee $(SPLIT)/samples.log
 	$(SIGNOFF) sim -j 1 $(SPLIT)/walkphase.toml skew_sensitivity --corner $(SPLIT_CORNER) \

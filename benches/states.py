@@ -181,6 +181,10 @@ def main():
         print(f"# state {code:2d} phase {phases[code]:8.3f} error {errors[code]:7.3f} "
               f"amplitude {amplitudes[code] * 1e3:7.2f} mV dc {prediction[code]:7.3f} "
               f"adder cm {adder_common[code]:.4f} V")
+    symmetric, antisymmetric, left = figures.pattern_parts(errors)
+    print(f"# error pattern over the half turn: {symmetric:.3f} deg RMS symmetric between states k and 31 - k "
+          f"(the harmonic turn, the driver's AM-PM), {antisymmetric:.3f} deg antisymmetric (within reach of "
+          f"the weights), {left:.3f} deg left between the two half turns")
     worst, worst_error = figures.worst_state(phases)
     print(f"# worst state {worst} at {worst_error:.3f} deg")
     print(f"# operating points checked in their divider state: {4 * len(codes)}")

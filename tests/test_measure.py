@@ -230,3 +230,16 @@ def test_a_divider_off_half_rate_fails():
     free_running = np.cos(2 * np.pi * 0.93 * CARRIER * time)
     with pytest.raises(LockError):
         carrier_phase(time, lo, free_running, out, 2 / CARRIER, 4)
+
+
+def test_pattern_parts_split_a_symmetric_and_an_antisymmetric_pattern():
+    from walkphase.figures import pattern_parts
+    k = np.arange(64)
+    # a harmonic turn of 0.3 deg: its phase at state k and 31 - k is the same
+    symmetric = 0.3 * np.cos(np.radians(4 * 5.625 * (k - 15.5)))
+    # a weight error of 0.1 deg that changes sign across the diagonal
+    antisymmetric = 0.1 * np.sin(np.radians(2 * 5.625 * (k - 15.5)))
+    parts = pattern_parts(symmetric + antisymmetric)
+    assert parts[0] == pytest.approx(0.3 / np.sqrt(2), abs=1e-9)
+    assert parts[1] == pytest.approx(0.1 / np.sqrt(2), abs=1e-9)
+    assert parts[2] == pytest.approx(0.0, abs=1e-9)

@@ -60,3 +60,28 @@ def prediction_errors(predicted, measured):
     difference = wrap(np.asarray(predicted, dtype=float) - np.asarray(measured, dtype=float))
     offset = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(difference)))))
     return wrap(difference - offset)
+
+
+def pattern_parts(errors):
+    """RMS of the phase error's parts over half the states, in deg.
+
+    The error repeats over each half turn, so the two halves are averaged first.
+    Within the half turn, states k and 31 - k lie mirrored about the diagonal
+    between I and Q. The part symmetric between them follows the harmonic turn
+    of the sum, the driver's AM-PM, which no change of the weights reaches; the
+    antisymmetric part, a weight that is too large on one side of the diagonal
+    and too small on the other, a change of the weights can reach. Returns the
+    symmetric part, the antisymmetric part and what the folding leaves.
+    """
+    errors = np.asarray(errors, dtype=float)
+    half = STATES // 2
+    folded = (errors[:half] + errors[half:]) / 2
+    mirrored = folded[::-1]
+    symmetric = (folded + mirrored) / 2
+    antisymmetric = (folded - mirrored) / 2
+    left = errors - np.tile(folded, 2)
+
+    def rms(values):
+        return float(np.sqrt(np.mean(values ** 2)))
+
+    return rms(symmetric), rms(antisymmetric), rms(left)
