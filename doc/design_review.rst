@@ -170,7 +170,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - With mismatch the quadrature skew reached 0.74, 0.75 and 1.41 deg at tt, slow_cold and fast_hot, which alone is about 0.5 deg RMS of phase error.
      - dnl prints each sample's skew with a row of at most 0.75 deg. The split by block found the load resistors of the LO buffer and the divider dominant, and both were widened at the same resistance.
-     - Open. On the schematics the worst of 20 samples was 0.47, 0.59 and 0.60 deg (signoff sim, dnl, on a clone of 2ba2fb1 with the resistor change), and on the extracted LO buffer and divider 0.97, 1.01 and 1.12 deg (CI run of 8f592a3), listed in signoff/pending.
+     - Open after three recorded attempts. On the schematics the worst of 20 samples was 0.47, 0.59 and 0.60 deg (signoff sim, dnl, on a clone of 2ba2fb1 with the resistor change), and on the extracted LO buffer and divider 0.97, 1.01 and 1.12 deg (CI run of 8f592a3). The sensitivity run of make skew-split found the extracted clock lines slowing the clock edge; with shorter, spaced divider clock tracks, clock and LO pairs of W 32 and 3.2 mA in the LO buffer it is 0.757, 0.896 and 0.783 deg, one sample over at each corner (CI run of 64e5b0c), listed in signoff/pending with those figures.
    * - R33
      - serious
      - Every row was marked met on the schematic while the LO buffer, divider, ref_weighting and driver had no layout.
@@ -180,7 +180,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - moderate
      - The phase error is a 16-state pattern from the driver's AM-PM, which the test-mode prediction cannot see.
      - Taken out at its source in the next work.
-     - Open. The RMS phase error was 0.13, 0.18 and 0.20 deg in the CI run of 8f592a3, with the driver drawn, against the goal of 0.3 deg. No row is built yet.
+     - Open. The RMS phase error was 0.14, 0.17 and 0.20 deg in the CI run of 64e5b0c, with the driver drawn, against the goal of 0.3 deg. The states bench now prints the pattern's symmetric part between states k and 31 - k, the driver's AM-PM, at 0.071, 0.097 and 0.115 deg RMS, and its antisymmetric part at 0.118, 0.139 and 0.156 deg (same run). No row is built yet.
    * - R35
      - minor
      - `make` ran the benches with whatever python3 the machine had.
@@ -190,9 +190,9 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - The model's state-by-state difference was printed only as a comment.
      - states prints model_state_difference_deg with the row model_state_agreement, at most 0.3 deg.
-     - Fixed. 0.17, 0.30 (0.2967) and 0.10 deg at tt, slow_cold and fast_hot (CI run of 8f592a3).
+     - Open. 0.17, 0.30 (0.2967) and 0.10 deg at tt, slow_cold and fast_hot (CI run of 8f592a3), then 0.20, 0.33 and 0.08 deg after the clock path change of R32 (CI run of 64e5b0c), missed at slow_cold and listed in signoff/pending: the model's harmonic term gives a 16-state pattern of 0.46 deg where the transistors show 0.14 deg (record of design failures).
    * - R40
      - serious
      - Magic's extraction writes every finger as a device, so the top level would reach about 1,280 transistors and CI would pass 60 minutes.
      - walkphase/merge.py folds each schematic device's fingers into one device with its total W and nf, keeps separate schematic devices and dummies, and is given as each drawn cell's extracted netlist.
-     - Fixed. One state at tt took 16.1 s merged and 41.2 s unmerged with the same phase within 0.004 deg. Without mismatch dnl gave 0.109 deg and 0.0232 LSB merged against 0.141 deg and 0.0238 LSB unmerged, a difference from the kit's narrow-width terms (record of design failures). The CI run of 8f592a3 took 22.9 minutes on 8 cores and 156 CPU-minutes of ngspice, over the budget of 150.
+     - Fixed for the merge, open for the CI budget. One state at tt took 16.1 s merged and 41.2 s unmerged with the same phase within 0.004 deg. Without mismatch dnl gave 0.109 deg and 0.0232 LSB merged against 0.141 deg and 0.0238 LSB unmerged, a difference from the kit's narrow-width terms (record of design failures). The CI run of 8f592a3 took 22.9 minutes on 8 cores and 156 CPU-minutes of ngspice, over the budget of 150. The states bench now runs eight codes to an ngspice session at a 10 ps largest step, which halved its CPU time in runs outside CI with the same figures, but the CI run of 64e5b0c took 28.3 minutes and 207 CPU-minutes in all, with every bench's CPU time about 1.5 times that of the earlier run, so the budget is not shown met.

@@ -86,7 +86,9 @@ def netlist_source(runs):
     sources = set()
     for run in runs:
         text = read_text(run / "cells.spice")
-        blocks = re.findall(r"^\* (\w+)(, extracted by \w+)?\s*$", text, re.M)
+        # signoff names each block once, and an extracted one first with its extractor
+        # ("extracted by magic", or "extracted by the project" for the merged netlists)
+        blocks = re.findall(r"^\* (\w+)(, extracted by [\w ]+)?\s*$", text, re.M)
         if not blocks:
             raise PlotError(f"{run / 'cells.spice'}: no block named")
         extracted = sorted(BLOCK_NAMES.get(name, name) for name, marker in blocks if marker)

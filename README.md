@@ -15,8 +15,8 @@ The test-mode sequencer (rtl/sequencer.sv) sits between the pins and the blocks.
 
 | Drawn cell | Layout | Area |
 | --- | --- | --- |
-| lo_buffer | the termination as one matched pair with the centre tap between its halves, the LO pair and the test pair each split A B B A over its steering switch, the split tail and the matched loads mirrored about the centre, and the test-mode logic in a row of its own | 18,736 um² |
-| divider | the two latches as mirror images about the clock tracks, each a row of a common-centroid tail, symmetric loads and A B B A track, clock and hold pairs between dummies, with a vss shield on the axis and outputs of equal length | 7,275 um² |
+| lo_buffer | the termination as one matched pair with the centre tap between its halves, the LO pair and the test pair each split A B B A over its steering switch, the split tail and the matched loads mirrored about the centre, and the test-mode logic in a row of its own | 21,116 um² |
+| divider | the two latches as mirror images about the clock tracks, each a row of a common-centroid tail, symmetric loads and A B B A track, clock and hold pairs between dummies, with a vss shield on the axis, outputs of equal length, and clock tracks of equal length that end at the last clock device, 2 um apart | 7,743 um² |
 | dac | 3 by 13 point-symmetric unit array (eight reference units, 31 half-LSB units) in a ring of dummies, with the steering switches below | 6,163 um² |
 | adder | each Gilbert quad as a mirrored row of split switches, A1 B2 B1 A2, A2 B1 B2 A1, around a common centroid | 5,768 um² |
 | output_driver | the tails in twelve pieces about one centre over three rows (A B B A, B A A B, A B B A), the pair in eight pieces A B B A A B B A, the degeneration resistor under the pair between mirrored source trunks, and metal sized for the DC current | 8,713 um² |
@@ -35,42 +35,42 @@ Every drawn cell passes DRC and LVS in its own configuration (signoff/CELL.toml)
 
 ## Results
 
-The table is the CI run of `bash .ci/run` on a clean clone of commit 8f592a3 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/. Five of the six leaves were simulated from their merged extractions (Magic, capacitance only): the LO buffer, the divider, the DAC, the adder and the output driver. ref_weighting was simulated from its schematic with junction areas, the nets between blocks kept their estimated loads, and the sequencer ran as its RTL in Icarus, so signoff still labels every row of the main configuration "met on the schematic". The five cell configurations ended SIGNOFF PASS (DRC, LVS and each cell's own row). The main configuration failed one row of the project's own, quadrature_skew_mismatch, which is now listed in signoff/pending, and met every other row. A second run on a clean clone of be91498, which lists that row, gave every figure of values.csv identically, ended SIGNOFF OPEN on the main configuration and exited 0 after 20.9 minutes. Rows without mismatch unless the row says so.
+The table is the CI run of `bash .ci/run` on a clean clone of commit 64e5b0c with an empty HOME, which ran `signoff run` whole on each configuration in signoff/ and exited 0 after 28.3 minutes. Five of the six leaves were simulated from their merged extractions (Magic, capacitance only): the LO buffer, the divider, the DAC, the adder and the output driver. ref_weighting was simulated from its schematic with junction areas, the nets between blocks kept their estimated loads, and the sequencer ran as its RTL in Icarus, so signoff still labels every row of the main configuration "met on the schematic". The five cell configurations ended SIGNOFF PASS (DRC, LVS and each cell's own row). The main configuration ended SIGNOFF OPEN: it met every row of the specification and missed two rows of the project's own, quadrature_skew_mismatch and model_state_agreement (at slow_cold), both listed in signoff/pending, and its three planted faults were caught. Rows without mismatch unless the row says so.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
 | Monotonic steps | 64 | 64 | 64 | 64 | states |
-| RMS phase error, 64 states | at most 3.0 deg | 0.13 deg | 0.18 deg | 0.20 deg | states |
-| Amplitude spread | at most 2.0 dB | 0.17 dB | 0.15 dB | 0.25 dB | states |
-| Smallest carrier, peak differential | at least 200 mV | 295 mV | 265 mV | 300 mV | states |
-| Test-mode DC prediction | within 1.5 deg | 0.33 deg | 0.95 deg | 0.37 deg | states |
-| Power | at most 54 mW at tt | 41.9 mW | | | states |
-| Model against transistors, RMS phase error (model) | within 0.7 deg | 0.04 deg | 0.21 deg | 0.04 deg | states |
-| Model against transistors, state by state, RMS (model) | at most 0.3 deg | 0.17 deg | 0.30 deg | 0.10 deg | states |
-| Phase-only EVM, 64-QAM OFDM (model, stretch) | at most -27 dB | -30.9 dB | -30.8 dB | -30.8 dB | states |
-| Phase DNL, worst of 20 mismatch samples | at most 0.5 LSB | 0.083 LSB | 0.147 LSB | 0.074 LSB | dnl |
-| Quadrature skew, worst of 20 mismatch samples | at most 0.75 deg | 0.97 deg (missed) | 1.01 deg (missed) | 1.12 deg (missed) | dnl |
-| Settling from 8 ns after a step | at most 2.8 deg | 0.023 deg | 0.019 deg | 0.032 deg | settling |
-| Start-up after a 100 ns ramp | at most 500 ns | 99 ns | 127 ns | 48 ns | startup |
+| RMS phase error, 64 states | at most 3.0 deg | 0.14 deg | 0.17 deg | 0.20 deg | states |
+| Amplitude spread | at most 2.0 dB | 0.18 dB | 0.16 dB | 0.25 dB | states |
+| Smallest carrier, peak differential | at least 200 mV | 296 mV | 266 mV | 301 mV | states |
+| Test-mode DC prediction | within 1.5 deg | 0.38 deg | 0.96 deg | 0.33 deg | states |
+| Power | at most 54 mW at tt | 43.2 mW | | | states |
+| Model against transistors, RMS phase error (model) | within 0.7 deg | 0.08 deg | 0.24 deg | 0.01 deg | states |
+| Model against transistors, state by state, RMS (model) | at most 0.3 deg | 0.20 deg | 0.33 deg (missed) | 0.08 deg | states |
+| Phase-only EVM, 64-QAM OFDM (model, stretch) | at most -27 dB | -30.9 dB | -30.7 dB | -30.9 dB | states |
+| Phase DNL, worst of 20 mismatch samples | at most 0.5 LSB | 0.082 LSB | 0.139 LSB | 0.075 LSB | dnl |
+| Quadrature skew, worst of 20 mismatch samples | at most 0.75 deg | 0.757 deg (missed) | 0.896 deg (missed) | 0.783 deg (missed) | dnl |
+| Settling from 8 ns after a step | at most 2.8 deg | 0.025 deg | 0.020 deg | 0.034 deg | settling |
+| Start-up after a 100 ns ramp | at most 500 ns | 99 ns | 127 ns | 49 ns | startup |
 | Divider steps missed in test mode, stepped directly | 0 | 0 | 0 | 0 | steps |
 | Divider moves missed through the sequencer | 0 | 0 | 0, and 0 in 20 mismatch samples | 0 | sequence |
 | Step edges missed through the sequencer, 20 mismatch samples | 0 | | 0 | | sequence |
-| Test clock settled after the rise of tm | at most 30 ns | 4.6 ns | 4.4 ns | 4.9 ns | sequence |
-| Clock back to functional mode after the fall of tm | at most 30 ns | 5.1 ns | 1.9 ns | 5.8 ns | sequence |
+| Test clock settled after the rise of tm | at most 30 ns | 4.9 ns | 4.5 ns | 5.3 ns | sequence |
+| Clock back to functional mode after the fall of tm | at most 30 ns | 5.7 ns | 1.3 ns | 6.7 ns | sequence |
 | DC weights, RMS phase error with ideal quadrature | at most 0.31 deg | 0.044 deg | 0.035 deg | 0.101 deg | weights |
 | Master reference start from zero current | at least 0.9 | 1.000 | 1.000 | 1.000 | bias_start |
 | Logic bench failures and reset-test unknowns | 0 | 0 and 0 | | | logic |
 | Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.844 and 0.155 ns | | | flow |
 | Sequencer routing, antenna, slew, capacitance and fanout violations | 0 | 0 | | | flow |
-| LO buffer duty error (drawn LO buffer alone) | at most 0.1 % | 0.0099 % | 0.0097 % | 0.0088 % | lo_duty |
-| Divider quadrature skew (drawn divider alone) | at most 0.2 deg | 0.065 deg | 0.024 deg | 0.043 deg | divider_skew |
+| LO buffer duty error (drawn LO buffer alone) | at most 0.1 % | 0.0105 % | 0.0102 % | 0.0091 % | lo_duty |
+| Divider quadrature skew (drawn divider alone) | at most 0.2 deg | 0.041 deg | 0.037 deg | 0.031 deg | divider_skew |
 | DAC group weight error (drawn DAC alone) | at most 1 % | 0.12 % | 0.33 % | 0.01 % | dac_dc |
 | Adder switched output (drawn adder alone) | at least 500 mV | 834 mV | 955 mV | 692 mV | adder_dc |
 | Driver gain at 800 MHz into 50 ohm (drawn driver alone) | at least 0.58 dB | | 0.99 dB | | driver_gain |
 
-The specification's rows are the monotonic steps, the RMS phase error, the amplitude spread, the smallest carrier, the test-mode prediction, the power, the model's RMS agreement and EVM, the phase DNL, settling, start-up, and the logic and flow rows. The others are the project's own. The driver's limit is its schematic's gain at slow_cold (0.887 dB) less 0.3 dB. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33) and the movement of the adder's output common mode over the states (5.9, 8.6 and 5.1 mV). The RMS phase error fell from 0.49, 0.38 and 0.58 deg (CI run of 5cffac7) to 0.13, 0.18 and 0.20 deg once the output driver was simulated from its layout. In a states run at tt with only the driver drawn it was already 0.37 deg (signoff sim, states, tt, on e8006ad), and its cause was not studied further.
+The specification's rows are the monotonic steps, the RMS phase error, the amplitude spread, the smallest carrier, the test-mode prediction, the power, the model's RMS agreement and EVM, the phase DNL, settling, start-up, and the logic and flow rows. The others are the project's own. The driver's limit is its schematic's gain at slow_cold (0.887 dB) less 0.3 dB. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33), the movement of the adder's output common mode over the states (5.9, 8.6 and 5.1 mV), and the phase error's pattern over the half turn in two parts: symmetric between states k and 31 - k, the harmonic turn that the driver's AM-PM gives (0.071, 0.097 and 0.115 deg RMS), and antisymmetric, within reach of the weights (0.118, 0.139 and 0.156 deg). The RMS phase error fell from 0.49, 0.38 and 0.58 deg (CI run of 5cffac7) to 0.13, 0.18 and 0.20 deg (CI run of 8f592a3) once the output driver was simulated from its layout, and were 0.14, 0.17 and 0.20 deg after the clock path change (CI run of 64e5b0c). In a states run at tt with only the driver drawn it was already 0.37 deg (signoff sim, states, tt, on e8006ad), and its cause was not studied further.
 
-The quadrature skew with mismatch met its row on the schematics, with the worst of 20 samples at 0.47, 0.59 and 0.60 deg, and misses it on the extracted LO buffer and divider, where the signed skews of the 20 tt samples spread about 2.7 times wider. Each drawn cell alone meets its own row by a wide margin, and the cause of the wider spread is not found yet, so the row is listed in signoff/pending. The record of design failures gives the split of the skew by block and the resistor change that brought the schematic figure under the limit.
+The quadrature skew with mismatch missed its row on the extracted LO buffer and divider in three recorded attempts (record of design failures). The third found that the extracted clock lines slowed the clock edge, so that each offset of the LO pair and the clock pairs moved it further than on the schematic. The divider's clock tracks were shortened and spaced, the clock pairs and the LO pair widened to W 32 and the LO buffer's tail raised from 2.4 to 3.2 mA at the same swing, which costs 1.3 mW and brought the worst of 20 samples from 0.97, 1.01 and 1.12 deg (CI run of 8f592a3) to 0.757, 0.896 and 0.783 deg, one sample over the limit at each corner. The same change moved the model's state-by-state difference at slow_cold from 0.2967 to 0.3277 deg, over its 0.3 deg: the model's harmonic term predicts a 16-state pattern of 0.46 deg where the transistors show 0.14 deg. Both rows are listed in signoff/pending.
 
 ### Model
 
@@ -105,20 +105,21 @@ A duty error of 2 % skews the quadrature, which raises the RMS phase error from 
 
 ### Simulation cost
 
-The CI run of 8f592a3 took 22.9 minutes of wall time on 8 cores and 162 CPU-minutes in all, builds included (from `/usr/bin/time` around `.ci/run`). The ngspice runs of the main configuration took 156 CPU-minutes, over the budget of 150 by 4 %, so a CI machine of 2 cores needs about 80 minutes. Every ngspice run is single-threaded. CPU time of each bench in that run, summed over its corners and samples, from ngspice's own totals, or for the command benches from the CPU time of their ngspice children:
+The CI run of 64e5b0c took 28.3 minutes of wall time on 8 cores and 207 CPU-minutes in all, builds included (from `/usr/bin/time` around `.ci/run`), against 22.9 minutes and 162 CPU-minutes for the run of 8f592a3. The budget of 150 CPU-minutes is not shown met. Every ngspice run is single-threaded. CPU time of each bench in the run of 64e5b0c, summed over its corners and samples, from ngspice's own totals, or for the command benches from the CPU time of their ngspice children, beside the run of 8f592a3:
 
-| Bench | CPU time | Runs | Content |
-| --- | --- | --- | --- |
-| states | 64.2 min | 3 | 64 transients of 10.1 ns, four frozen runs of 64 settles of 2 ns, and the model's block runs, in four workers a corner |
-| dnl | 58.7 min | 60 | 20 ns of LO and one frozen transient, 20 samples a corner |
-| startup | 13.5 min | 3 | one transient of 400 ns at a 10 ps largest step |
-| sequence | 10.4 min | 23 | the whole top level through the sequencer for 363 ns, three corners and 20 samples at slow_cold |
-| settling | 7.4 min | 3 | one transient of 200 ns at a 10 ps largest step |
-| steps | 1.0 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
-| weights, bias_start | 0.9 min | 6 | 64 operating points of the six blocks, and one short transient |
-| logic, flow | about 1 min and 2 core-minutes | 2 | the self-checking bench and reset test in Icarus, and the stock OpenROAD flow on sky130hd |
+| Bench | CPU time, 64e5b0c | CPU time, 8f592a3 | Runs | Content |
+| --- | --- | --- | --- | --- |
+| states | 65.8 min | 64.2 min | 3 | 64 transients of 10.1 ns in eight ngspice sessions of eight codes at a 10 ps largest step, four frozen runs of 64 settles of 2 ns, and the model's block runs, in four workers a corner |
+| dnl | 82.6 min | 58.7 min | 60 | 20 ns of LO and one frozen transient, 20 samples a corner |
+| startup | 21.3 min | 13.5 min | 3 | one transient of 400 ns at a 10 ps largest step |
+| sequence | 16.0 min | 10.4 min | 23 | the whole top level through the sequencer for 363 ns, three corners and 20 samples at slow_cold |
+| settling | 11.6 min | 7.4 min | 3 | one transient of 200 ns at a 10 ps largest step |
+| steps | 1.5 min | 1.0 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
+| weights, bias_start | 1.1 min | 0.9 min | 6 | 64 operating points of the six blocks, and one short transient |
 
-Against the CI run of 59e53b9 (244 CPU-minutes), the cuts were these. The steps bench ran two circuits, the whole top level through the sequencer and the blocks below it stepped directly, for 630 ns in each of its 23 runs. The direct stepping now runs alone at the three corners (steps), and the sequencer's runs, which carry the mismatch samples, run the whole top level alone for 363 ns (sequence). startup ends 300 ns after its ramp, against its 500 ns limit, because its drift check over the last 100 ns fails a start-up that is still moving. startup and settling run at a 10 ps largest step, which gave the same figures as 5 ps at slow_cold (record of design failures). The merged extractions keep each schematic device as one device, beside the drawn dummies. One state at tt took 16.1 s of ngspice time with the drawn cells merged against 41.2 s with every finger a device (runs outside signoff on 8f592a3). The states bench grew from 14.3 CPU-minutes at tt with the driver alone drawn to 21 minutes a corner with five cells drawn, because their extractions add nodes and capacitors.
+The same work costs more CPU time when the machine is full: startup, settling and sequence, whose decks did not change, took 1.5 to 1.6 times as long as in the run of 8f592a3, and one dnl sample took 93 to 118 s in CI against 68 to 81 s with only the dnl samples running on 8 cores. Runs outside CI measured the states bench's two cuts alone. Eight codes to an ngspice session took 86 against 117 CPU-seconds for eight states at tt, because loading and expanding the netlist took 7 of the 17 s of one state. A 10 ps largest step took 650 against 949 CPU-seconds for a whole states run at slow_cold, with the same figures (record of design failures). The CI run still showed the states bench at 65.8 CPU-minutes. The CPU time of a 2-core machine, which runs two jobs at a time, was not measured.
+
+Against the CI run of 59e53b9 (244 CPU-minutes), the earlier cuts were these. The steps bench ran two circuits, the whole top level through the sequencer and the blocks below it stepped directly, for 630 ns in each of its 23 runs. The direct stepping now runs alone at the three corners (steps), and the sequencer's runs, which carry the mismatch samples, run the whole top level alone for 363 ns (sequence). startup ends 300 ns after its ramp, against its 500 ns limit, because its drift check over the last 100 ns fails a start-up that is still moving. startup and settling run at a 10 ps largest step, which gave the same figures as 5 ps at slow_cold (record of design failures). The merged extractions keep each schematic device as one device, beside the drawn dummies. One state at tt took 16.1 s of ngspice time with the drawn cells merged against 41.2 s with every finger a device (runs outside signoff on 8f592a3).
 
 ## Layout of the repository
 

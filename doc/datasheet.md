@@ -42,24 +42,25 @@ Every characteristic below was simulated with a 0.5 V LO of 50 % duty cycle, 50 
 
 ## Electrical characteristics
 
-The figures are the CI run of `bash .ci/run` on a clean clone of commit 8f592a3, which ran `signoff run` whole. The LO buffer, the divider, the DAC, the adder and the output driver were simulated from their extracted layouts (Magic, capacitance only, each schematic device's fingers merged into one device), ref_weighting from its schematic with junction areas, and the nets between blocks with estimated wire loads, with the sequencer's RTL in Icarus. Each row is without mismatch unless it says otherwise, and the two model rows come from the model with parameters from block runs at the same corner. The plots below come from the earlier CI run of 5cffac7, before the LO buffer, the divider and the driver were drawn, and were not made again.
+The figures are the CI run of `bash .ci/run` on a clean clone of commit 64e5b0c, which ran `signoff run` whole. The LO buffer, the divider, the DAC, the adder and the output driver were simulated from their extracted layouts (Magic, capacitance only, each schematic device's fingers merged into one device), ref_weighting from its schematic with junction areas, and the nets between blocks with estimated wire loads, with the sequencer's RTL in Icarus. Each row is without mismatch unless it says otherwise, and the two model rows come from the model with parameters from block runs at the same corner. The plots below come from the same CI run (`make plots` on its signoff folder, with matplotlib in an environment outside CI's).
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit |
 | --- | --- | --- | --- | --- | --- |
 | Monotonic steps of the 64 states | 64 | 64 | 64 | 64 | |
-| RMS phase error over 64 states, no trim | at most 3.0 | 0.13 | 0.18 | 0.20 | deg |
-| Amplitude spread over the states | at most 2.0 | 0.17 | 0.15 | 0.25 | dB |
-| Smallest carrier, peak differential | at least 200 | 295 | 265 | 300 | mV |
-| Test-mode DC prediction, worst state | within 1.5 | 0.33 | 0.95 | 0.37 | deg |
-| Power | at most 54 at tt | 41.9 | | | mW |
-| Phase DNL, worst of 20 mismatch samples | at most 0.5 | 0.083 | 0.147 | 0.074 | LSB |
-| Quadrature skew, worst of 20 mismatch samples (project's own, missed) | at most 0.75 | 0.97 | 1.01 | 1.12 | deg |
-| Phase error from 8 ns after a code step | at most 2.8 | 0.023 | 0.019 | 0.032 | deg |
-| Start-up after a 100 ns supply ramp | at most 500 | 99 | 127 | 48 | ns |
-| Test clock settled after the rise of tm | | 4.6 | 4.4 | 4.9 | ns |
+| RMS phase error over 64 states, no trim | at most 3.0 | 0.14 | 0.17 | 0.20 | deg |
+| Amplitude spread over the states | at most 2.0 | 0.18 | 0.16 | 0.25 | dB |
+| Smallest carrier, peak differential | at least 200 | 296 | 266 | 301 | mV |
+| Test-mode DC prediction, worst state | within 1.5 | 0.38 | 0.96 | 0.33 | deg |
+| Power | at most 54 at tt | 43.2 | | | mW |
+| Phase DNL, worst of 20 mismatch samples | at most 0.5 | 0.082 | 0.139 | 0.075 | LSB |
+| Quadrature skew, worst of 20 mismatch samples (project's own, missed) | at most 0.75 | 0.757 | 0.896 | 0.783 | deg |
+| Phase error from 8 ns after a code step | at most 2.8 | 0.025 | 0.020 | 0.034 | deg |
+| Start-up after a 100 ns supply ramp | at most 500 | 99 | 127 | 49 | ns |
+| Test clock settled after the rise of tm | | 4.9 | 4.5 | 5.3 | ns |
 | Adder output common-mode movement over the states | | 5.9 | 8.6 | 5.1 | mV |
-| RMS phase error of the model, against the transistors' (model) | within 0.7 | 0.18 | 0.40 | 0.25 | deg |
-| Phase-only EVM, 20 MHz 64-QAM OFDM at 100 MS/s, 6 bits (model) | at most -27 | -30.9 | -30.8 | -30.8 | dB |
+| RMS phase error of the model, against the transistors' (model) | within 0.7 | 0.22 | 0.41 | 0.20 | deg |
+| Model against transistors, state by state, RMS (project's own, missed at slow_cold) | at most 0.3 | 0.20 | 0.33 | 0.08 | deg |
+| Phase-only EVM, 20 MHz 64-QAM OFDM at 100 MS/s, 6 bits (model) | at most -27 | -30.9 | -30.7 | -30.9 | dB |
 | Largest frozen test-mode level, of the driver's full swing | | 0.38 | 0.51 | 0.33 | |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 105 C, low resistance and capacitance). The process crossings (slow and cold, fast and hot at 1.62 V, and passives against transistors) met every row that they ran, with RMS phase errors of 0.38 to 0.50 deg and smallest carriers of 249 to 310 mV.
@@ -141,27 +142,27 @@ ngspice has no periodic noise analysis, and its devices make no noise in a trans
 
 ## Plots
 
-Each plot is written by doc/plots.py from the run folders of a `signoff run` of the main configuration, and its footnote names the run and the netlists. The plots below come from the CI run of 5cffac7, as their footnotes say, with the DAC and the adder from their extracted layouts and the other blocks from their schematics.
+Each plot is written by doc/plots.py from the run folders of a `signoff run` of the main configuration, and its footnote names the run and the netlists. The plots below come from the CI run of 64e5b0c, as their footnotes say, with the LO buffer, the divider, the DAC, the adder and the output driver from their merged extractions and ref_weighting from its schematic.
 
 ![phase error and amplitude](states_phase.png)
 
-Phase error of each state, with the common offset removed, and carrier amplitude, at tt, slow_cold and fast_hot (states bench, extracted DAC and adder, schematic elsewhere, CI run of 5cffac7).
+Phase error of each state, with the common offset removed, and carrier amplitude, at tt, slow_cold and fast_hot (states bench, LO buffer, divider, DAC, adder and output driver extracted, ref_weighting from its schematic, CI run of 64e5b0c).
 
 ![test-mode prediction](states_prediction.png)
 
-Phase solved from the frozen DC levels less the phase fitted to the carrier, for each state at the three corners (states bench, extracted DAC and adder, schematic elsewhere, CI run of 5cffac7).
+Phase solved from the frozen DC levels less the phase fitted to the carrier, for each state at the three corners (states bench, LO buffer, divider, DAC, adder and output driver extracted, ref_weighting from its schematic, CI run of 64e5b0c).
 
 ![phase DNL](dnl.png)
 
-Phase DNL of every step in each of 20 mismatch samples, overlaid per corner (dnl bench, extracted DAC and adder, schematic elsewhere, CI run of 5cffac7).
+Phase DNL of every step in each of 20 mismatch samples, overlaid per corner (dnl bench, LO buffer, divider, DAC, adder and output driver extracted, ref_weighting from its schematic, CI run of 64e5b0c).
 
 ![settling](settling.png)
 
-Phase less its settled value after the step that settles last in the settling chain, at the three corners, taken from one-cycle fits sliding along the segment (settling bench, extracted DAC and adder, schematic elsewhere, CI run of 5cffac7).
+Phase less its settled value after the step that settles last in the settling chain, at the three corners, taken from one-cycle fits sliding along the segment (settling bench, LO buffer, divider, DAC, adder and output driver extracted, ref_weighting from its schematic, CI run of 64e5b0c).
 
 ![start-up](startup.png)
 
-Carrier amplitude from four-cycle fits after a 100 ns supply ramp, with the time from which it stays within 10 % of its settled value (startup bench, extracted DAC and adder, schematic elsewhere, CI run of 5cffac7).
+Carrier amplitude from four-cycle fits after a 100 ns supply ramp, with the time from which it stays within 10 % of its settled value (startup bench, LO buffer, divider, DAC, adder and output driver extracted, ref_weighting from its schematic, CI run of 64e5b0c).
 
 ![DAC layout](dac_layout.png)
 
