@@ -22,8 +22,8 @@ SIGNALS = ["v(lo_p)", "v(lo_n)", "v(xdut.i_p)", "v(xdut.i_n)", "v(out_p)", "v(ou
 STEP_LEVEL = {0: 1, 1: 0, 2: 1, 3: 0}
 
 
-# codes run in one ngspice session each, because loading and expanding the
-# netlist took 7 s of the 17 s that one state took alone (tt, five cells drawn)
+# codes to one ngspice session, because loading and expanding the netlist took
+# 7 s of the 17 s that one state took alone (tt, five cells drawn)
 BATCH = 8
 
 # largest time step of the state runs. Against 5 ps, 10 ps moved every state's

@@ -151,15 +151,11 @@ proc draw_latch {cell} {
     # capacitance that slows the clock edge
     set left [expr {$column - 0.3}]
     set clock_end [tcl::mathfunc::max {*}[concat {*}[lmap net $::clocks {dict get $extent $net}]]]
-    foreach net $::outputs {
+    foreach net [concat $::outputs $::clocks] {
         set ty [dict get $tracks $net]
         set half [expr {[dict get $track_width $net] / 2.0}]
-        rect m2 $left [expr {$ty - $half}] [expr {$row_end + 0.5}] [expr {$ty + $half}]
-    }
-    foreach net $::clocks {
-        set ty [dict get $tracks $net]
-        set half [expr {[dict get $track_width $net] / 2.0}]
-        rect m2 $left [expr {$ty - $half}] [expr {$clock_end + 0.3}] [expr {$ty + $half}]
+        set right [expr {$net in $::clocks ? $clock_end + 0.3 : $row_end + 0.5}]
+        rect m2 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
     }
 
     # a second via2 cut where a stub meets a wide track

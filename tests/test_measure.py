@@ -237,7 +237,7 @@ def test_pattern_parts_split_a_symmetric_and_an_antisymmetric_pattern():
     k = np.arange(64)
     # a harmonic turn of 0.3 deg: its phase at state k and 31 - k is the same
     symmetric = 0.3 * np.cos(np.radians(4 * 5.625 * (k - 15.5)))
-    # a weight error of 0.1 deg that changes sign across the diagonal
+    # an error of 0.1 deg that changes sign across the Q axis
     antisymmetric = 0.1 * np.sin(np.radians(2 * 5.625 * (k - 15.5)))
     parts = pattern_parts(symmetric + antisymmetric)
     assert parts[0] == pytest.approx(0.3 / np.sqrt(2), abs=1e-9)

@@ -68,9 +68,6 @@ def carrier_phase(time, lo, divider, out, start, cycles):
     return fitted_phase(time, lo, divider, out, start, cycles)
 
 
-__all__ = ["FitError", "LockError", "carrier_phase", "check_half_rate", "check_lo_centred", "fitted_phase", "lo_mean"]
-
-
 class QuadratureError(Exception):
     pass
 
@@ -87,3 +84,7 @@ def quadrature_lag(time, clock, i_wave, q_wave, start, cycles):
     if abs(lag - 90) > 45:
         raise QuadratureError(f"Q lags I by {lag:.2f} deg")
     return lag, i_amplitude, q_amplitude
+
+
+__all__ = ["FitError", "LockError", "QuadratureError", "carrier_phase", "check_half_rate", "check_lo_centred",
+           "fitted_phase", "lo_mean", "quadrature_lag"]

@@ -66,12 +66,12 @@ def pattern_parts(errors):
     """RMS of the phase error's parts over half the states, in deg.
 
     The error repeats over each half turn, so the two halves are averaged first.
-    Within the half turn, states k and 31 - k lie mirrored about the diagonal
-    between I and Q. The part symmetric between them follows the harmonic turn
-    of the sum, the driver's AM-PM, which no change of the weights reaches; the
-    antisymmetric part, a weight that is too large on one side of the diagonal
-    and too small on the other, a change of the weights can reach. Returns the
-    symmetric part, the antisymmetric part and what the folding leaves.
+    Within the half turn, states k and 31 - k lie mirrored about the Q axis
+    (their ideal phases sum to 180 deg), with the same Q weight and I weights of
+    opposite sign. The design review (R34) takes the part symmetric between them
+    as the driver's AM-PM, which no change of the weights reaches, and the
+    antisymmetric part as within reach of the weights. Returns the symmetric
+    part, the antisymmetric part and what the folding leaves.
     """
     errors = np.asarray(errors, dtype=float)
     half = STATES // 2
