@@ -117,7 +117,7 @@ The CI run of 64e5b0c took 28.3 minutes of wall time on 8 cores and 207 CPU-minu
 | steps | 1.5 min | 1.0 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
 | weights, bias_start | 1.1 min | 0.9 min | 6 | 64 operating points of the six blocks, and one short transient |
 
-The same work costs more CPU time when the machine is full: startup, settling and sequence, whose decks did not change, took 1.5 to 1.6 times as long as in the run of 8f592a3, and one dnl sample took 93 to 118 s in CI against 68 to 81 s with only the dnl samples running on 8 cores. Runs outside CI measured the states bench's two cuts alone. Eight codes to an ngspice session took 86 against 117 CPU-seconds for eight states at tt, because loading and expanding the netlist took 7 of the 17 s of one state. A 10 ps largest step took 650 against 949 CPU-seconds for a whole states run at slow_cold, with the same figures (record of design failures). The CI run still showed the states bench at 65.8 CPU-minutes. The CPU time of a 2-core machine, which runs two jobs at a time, was not measured.
+The same work costs more CPU time when the machine is full: startup, settling and sequence, whose decks did not change, took 1.5 to 1.6 times as long as in the run of 8f592a3, and one dnl sample took 93 to 118 s in CI against 68 to 81 s with only the dnl samples running on 8 cores. Runs outside CI measured the states bench's two cuts alone. Eight codes to an ngspice session took 86 against 117 CPU-seconds for eight states at tt (without signoff's start-up file), because loading and expanding the netlist took 7 of the 17 s of one state. A 10 ps largest step took 650 against 949 CPU-seconds for a whole states run at slow_cold, with the same figures (record of design failures). The CI run still showed the states bench at 65.8 CPU-minutes. The CPU time of a 2-core machine, which runs two jobs at a time, was not measured. A second CI run, on a clean clone of f2463c4, which changes no circuit or bench figure (its divider layout is identical, compared in KLayout), gave every figure of values.csv identically, exited 0 after 23.7 minutes and took 173 CPU-minutes in all: states 57.8, dnl 67.0, startup 16.9, sequence 11.8, settling 10.0 and steps 1.5 CPU-minutes. The same work thus measured 173 and 207 CPU-minutes in two runs on this machine, and neither is within the budget.
 
 Against the CI run of 59e53b9 (244 CPU-minutes), the earlier cuts were these. The steps bench ran two circuits, the whole top level through the sequencer and the blocks below it stepped directly, for 630 ns in each of its 23 runs. The direct stepping now runs alone at the three corners (steps), and the sequencer's runs, which carry the mismatch samples, run the whole top level alone for 363 ns (sequence). startup ends 300 ns after its ramp, against its 500 ns limit, because its drift check over the last 100 ns fails a start-up that is still moving. startup and settling run at a 10 ps largest step, which gave the same figures as 5 ps at slow_cold (record of design failures). The merged extractions keep each schematic device as one device, beside the drawn dummies. One state at tt took 16.1 s of ngspice time with the drawn cells merged against 41.2 s with every finger a device (runs outside signoff on 8f592a3).
 

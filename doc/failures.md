@@ -107,4 +107,8 @@ With the clock path of the third skew attempt, model_state_difference_deg rose f
 
 ## The states bench's cost
 
-CI's ngspice time was 156 CPU-minutes against a budget of 150, and the states bench took 64 of them. Of the 17 s that one state took at tt, 7 s went to loading and expanding the netlist (ngspice's rusage). The bench now runs eight codes in one ngspice session, each code from its own operating point; eight codes at tt gave the same amplitude, phase, power and common mode to six digits as eight decks of their own, in 86 against 117 CPU-seconds (runs outside signoff on 8afa3a6). The state runs' largest step went from 5 ps to 10 ps: at tt, on eight states, every phase moved by 0.28 deg with a spread of 0.004 deg between states, which the figures remove with the common offset. A whole states run at slow_cold gave the same RMS phase error (0.1698 deg), power and model agreement, an amplitude spread of 0.1594 against 0.1616 dB, a smallest carrier of 265.88 against 265.98 mV, a test-mode prediction of 0.9611 against 0.9562 deg and a state-by-state model difference of 0.3277 against 0.3287 deg, in 650 against 949 CPU-seconds (signoff sim, states, slow_cold, both steps, on 8afa3a6 with the skew change).
+CI's ngspice time was 156 CPU-minutes against a budget of 150, and the states bench took 64 of them. Of the 17 s that one state took at tt, 7 s went to loading and expanding the netlist (ngspice's rusage). The bench now runs eight codes in one ngspice session, each code from its own operating point; eight codes at tt gave the same amplitude, phase, power and common mode to six digits as eight decks of their own, in 86 against 117 CPU-seconds (runs outside signoff on 8afa3a6, made without the start-up file that signoff gives ngspice, so their figures differ from signoff's, by 13 mV of amplitude on state 0). The state runs' largest step went from 5 ps to 10 ps: at tt, on eight states (runs outside signoff with signoff's start-up file), every phase moved by 0.28 deg with a spread of 0.004 deg between states, which the figures remove with the common offset. A whole states run at slow_cold gave the same RMS phase error (0.1698 deg), power and model agreement, an amplitude spread of 0.1594 against 0.1616 dB, a smallest carrier of 265.88 against 265.98 mV, a test-mode prediction of 0.9611 against 0.9562 deg and a state-by-state model difference of 0.3277 against 0.3287 deg, in 650 against 949 CPU-seconds (signoff sim, states, slow_cold, both steps, on 8afa3a6 with the skew change).
+
+## Plot footnotes that missed the merged extractions
+
+doc/plots.py read which blocks a run simulated extracted from signoff's cells.spice, whose block lines it matched as "extracted by" and one word. The merged netlists are marked "extracted by the project", so the first plots drawn from the CI run of 64e5b0c said "every block from schematic" while five cells were extracted. The pattern now takes the extractor's name in several words, and the plots were drawn again.
