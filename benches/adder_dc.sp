@@ -1,6 +1,6 @@
 walkphase adder alone, both quads switched fully toward out_n
 vdd vdd 0 DC {vdd}
-xdut i_p i_n q_p q_n tail_ip tail_in tail_qp tail_qn dump tm out_p out_n vdd 0 adder
+xdut i_p i_n q_p q_n tail_ip tail_in tail_qp tail_qn dump tm 0 out_p out_n vdd 0 adder
 
 * divider levels, common mode 0.3 V under vdd and 0.4 V apart
 vi_p i_p 0 DC {vdd - 0.1}

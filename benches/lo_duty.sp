@@ -2,7 +2,7 @@ walkphase lo buffer alone, clock duty cycle from the lo
 .param vdd=1.8
 
 vdd vdd 0 DC {vdd}
-xdut lo_p lo_n tm step ibias clk_p clk_n vdd 0 lo_buffer
+xdut lo_p lo_n tm step 0 ibias clk_p clk_n vdd 0 lo_buffer
 
 * master reference share into the diode
 ibias vdd ibias DC 50u

@@ -10,7 +10,7 @@ rload_p out_p vload 50
 rload_n out_n vload 50
 cload_p out_p 0 0.3p
 cload_n out_n 0 0.3p
-xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck out_p out_n vdd 0 walkphase
+xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck pd out_p out_n vdd 0 walkphase
 
 * lo, each side starting at its mean
 vlo_p lo_src_p 0 PWL(0 0 25p 0.5 287.5p 0.5 337.5p -0.5 600p -0.5 650p 0.5) r=25p
@@ -44,6 +44,8 @@ rcode0 code0_src code0 100
 * functional mode
 vtm tm_src 0 DC 0
 rtm tm_src tm 100
+vpd pd_src 0 DC 0
+rpd pd_src pd 100
 vtck tck_src 0 DC 0
 rtck tck_src tck 100
 

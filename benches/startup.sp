@@ -8,7 +8,7 @@ rload_p out_p vload 50
 rload_n out_n vload 50
 cload_p out_p 0 0.3p
 cload_n out_n 0 0.3p
-xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck out_p out_n vdd 0 walkphase
+xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck pd out_p out_n vdd 0 walkphase
 
 * code 0 with tm and tck low, so every cmos driver stays at ground through the ramp
 vcode5 code5_src 0 DC 0
@@ -28,6 +28,10 @@ rtm tm_src tm 100
 vtck tck_src 0 DC 0
 rtck tck_src tck 100
 
+* power-down from 400 to 450 ns, once the start-up has settled
+vpd pd_src 0 PWL(0 0 400n 0 400.2n {vdd} 450n {vdd} 450.2n 0)
+rpd pd_src pd 100
+
 * lo from 50 ohm per side through the board capacitors, each side starting at its mean
 vlo_p lo_src_p 0 PWL(0 0 25p 0.5 287.5p 0.5 337.5p -0.5 600p -0.5 650p 0.5) r=25p
 vlo_n lo_src_n 0 PWL(0 0 25p -0.5 287.5p -0.5 337.5p 0.5 600p 0.5 650p -0.5) r=25p
@@ -40,11 +44,12 @@ clo_n lo_board_n lo_n 20p
 
 .control
 set num_threads=1
-* the run ends 300 ns after the ramp, against a 500 ns limit. A start-up still
-* moving in the last 100 ns fails the drift check rather than reading short.
-save v(lo_p) v(lo_n) v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(out_p) v(out_n) v(xdut.xcore.xweight.core_source)
-tran 5p 400n 0 10p
-write startup.raw v(lo_p) v(lo_n) v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(out_p) v(out_n) v(xdut.xcore.xweight.core_source)
+* the start-up is judged up to 400 ns, 300 ns after the ramp, against a 500 ns
+* limit. A start-up still moving in the last 100 ns fails the drift check rather
+* than reading short. The release from power-down is judged from 450 ns.
+save v(lo_p) v(lo_n) v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(out_p) v(out_n) v(xdut.xcore.xweight.core_source) v(pd)
+tran 5p 700n 0 10p
+write startup.raw v(lo_p) v(lo_n) v(xdut.xcore.i_p) v(xdut.xcore.i_n) v(out_p) v(out_n) v(xdut.xcore.xweight.core_source) v(pd)
 rusage time traniter tranpoints trantime
 .endc
 .end

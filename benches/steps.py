@@ -27,6 +27,15 @@ RELEASE_EDGES = 2
 SEQUENCER_STEPS = 8
 SEQUENCER_EDGES = RELEASE_EDGES + SEQUENCER_STEPS
 
+# then pd with tm high, just after the eleventh edge and across the twelfth. Six
+# edges restart the test. The first step after the release only decides the
+# divider, whose state the power-down lost, and each later one advances it.
+POWER_DOWN = (331e-9, 361e-9)
+SWALLOWED_EDGES = 2
+RESTART_STEPS = 4
+RESTART_EDGES = RELEASE_EDGES + RESTART_STEPS
+ALL_EDGES = SEQUENCER_EDGES + SWALLOWED_EDGES + RESTART_EDGES
+
 CODE_BITS = [5, 4, 3, 2, 1, 0]
 DIRECT_CODE_NETS = [f"v(direct_code{bit})" for bit in CODE_BITS]
 SEQUENCER_CODE_NETS = [f"v(xdut.seq{bit})" for bit in CODE_BITS]
@@ -92,19 +101,25 @@ def reading_times(data, edges):
     return readings
 
 
-def count_missed(label, data, path, edges, readings, codes, advances):
-    """Edges after which the divider did not move by its due advance."""
+def count_missed(label, data, path, edges, readings, codes, advances, seeded=FIRST_STATE):
+    """Edges after which the divider did not move by its due advance. An advance of None is not judged."""
     states = [divider_state(data, path, time) for time in readings]
     state, i_level, q_level = states[0]
-    print(f"# {label}: start in state {state} (I {i_level:+.3f} V, Q {q_level:+.3f} V), seeded {FIRST_STATE}")
+    print(f"# {label}: start in state {state} (I {i_level:+.3f} V, Q {q_level:+.3f} V), seeded {seeded}")
     missed = []
     for edge, code, advance, before, after in zip(edges, codes[1:], advances, states, states[1:]):
+        if advance is None:
+            reached = "undecided" if after[0] is None else f"state {after[0]}"
+            print(f"# {label}: edge at {edge * 1e9:5.1f} ns, code {code:2d}: {reached} "
+                  f"(I {after[1]:+.3f} V, Q {after[2]:+.3f} V), not judged")
+            continue
         moved = before[0] is not None and after[0] is not None and (after[0] - before[0]) % 4 == advance
         missed.append(not moved)
         reached = "undecided" if after[0] is None else f"state {after[0]}"
         print(f"# {label}: edge at {edge * 1e9:5.1f} ns, code {code:2d}: {reached} "
               f"(I {after[1]:+.3f} V, Q {after[2]:+.3f} V){'' if moved else ' missed'}")
-    smallest = min(min(abs(level[1]), abs(level[2])) for level in states)
+    judged = [state for state, advance in zip(states, [advances[0], *advances]) if advance is not None]
+    smallest = min(min(abs(level[1]), abs(level[2])) for level in judged)
     return missed, smallest
 
 
@@ -120,7 +135,7 @@ def direct(data, vdd):
 
 
 def sequencer(data, vdd):
-    edges = check_edges(data, "v(tck)", SEQUENCER_EDGES, vdd, rising_only=True)
+    edges = check_edges(data, "v(tck)", ALL_EDGES, vdd, rising_only=True)[:SEQUENCER_EDGES]
     readings = reading_times(data, edges)
     codes = [code_at(data, SEQUENCER_CODE_NETS, time, vdd) for time in readings]
     due = [max(index - RELEASE_EDGES, 0) // 4 for index in range(SEQUENCER_EDGES + 1)]
@@ -129,6 +144,28 @@ def sequencer(data, vdd):
     advances = [0] * RELEASE_EDGES + [1] * SEQUENCER_STEPS
     missed, smallest = count_missed("sequencer", data, SEQUENCER_DIVIDER, edges, readings, codes, advances)
     return sum(missed), sum(missed[RELEASE_EDGES:]), smallest, edges[RELEASE_EDGES]
+
+
+def restart(data, vdd):
+    """The test after a power-down with tm high: codes from 0 again, and one state a step."""
+    edges = HOLD * np.arange(1, ALL_EDGES + 1)[-RESTART_EDGES:]
+    readings = reading_times(data, edges)
+    codes = [code_at(data, SEQUENCER_CODE_NETS, time, vdd) for time in readings]
+    due = [max(index - RELEASE_EDGES, 0) // 4 for index in range(RESTART_EDGES + 1)]
+    if codes != due:
+        raise BenchError(f"codes after the power-down {codes} where {due} were due")
+    advances = [None] * (RELEASE_EDGES + 1) + [1] * (RESTART_STEPS - 1)
+    missed, smallest = count_missed("after power-down", data, SEQUENCER_DIVIDER, edges, readings, codes,
+                                    advances, seeded="none")
+    return sum(missed), smallest
+
+
+def check_power_down(data, vdd):
+    time = data["time"]
+    start, stop = POWER_DOWN
+    high = (time > start + 1e-9) & (time < stop - 1e-9)
+    if data["v(pd)"][high].min() < 0.9 * vdd or data["v(pd)"][time < start - 1e-9].max() > 0.1 * vdd:
+        raise BenchError("pd is not low before 331 ns and high to 361 ns")
 
 
 def test_clock(data, vdd, first_toggle):
@@ -176,7 +213,7 @@ def main(arguments):
         needed = ["time", "v(step)", *DIRECT_CODE_NETS]
         path = DIRECT_DIVIDER
     else:
-        needed = ["time", "v(tck)", "v(tm)", *CLOCK_NETS, *SEQUENCER_CODE_NETS]
+        needed = ["time", "v(tck)", "v(tm)", "v(pd)", *CLOCK_NETS, *SEQUENCER_CODE_NETS]
         path = SEQUENCER_DIVIDER
     needed += [f"v({path}.{node})" for node in ["i_p", "i_n", "q_p", "q_n"]]
     for name in needed:
@@ -195,6 +232,10 @@ def main(arguments):
     else:
         missed, step_missed, smallest, first_toggle = sequencer(data, vdd)
         start, release = test_clock(data, vdd, first_toggle)
+        check_power_down(data, vdd)
+        restart_missed, restart_smallest = restart(data, vdd)
+        print(f"restart_smallest_reading_mv = {restart_smallest * 1e3:.1f}")
+        print(f"restart_missed_states = {restart_missed}")
         print(f"test_clock_start_ns = {start * 1e9:.2f}")
         print(f"test_clock_release_ns = {release * 1e9:.2f}")
         print(f"sequencer_smallest_reading_mv = {smallest * 1e3:.1f}")

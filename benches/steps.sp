@@ -14,7 +14,7 @@ rdirect_load_n direct_out_n vload 50
 cdirect_load_p direct_out_p 0 0.3p
 cdirect_load_n direct_out_n 0 0.3p
 xdirect direct_lo_p direct_lo_n direct_code5 direct_code4 direct_code3 direct_code2 direct_code1
-+ direct_code0 direct_tm step direct_out_p direct_out_n vdd 0 walkphase_core
++ direct_code0 direct_tm step direct_pd direct_out_p direct_out_n vdd 0 walkphase_core
 
 * lo at rest
 vdirect_lo_p direct_lo_src_p 0 DC 0
@@ -54,6 +54,8 @@ vdirect_code0 direct_code0_src 0 PWL(0 0 149.9n 0 150.1n {vdd} 299.9n {vdd} 300.
 rdirect_code0 direct_code0_src direct_code0 100
 vdirect_tm direct_tm_src 0 DC {vdd}
 rdirect_tm direct_tm_src direct_tm 100
+vdirect_pd direct_pd_src 0 DC 0
+rdirect_pd direct_pd_src direct_pd 100
 
 * the divider starts in (+, +), which holds with step low. The seed is held by
 * .ic without uic and lies beyond the latch swing, so its release cannot flip it.

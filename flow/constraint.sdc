@@ -19,8 +19,8 @@ set_load 0.02 [all_outputs]
 set_max_fanout 10 [current_design]
 
 # tester inputs move 1 to 5 ns after the rising tck
-set_input_delay -clock tck -max 5 [get_ports tm]
-set_input_delay -clock tck -min 1 [get_ports tm]
+set_input_delay -clock tck -max 5 [get_ports {tm pd}]
+set_input_delay -clock tck -min 1 [get_ports {tm pd}]
 
 set_output_delay -clock tck -max 10 [get_ports {code[*] step}]
 set_output_delay -clock tck -min 0 [get_ports {code[*] step}]

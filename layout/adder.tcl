@@ -23,17 +23,19 @@ proc next {right} {
 foreach {net width} {
     vss 1.0 out_p 0.4 out_n 0.4 tail_ip 0.4 tail_in 0.4 tail_qp 0.4 tail_qn 0.4
     i_p 0.4 i_n 0.4 q_p 0.4 q_n 0.4 dump 0.4 vb 0.4 sh_p 0.4 sh_n 0.4
-    tm 0.4 tm_b 0.4 vdd 1.0
+    vu7 0.4 tm 0.4 tm_b 0.4 pd 0.4 pd_b 0.4 vdd 1.0
 } {
     dict set tracks $net 0
     dict set track_width $net $width
 }
 
-# test-mode inverter and transmission gate
+# power-down and test-mode inverters, transmission gate
 set x 0.0
+set x [expr {[mos $pmos $x 0 1 0.15 1 1 pd pd_b vdd vdd] + 1.5}]
 set x [expr {[mos $pmos $x 0 1 0.15 1 1 tm tm_b vdd vdd] + 1.5}]
 set x [expr {[mos $pmos $x 0 80 0.15 16 1 tm_b sh_n sh_p vdd] + 2.0}]
 set rail_start $x
+set x [next [mos $nmos $x 0 0.5 0.15 1 0 pd pd_b vss]]
 set x [next [mos $nmos $x 0 0.5 0.15 1 0 tm tm_b vss]]
 set x [next [mos $lvt $x 0 20 0.15 4 0 tm sh_p sh_n]]
 
@@ -89,7 +91,10 @@ for {set k 1} {$k <= 10} {incr k} {
     set x [next $right]
 }
 end_spot vdd [lindex $string_x 0] [expr {[lindex $string_x 0] - 0.72}] $top_y
-end_spot vss $xc [expr {$xc + 0.72}] $top_y
+end_spot vu7 $xc [expr {$xc + 0.72}] $top_y
+
+# ladder foot switch, off in power-down
+set x [next [mos $nmos $x 0 10 0.15 4 0 pd_b vu7 vss]]
 set rail_end [expr {$x - $gap}]
 
 # substrate rail along the rings, tied down in every gap
@@ -114,7 +119,7 @@ foreach net {vb vss} from {-2.0 5.5} tap {-7.6 7.45} {
 }
 
 route -1.0
-port_labels {i_p i_n q_p q_n tail_ip tail_in tail_qp tail_qn dump tm out_p out_n vdd vss}
+port_labels {i_p i_n q_p q_n tail_ip tail_in tail_qp tail_qn dump tm pd out_p out_n vdd vss}
 
 file mkdir [file dirname $output]
 select top cell

@@ -25,7 +25,9 @@ set size [dict create \
     XM21 {w 2 l 0.15 nf 1} XM22 {w 2 l 0.15 nf 1} XM23 {w 1 l 0.15 nf 1} XM24 {w 1 l 0.15 nf 1} \
     XM25 {w 4 l 0.15 nf 1} XM26 {w 4 l 0.15 nf 1} XM27 {w 20 l 0.5 nf 5} XM8 {w 4 l 0.15 nf 1} \
     XM28 {w 8 l 0.15 nf 1} XM29 {w 1 l 0.15 nf 1} XM30 {w 1 l 0.15 nf 1} \
-    XR1 {w 12 l 0.68} XR2 {w 12 l 0.68} XR3 {w 1 l 29.6} XR4 {w 1 l 49.08} XR5 {w 1 l 10.13} \
+    XM31 {w 2 l 0.35 nf 1} XM32 {w 1 l 0.15 nf 1} XM33 {w 40 l 0.15 nf 4} XM34 {w 80 l 0.15 nf 8} \
+    XM35 {w 1 l 0.15 nf 1} \
+    XR1 {w 12 l 0.68} XR2 {w 12 l 0.68} XR3 {w 1 l 29.6} XR4 {w 1 l 49.08} XR5 {w 1 l 10.06} \
     XR6 {w 2 l 12.19} XR7 {w 12 l 6.3} XR8 {w 12 l 6.3} XR9 {w 8 l 1.14} \
     XR10 {w 1 l 12} XR11 {w 1 l 12}]
 
@@ -37,7 +39,7 @@ foreach {net width} {
     lo_p 0.6 lo_n 0.6 clk_n 1.2 clk_p 1.2 top 2.2 ct 0.6 vdd 2.4 test_p 0.4 test_n 0.4
     tail_lo 1.2 tail_test 1.2 vss 2.4 tail 2.2 ibias 0.4 tm 0.4 tmb 0.4 step 0.4 step_inv 0.4
     on_mid 0.4 off_mid 0.4 step_on 0.4 step_off 0.4 pre_tail 0.4 pre_source 0.4 pre_top 0.4
-    ref 0.4 vg 0.4
+    ref 0.4 vg 0.4 pd 0.4 pdb 0.4 foot 0.4 follower_drain 0.4 clamp_foot 0.4
 } {
     dict set tracks $net 0
     dict set track_width $net $width
@@ -322,21 +324,24 @@ proc item_half {item} {
     }
 }
 
-# bias string and follower pull-up, then the follower and the logic headers on one nwell rail
+# bias string and follower pull-up, each with its power-down foot switch, then the follower and the logic
+# headers on one nwell rail
 set left_items {
-    {res XR3 {vdd ref}} {res XR4 {ref vg}} {res XR5 {vg vss}} {res XR6 {vdd ct}}
+    {res XR3 {vdd ref}} {res XR4 {ref vg}} {res XR5 {vg foot}} {nmos XM33 {pdb foot vss}}
+    {res XR6 {vdd ct}} {nmos XM34 {pdb follower_drain vss}}
 }
 set pmos_items {
-    {pmos XM1 {vg vss ct}} {pmos XM3 {tm tmb vdd}} {pmos XM15 {step step_inv vdd}}
-    {pmos XM17 {tmb on_mid vdd}} {pmos XM18 {step_inv step_on on_mid}}
+    {pmos XM31 {pd pdb vdd}} {pmos XM1 {vg follower_drain ct}} {pmos XM3 {tm tmb vdd}}
+    {pmos XM15 {step step_inv vdd}} {pmos XM17 {tmb on_mid vdd}} {pmos XM18 {step_inv step_on on_mid}}
     {pmos XM21 {tmb off_mid vdd}} {pmos XM22 {step step_off off_mid}} {pmos XM28 {tmb pre_top vdd}}
 }
 set right_items {
     {nmos XM4 {tm tmb vss}} {nmos XM16 {step step_inv vss}} {nmos XM19 {step_inv step_on vss}}
     {nmos XM20 {tmb step_on vss}} {nmos XM23 {step step_off vss}} {nmos XM24 {tmb step_off vss}}
-    {nmos XM29 {tmb test_p vss}} {nmos XM30 {tmb test_n vss}} {nmos XM8 {tm pre_tail pre_source}}
-    {lvt XM25 {step_on test_n pre_tail}} {lvt XM26 {step_off test_p pre_tail}} {nmos XM27 {ibias pre_source vss}}
-    {res XR10 {pre_top test_p}} {res XR11 {pre_top test_n}}
+    {nmos XM29 {tmb test_p clamp_foot}} {nmos XM30 {tmb test_n clamp_foot}}
+    {nmos XM8 {tm pre_tail pre_source}} {lvt XM25 {step_on test_n pre_tail}} {lvt XM26 {step_off test_p pre_tail}}
+    {nmos XM27 {ibias pre_source vss}} {res XR10 {pre_top test_p}} {res XR11 {pre_top test_n}}
+    {nmos XM32 {pd pdb vss}} {nmos XM35 {pdb clamp_foot vss}}
 }
 
 set channel_bottom -0.3
@@ -433,7 +438,7 @@ foreach ring $rings {
 
 # stubs of both rows down and up to the channel
 channel -0.3
-port_labels {lo_p lo_n tm step ibias clk_p clk_n vdd vss}
+port_labels {lo_p lo_n tm step pd ibias clk_p clk_n vdd vss}
 
 file mkdir [file dirname $output]
 select top cell

@@ -6,6 +6,7 @@
 module sequencer_cosim (
     input  logic       tm,
     input  logic       tck,
+    input  logic       pd,
     input  logic [5:0] code_pin,
     output logic [5:0] code,
     output logic       step
@@ -21,6 +22,7 @@ module sequencer_cosim (
     sequencer core (
         .tm       (tm & power_on),
         .tck      (tck),
+        .pd       (pd),
         .code_pin (code_pin),
         .code     (code),
         .step     (step)

@@ -201,3 +201,63 @@ def test_driver_term_gives_its_four_phi_pattern():
     assert np.allclose(errors, 0.5 * np.cos(4 * phi), atol=0.01)
     swapped = model.Parameters(model.ideal_weights(), driver_single=both, driver_both=single)
     assert np.allclose(figures.phase_errors(model.state_phases(swapped)), -errors, atol=0.01)
+
+
+# blend ends and parameters from the block runs
+
+def test_blend_is_solved_from_two_turns_by_hand():
+    # a + k turn through 1 at turn 1j and 0.98 at turn -1j: a = 0.99 and k = 0.02 / 2j = -0.01j
+    single, both = model.solve_blend([1.0, 0.98], [1j, -1j])
+    assert single == pytest.approx(0.99 - 0.01j)
+    assert both == pytest.approx(0.99 + 0.01j)
+    assert model.blend(single, both, 1j) == pytest.approx(1.0)
+    with pytest.raises(model.ModelError):
+        model.solve_blend([1.0, 0.98], [1.0, 0.999])
+
+
+def test_compression_on_an_axis_shapes_the_four_phi_pattern():
+    # with both ends of the blend real, each state's phase moves by about
+    # (axis - both) / (axis + both) sin(-4 phi) rad, so equal ends leave the states alone
+    weights = model.ideal_weights()
+    same = model.Parameters(weights, compression_axis=0.99, compression=0.99)
+    assert model.rms_phase_error(same) == pytest.approx(0, abs=1e-9)
+    apart = model.Parameters(weights, compression_axis=0.998, compression=0.988)
+    phi = np.radians(figures.ideal_phase(np.arange(64)) - 90.0)
+    expected = np.degrees(0.005 / 0.993 * np.sin(-4 * phi))
+    assert np.allclose(figures.phase_errors(model.state_phases(apart)), expected, atol=0.01)
+
+
+def linear_gain(tail):
+    return (430.0 - 4e4 * tail) * np.exp(1j * np.radians(52.0))
+
+
+def test_parameters_come_back_from_ideal_block_runs():
+    weights = model.ideal_weights() * 40e-6
+    axis, both = 0.996 * np.exp(1j * np.radians(0.05)), 0.985 * np.exp(-1j * np.radians(0.25))
+    driver = 0.98 * np.exp(-1j * np.radians(3.3))
+    turns = model.harmonic_turn(weights)
+    phasors = []
+    for path, code in model_runs.PATH_RUNS:
+        weight_i, weight_q = weights[code]
+        if path == "i":
+            summed = linear_gain(abs(weight_i)) * weight_i
+        elif path == "q":
+            summed = linear_gain(abs(weight_q)) * weight_q * -1j
+        else:
+            linear = linear_gain(abs(weight_i)) * weight_i - 1j * linear_gain(abs(weight_q)) * weight_q
+            summed = linear * model.blend(axis, both, turns[code])
+        phasors.append((0.2 + 0j, -0.2j, summed, driver * summed))
+    parameters, details = model_runs.parameters_from(weights, 5.0, phasors, 1e-8)
+    assert parameters.skew_deg == pytest.approx(0, abs=1e-9)
+    assert len(parameters.tails_i) == len(parameters.tails_q) == 4
+    assert np.allclose(parameters.gain_i, linear_gain(parameters.tails_i))
+    assert np.allclose(parameters.gain_q, linear_gain(parameters.tails_q))
+    assert parameters.compression_axis == pytest.approx(axis)
+    assert parameters.compression == pytest.approx(both)
+    assert parameters.driver_single == pytest.approx(driver)
+    assert parameters.driver_both == pytest.approx(driver)
+    # the whole states against the same equations written out by hand
+    gain_i = linear_gain(np.abs(weights[:, 0]))
+    gain_q = linear_gain(np.abs(weights[:, 1]))
+    expected = driver * (gain_i * weights[:, 0] - 1j * gain_q * weights[:, 1]) * model.blend(axis, both, turns)
+    assert np.allclose(model.phasors(parameters), expected, rtol=1e-9)

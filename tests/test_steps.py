@@ -17,7 +17,12 @@ VDD = 1.8
 
 
 TM_RISE = 2e-9
-TM_FALL = (steps.SEQUENCER_EDGES + 1) * steps.HOLD + 2e-9
+TM_FALL = (steps.ALL_EDGES + 1) * steps.HOLD + 2e-9
+
+# the eleventh edge still steps, the power-down leaves the divider balanced until
+# the twelfth hold, and the restart's first step lands in an arbitrary state
+RESTART_STATES = [2, 2, 2, 0, 1, 2, 3]
+RESTART_CODES = [0, 0, 0, 0, 0, 0, 1]
 CLOCK_LEVEL = 0.4
 CLOCK_COMMON = 1.2
 
@@ -37,13 +42,14 @@ def clock_columns(time, start_tau, release_tau, common_shift=0.0):
 
 
 def record(path, states, level=0.5, drop=None, sequencer_states=None, sequencer_codes=None,
-           start_tau=1e-9, release_tau=1e-9, common_shift=0.0):
+           start_tau=1e-9, release_tau=1e-9, common_shift=0.0, restart_states=None, restart_codes=None):
     """A steps run with the direct divider in states[k] during the k-th hold.
 
     The sequencer's divider holds through the two release edges and then
-    advances one state a hold, unless sequencer_states gives its own walk.
+    advances one state a hold, unless sequencer_states gives its own walk,
+    and after the power-down it follows restart_states.
     """
-    time = np.arange(0, (steps.DIRECT_EDGES + 1.5) * steps.HOLD, 0.1e-9)
+    time = np.arange(0, max((steps.DIRECT_EDGES + 1.5) * steps.HOLD, TM_FALL + 31e-9), 0.1e-9)
     hold = np.minimum((time / steps.HOLD).astype(int), steps.DIRECT_EDGES)
     step = np.where(hold % 2 == 1, VDD, 0.0)
     codes = np.array([steps.DIRECT_CODES[min(index // steps.EDGES_PER_CODE, len(steps.DIRECT_CODES) - 1)]
@@ -58,12 +64,19 @@ def record(path, states, level=0.5, drop=None, sequencer_states=None, sequencer_
         sequencer_states = [3] * (steps.RELEASE_EDGES + 1) + [k % 4 for k in range(steps.SEQUENCER_STEPS)]
     if sequencer_codes is None:
         sequencer_codes = [max(k - steps.RELEASE_EDGES, 0) // 4 for k in range(steps.SEQUENCER_EDGES + 1)]
-    tick = np.minimum((time / steps.HOLD).astype(int), steps.SEQUENCER_EDGES)
+    restart_states = RESTART_STATES if restart_states is None else restart_states
+    restart_codes = RESTART_CODES if restart_codes is None else restart_codes
+    walk = [*sequencer_states, 0, *restart_states]
+    walk_codes = [*sequencer_codes, 42, *restart_codes]
+    tick = np.minimum((time / steps.HOLD).astype(int), steps.ALL_EDGES)
     phase = (time / steps.HOLD) % 1
     columns["v(tck)"] = np.where((phase < 0.5) & (time >= steps.HOLD) &
-                                 (time < (steps.SEQUENCER_EDGES + 0.5) * steps.HOLD), VDD, 0.0)
-    columns.update(divider_columns("xdut.xcore", [sequencer_states[index] for index in tick], level))
-    sequence = np.array([sequencer_codes[index] for index in tick])
+                                 (time < (steps.ALL_EDGES + 0.5) * steps.HOLD), VDD, 0.0)
+    columns.update(divider_columns("xdut.xcore", [walk[index] for index in tick], level,
+                                   tick == steps.SEQUENCER_EDGES + 1))
+    sequence = np.array([walk_codes[index] for index in tick])
+    power_down = (time > steps.POWER_DOWN[0]) & (time < steps.POWER_DOWN[1])
+    columns["v(pd)"] = np.where(power_down, VDD, 0.0)
     for bit, net in enumerate(steps.SEQUENCER_CODE_NETS):
         columns[net] = np.where((sequence >> (5 - bit)) & 1, VDD, 0.0)
     columns.update(clock_columns(time, start_tau, release_tau, common_shift))
@@ -177,3 +190,19 @@ def test_a_slow_clock_reads_long(tmp_path, monkeypatch, capsys):
     record(tmp_path, [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)], start_tau=20e-9)
     lines = figures(tmp_path, monkeypatch, capsys)
     assert float(lines["test_clock_start_ns"]) > 30
+
+
+def test_a_clean_restart_misses_none(tmp_path, monkeypatch, capsys):
+    record(tmp_path, [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)])
+    assert figures(tmp_path, monkeypatch, capsys)["restart_missed_states"] == "0"
+
+
+def test_a_restart_that_stalls_on_one_step_misses_it(tmp_path, monkeypatch, capsys):
+    record(tmp_path, [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)], restart_states=[2, 2, 2, 0, 1, 1, 2])
+    assert figures(tmp_path, monkeypatch, capsys)["restart_missed_states"] == "1"
+
+
+def test_a_sequencer_that_counts_through_the_power_down_fails(tmp_path, monkeypatch, capsys):
+    record(tmp_path, [(1 + k) % 4 for k in range(steps.DIRECT_EDGES + 1)], restart_codes=[2, 2, 2, 2, 3, 3, 3])
+    with pytest.raises(steps.BenchError, match="after the power-down"):
+        figures(tmp_path, monkeypatch, capsys)

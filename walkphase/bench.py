@@ -81,7 +81,7 @@ def code_levels(code):
 
 
 def supply_lines(vdd):
-    """The supply, and the output load of 50 ohm and 0.3 pF per side to vdd."""
+    """The supply, the output load of 50 ohm and 0.3 pF per side to vdd, and pd held low."""
     return [
         f"vdd vdd 0 DC {vdd}",
         f"vload vload 0 DC {vdd}",
@@ -89,6 +89,7 @@ def supply_lines(vdd):
         "rload_n out_n vload 50",
         "cload_p out_p 0 0.3p",
         "cload_n out_n 0 0.3p",
+        "vpd pd 0 DC 0",
     ]
 
 
@@ -97,7 +98,7 @@ def supply_and_load(vdd):
     nets the bench then drives."""
     return "\n".join([
         *supply_lines(vdd),
-        "xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm step out_p out_n vdd 0 walkphase_core",
+        "xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm step pd out_p out_n vdd 0 walkphase_core",
     ])
 
 

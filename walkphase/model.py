@@ -76,6 +76,7 @@ class Parameters:
     tails_q: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
     gain_i: np.ndarray = field(default_factory=lambda: np.array([1.0 + 0j, 1.0 + 0j]))
     gain_q: np.ndarray = field(default_factory=lambda: np.array([1.0 + 0j, 1.0 + 0j]))
+    compression_axis: complex = 1.0 + 0j
     compression: complex = 1.0 + 0j
     driver_single: complex = 1.0 + 0j
     driver_both: complex = 1.0 + 0j
@@ -116,13 +117,23 @@ def blend(single, both, turn):
     return (single + both) / 2 + (single - both) / 2 * turn
 
 
+def solve_blend(values, turns):
+    """The single and both ends of the blend that passes through two measured gains at their own turns."""
+    (first, second), (first_turn, second_turn) = values, turns
+    if abs(first_turn - second_turn) < 0.5:
+        raise ModelError(f"harmonic turns {first_turn:.3f} and {second_turn:.3f} lie too close to solve the blend")
+    slope = (first - second) / (first_turn - second_turn)
+    middle = first - slope * first_turn
+    return complex(middle + slope), complex(middle - slope)
+
+
 def adder_sum(parameters, weights):
     """Adder output phasor of every state, I at 0 deg and Q lagging it by 90 deg plus the skew."""
     q_phasor = np.exp(-1j * np.radians(90.0 + parameters.skew_deg))
     gain_i = path_gain(parameters.gain_i, parameters.tails_i, np.abs(weights[:, 0]))
     gain_q = path_gain(parameters.gain_q, parameters.tails_q, np.abs(weights[:, 1]))
     linear = gain_i * weights[:, 0] + gain_q * weights[:, 1] * q_phasor
-    return linear * blend(1.0, parameters.compression, harmonic_turn(weights))
+    return linear * blend(parameters.compression_axis, parameters.compression, harmonic_turn(weights))
 
 
 def phasors(parameters, weights=None):

@@ -29,13 +29,13 @@ def blocks(dac_tails, vdd):
     controls = " ".join(f"{{0}}_{name}" for name in ["ph", "nh", "p0", "n0", "d0", "p1", "n1", "d1",
                                                         "p2", "n2", "d2", "p3", "n3", "d3"])
     lines = [
-        f"xweight code5 code4 code3 code2 code1 code0 tm {controls.format('i')} {controls.format('q')}"
+        f"xweight code5 code4 code3 code2 code1 code0 tm pd {controls.format('i')} {controls.format('q')}"
         " ref_i ref_q ibias_lo ibias_div ibias_drv dump vdd 0 ref_weighting",
-        "xlo lo_p lo_n tm step ibias_lo clk_p clk_n vdd 0 lo_buffer",
+        "xlo lo_p lo_n tm step pd ibias_lo clk_p clk_n vdd 0 lo_buffer",
         "xdiv clk_p clk_n ibias_div i_p i_n q_p q_n vdd 0 divider",
         f"xdaci {controls.format('i')} ref_i dac_ip dac_in dac_dump_i 0 dac",
         f"xdacq {controls.format('q')} ref_q dac_qp dac_qn dac_dump_q 0 dac",
-        "xadd i_p i_n q_p q_n tail_ip tail_in tail_qp tail_qn dump tm sum_p sum_n vdd 0 adder",
+        "xadd i_p i_n q_p q_n tail_ip tail_in tail_qp tail_qn dump tm pd sum_p sum_n vdd 0 adder",
         "xdrv sum_p sum_n ibias_drv out_p out_n vdd 0 output_driver",
         *bench.supply_lines(vdd),
     ]
@@ -159,8 +159,12 @@ def unit_sigma(gm_over_id):
 
 # adder paths and quadrature skew
 
-# each path alone at the least, a middle and the largest DAC code, then both near 45 deg
-PATH_RUNS = [("i", 0), ("i", 8), ("i", 15), ("q", 15), ("q", 7), ("q", 0), ("both", 8)]
+# each path alone at four DAC codes, then both paths near an axis and near 45 deg.
+# The gain's phase moved by 7.3 deg between codes 0 and 1 at slow_cold and by under
+# 2 deg over the codes above, so code 2 is kept to hold the linear interpolation to
+# that knee. The driver alone needs no turn, and the run at 45 deg comes last.
+PATH_RUNS = [("i", 0), ("i", 2), ("i", 8), ("i", 15), ("q", 15), ("q", 13), ("q", 7), ("q", 0),
+             ("both", 0), ("both", 8)]
 
 
 def adder_deck(corner, name, path, code):
@@ -286,6 +290,13 @@ def finish(corner, folder, pool, started):
     density = read_noise(noise_log)
     seconds += run_seconds
 
+    parameters, details = parameters_from(weights, gm_over_id, phasors, density)
+    details["seconds"] = seconds
+    return parameters, details
+
+
+def parameters_from(weights, gm_over_id, phasors, density):
+    """Model parameters from the DAC weights, the adder runs' phasors in PATH_RUNS order and the noise density."""
     skews = [skew_deg(i_phasor, q_phasor) for i_phasor, q_phasor, _, _ in phasors]
     skew = float(np.mean(skews))
 
@@ -315,19 +326,22 @@ def finish(corner, folder, pool, started):
         unit_sigma=float(unit_sigma(gm_over_id)),
     )
 
-    # both paths against the sum of each alone, and the driver there, each
-    # solved for its value at 45 deg through the harmonic turn of that state
-    code = PATH_RUNS[-1][1]
-    _, _, summed, out = phasors[-1]
-    turn = model.harmonic_turn(weights[code:code + 1])[0]
+    # both paths against each alone near an axis and near 45 deg, and the driver at
+    # 45 deg against its value alone, each blend solved through the harmonic turns
+    # of its two states
     alone = model.Parameters(weights=weights, skew_deg=skew, tails_i=parameters.tails_i, tails_q=parameters.tails_q,
                              gain_i=parameters.gain_i, gain_q=parameters.gain_q)
-    expected = model.adder_sum(alone, weights[code:code + 1])[0]
-    parameters.compression = complex((2 * summed / expected - 1 - turn) / (1 - turn))
-    parameters.driver_both = complex((2 * out / summed - driver_single * (1 + turn)) / (1 - turn))
+    ratios, turns = [], []
+    for (path, code), (_, _, summed, _) in zip(PATH_RUNS, phasors):
+        if path == "both":
+            ratios.append(summed / model.adder_sum(alone, weights[code:code + 1])[0])
+            turns.append(model.harmonic_turn(weights[code:code + 1])[0])
+    parameters.compression_axis, parameters.compression = model.solve_blend(ratios, turns)
+    _, _, summed, out = phasors[-1]
+    _, parameters.driver_both = model.solve_blend([driver_single, out / summed], [1.0, turns[-1]])
     parameters.noise_deg = model.noise_phase_deg(density, float(np.mean(model.amplitudes(parameters))), BANDWIDTH)
 
-    details = {"skews": skews, "density": density, "gm_over_id": gm_over_id, "seconds": seconds}
+    details = {"skews": skews, "density": density, "gm_over_id": gm_over_id}
     return parameters, details
 
 
@@ -346,8 +360,9 @@ def describe(parameters, details):
         f"model quadrature skew {parameters.skew_deg:.3f} deg (runs {skews})",
         f"model adder gains (ohm/deg): I {gains(parameters.gain_i)} at tails {levels(parameters.tails_i)} uA, "
         f"Q {gains(parameters.gain_q)} at tails {levels(parameters.tails_q)} uA",
-        f"model adder both paths against their sum {abs(parameters.compression):.4f} at "
-        f"{np.degrees(np.angle(parameters.compression)):.3f} deg",
+        f"model adder both paths against each alone {abs(parameters.compression_axis):.4f} at "
+        f"{np.degrees(np.angle(parameters.compression_axis)):.3f} deg on an axis, {abs(parameters.compression):.4f} at "
+        f"{np.degrees(np.angle(parameters.compression)):.3f} deg at 45 deg",
         f"model driver gain {abs(parameters.driver_single):.4f} at {np.degrees(np.angle(parameters.driver_single)):.3f} deg "
         f"with one path, {abs(parameters.driver_both):.4f} at {np.degrees(np.angle(parameters.driver_both)):.3f} deg with both at 45 deg",
         f"model unit mismatch {parameters.unit_sigma * 100:.2f} % (1 sigma, gm/Id {details['gm_over_id']:.2f} /V)",

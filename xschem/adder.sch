@@ -14,10 +14,11 @@ C {devices/ipin.sym} -500 -320 0 0 {name=p7 lab=tail_qp}
 C {devices/ipin.sym} -500 -290 0 0 {name=p8 lab=tail_qn}
 C {devices/ipin.sym} -500 -260 0 0 {name=p9 lab=dump}
 C {devices/ipin.sym} -500 -230 0 0 {name=p10 lab=tm}
-C {devices/opin.sym} -500 -200 0 0 {name=p11 lab=out_p}
-C {devices/opin.sym} -500 -170 0 0 {name=p12 lab=out_n}
-C {devices/iopin.sym} -500 -140 0 0 {name=p13 lab=vdd}
-C {devices/iopin.sym} -500 -110 0 0 {name=p14 lab=vss}
+C {devices/ipin.sym} -500 -200 0 0 {name=p15 lab=pd}
+C {devices/opin.sym} -500 -170 0 0 {name=p11 lab=out_p}
+C {devices/opin.sym} -500 -140 0 0 {name=p12 lab=out_n}
+C {devices/iopin.sym} -500 -110 0 0 {name=p13 lab=vdd}
+C {devices/iopin.sym} -500 -80 0 0 {name=p14 lab=vss}
 T {vector-sum adder, i and q quads on shared loads} -500 -620 0 0 0.3 0.3 {}
 T {loads} 0 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RLP W=2 L=1.7 model=res_high_po spiceprefix=X mult=1}
@@ -124,7 +125,7 @@ C {devices/lab_pin.sym} 1560 450 0 0 {name=l72 lab=vu6}
 C {devices/lab_pin.sym} 1540 420 0 0 {name=l73 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1680 420 0 0 {name=RB10 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 390 0 0 {name=l74 lab=vu6}
-C {devices/lab_pin.sym} 1680 450 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1680 450 0 0 {name=l75 lab=vu7}
 C {devices/lab_pin.sym} 1660 420 0 0 {name=l76 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CB W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l77 lab=vb}
@@ -164,3 +165,22 @@ C {devices/lab_pin.sym} 580 1100 0 0 {name=l98 lab=tm}
 C {devices/lab_pin.sym} 620 1130 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 620 1100 0 0 {name=l100 lab=vss}
 T {inverter for tm_b} 640 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 600 0 0 {name=MSW L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 570 0 0 {name=l101 lab=vu7}
+C {devices/lab_pin.sym} 1660 600 0 0 {name=l102 lab=pd_b}
+C {devices/lab_pin.sym} 1700 630 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 1700 600 0 0 {name=l104 lab=vss}
+T {W/L 10/0.15, ~90 ohm on lifts vb 1.4 mV at tt, off in pd} 1720 590 0 0 0.15 0.15 {}
+T {power-down inverter} 900 700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MDP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 830 0 0 {name=l105 lab=pd_b}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l106 lab=pd}
+C {devices/lab_pin.sym} 920 770 0 0 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l108 lab=vdd}
+T {inverter for pd_b, drives one gate} 940 790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 950 0 0 {name=MDN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 920 0 0 {name=l109 lab=pd_b}
+C {devices/lab_pin.sym} 880 950 0 0 {name=l110 lab=pd}
+C {devices/lab_pin.sym} 920 980 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 920 950 0 0 {name=l112 lab=vss}
+T {inverter for pd_b, drives one gate} 940 940 0 0 0.15 0.15 {}

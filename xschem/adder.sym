@@ -43,6 +43,9 @@ T {dump} -55 154 0 0 0.15 0.15 {}
 L 4 -80 180 -60 180 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=tm dir=in}
 T {tm} -55 174 0 0 0.15 0.15 {}
+L 4 -80 200 -60 200 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=pd dir=in}
+T {pd} -55 194 0 0 0.15 0.15 {}
 L 4 60 200 80 200 {}
 B 5 77.5 197.5 82.5 202.5 {name=out_p dir=out}
 T {out_p} 55 194 0 1 0.15 0.15 {}

@@ -8,11 +8,12 @@ C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=lo_p}
 C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=lo_n}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=tm}
 C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=step}
-C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=ibias}
-C {devices/opin.sym} -300 200 0 0 {name=p6 lab=clk_p}
-C {devices/opin.sym} -300 240 0 0 {name=p7 lab=clk_n}
-C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -300 160 0 0 {name=p10 lab=pd}
+C {devices/ipin.sym} -300 200 0 0 {name=p5 lab=ibias}
+C {devices/opin.sym} -300 240 0 0 {name=p6 lab=clk_p}
+C {devices/opin.sym} -300 280 0 0 {name=p7 lab=clk_n}
+C {devices/iopin.sym} -300 320 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -300 360 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=12 L=0.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ct}
@@ -33,13 +34,13 @@ C {devices/lab_pin.sym} 900 -30 0 0 {name=l10 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l11 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {string middle, ref about 1.2 V} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R5 W=1 L=10.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R5 W=1 L=10.06 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {string bottom} 1240 40 0 0 0.2 0.2 {}
+T {string bottom, 0.07 um taken off for the 22 ohm of XM33} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l16 sig_type=std_logic lab=follower_drain}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l17 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l18 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l19 sig_type=std_logic lab=vdd}
@@ -221,13 +222,13 @@ T {matched load} 2140 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l147 sig_type=std_logic lab=test_p}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l148 sig_type=std_logic lab=tmb}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l149 sig_type=std_logic lab=clamp_foot}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {clamp, test pair off with tm=0, minimum} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1470 0 0 {name=l151 sig_type=std_logic lab=test_n}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l152 sig_type=std_logic lab=tmb}
-C {devices/lab_pin.sym} 320 1530 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l153 sig_type=std_logic lab=clamp_foot}
 C {devices/lab_pin.sym} 320 1500 0 0 {name=l154 sig_type=std_logic lab=vss}
 T {clamp, test pair off with tm=0, minimum} 340 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M27 L=0.5 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -236,3 +237,33 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=l201 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l203 sig_type=std_logic lab=vss}
 T {predriver tail 5x, 250 uA, gate held in both modes} 1240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=M31 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1470 0 0 {name=l155 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l156 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l157 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l158 sig_type=std_logic lab=vdd}
+T {inverter for pd, p at twice n, 0.35 long since 0.15 leaks 0.1 uA/um off at fast_hot} 640 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1470 0 0 {name=l159 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l160 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 920 1530 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1500 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {inverter for pd, minimum n} 940 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M33 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l163 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l164 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l166 sig_type=std_logic lab=vss}
+T {string foot switch, off with pd=1, 40 um for about 22 ohm at tt, which XR5 gives back so vg holds} 1240 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M34 L=0.15 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1470 0 0 {name=l167 sig_type=std_logic lab=follower_drain}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l168 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1520 1530 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 1500 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {follower foot switch, off with pd=1 since XM1 leaks 1.3 uA at fast_hot, 80 um holds ct within 1 mV} 1540 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=M35 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1470 0 0 {name=l171 sig_type=std_logic lab=clamp_foot}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l172 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1820 1530 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 1500 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {clamp foot switch, minimum, stops the leakage of XM28 through the clamps with pd=1} 1840 1540 0 0 0.2 0.2 {}

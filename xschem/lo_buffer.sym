@@ -23,9 +23,12 @@ T {tm} -55 34 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=step dir=in}
 L 4 -80 60 -60 60 {}
 T {step} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=ibias dir=in}
+B 5 -82.5 77.5 -77.5 82.5 {name=pd dir=in}
 L 4 -80 80 -60 80 {}
-T {ibias} -55 74 0 0 0.2 0.2 {}
+T {pd} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ibias dir=in}
+L 4 -80 100 -60 100 {}
+T {ibias} -55 94 0 0 0.2 0.2 {}
 B 5 77.5 97.5 82.5 102.5 {name=clk_p dir=out}
 L 4 60 100 80 100 {}
 T {clk_p} 55 94 0 1 0.2 0.2 {}

@@ -29,6 +29,9 @@ T {code0} -115 94 0 0 0.2 0.2 {}
 L 7 -140 120 -120 120 {}
 B 5 -142.5 117.5 -137.5 122.5 {name=tm dir=in}
 T {tm} -115 114 0 0 0.2 0.2 {}
+L 7 -140 140 -120 140 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=pd dir=in}
+T {pd} -115 134 0 0 0.2 0.2 {}
 L 7 140 0 120 0 {}
 B 5 137.5 -2.5 142.5 2.5 {name=i_ph dir=out}
 T {i_ph} 115 -6 0 1 0.2 0.2 {}
@@ -131,11 +134,11 @@ T {ibias_drv} 115 634 0 1 0.2 0.2 {}
 L 7 140 660 120 660 {}
 B 5 137.5 657.5 142.5 662.5 {name=dump dir=out}
 T {dump} 115 654 0 1 0.2 0.2 {}
-L 7 -140 140 -120 140 {}
-B 5 -142.5 137.5 -137.5 142.5 {name=vdd dir=inout}
-T {vdd} -115 134 0 0 0.2 0.2 {}
 L 7 -140 160 -120 160 {}
-B 5 -142.5 157.5 -137.5 162.5 {name=vss dir=inout}
-T {vss} -115 154 0 0 0.2 0.2 {}
+B 5 -142.5 157.5 -137.5 162.5 {name=vdd dir=inout}
+T {vdd} -115 154 0 0 0.2 0.2 {}
+L 7 -140 180 -120 180 {}
+B 5 -142.5 177.5 -137.5 182.5 {name=vss dir=inout}
+T {vss} -115 174 0 0 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
 T {@name} 100 -40 0 0 0.2 0.2 {}

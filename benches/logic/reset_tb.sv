@@ -23,8 +23,8 @@ module reset_tb;
     int trials = 0;
     int seed = 11;
 
-    sequencer dut (.tm, .tck, .code_pin, .code, .step);
-    sequencer cold (.tm(cold_tm), .tck, .code_pin, .code(cold_code), .step(cold_step));
+    sequencer dut (.tm, .tck, .pd(1'b0), .code_pin, .code, .step);
+    sequencer cold (.tm(cold_tm), .tck, .pd(1'b0), .code_pin, .code(cold_code), .step(cold_step));
 
     // unknown outputs, on every change and on a fine grid
     task automatic look(string where);

@@ -70,11 +70,11 @@ The table is the CI run of `bash .ci/run` on a clean clone of commit 64e5b0c wit
 
 The specification's rows are the monotonic steps, the RMS phase error, the amplitude spread, the smallest carrier, the test-mode prediction, the power, the model's RMS agreement and EVM, the phase DNL, settling, start-up, and the logic and flow rows. The others are the project's own. The driver's limit is its schematic's gain at slow_cold (0.887 dB) less 0.3 dB. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33), the movement of the adder's output common mode over the states (5.9, 8.6 and 5.1 mV), and the phase error's pattern over the half turn in two parts: symmetric between states k and 31 - k, the harmonic turn that the driver's AM-PM gives (0.071, 0.097 and 0.115 deg RMS), and antisymmetric, within reach of the weights (0.118, 0.139 and 0.156 deg). The RMS phase error fell from 0.49, 0.38 and 0.58 deg (CI run of 5cffac7) to 0.13, 0.18 and 0.20 deg (CI run of 8f592a3) once the output driver was simulated from its layout, and were 0.14, 0.17 and 0.20 deg after the clock path change (CI run of 64e5b0c). In a states run at tt with only the driver drawn it was already 0.37 deg (signoff sim, states, tt, on e8006ad), and its cause was not studied further.
 
-The quadrature skew with mismatch missed its row on the extracted LO buffer and divider in three recorded attempts (record of design failures). The third found that the extracted clock lines slowed the clock edge, so that each offset of the LO pair and the clock pairs moved it further than on the schematic. The divider's clock tracks were shortened and spaced, the clock pairs and the LO pair widened to W 32 and the LO buffer's tail raised from 2.4 to 3.2 mA at the same swing, which costs 1.3 mW and brought the worst of 20 samples from 0.97, 1.01 and 1.12 deg (CI run of 8f592a3) to 0.757, 0.896 and 0.783 deg, one sample over the limit at each corner. The same change moved the model's state-by-state difference at slow_cold from 0.2967 to 0.3277 deg, over its 0.3 deg: the model's harmonic term predicts a 16-state pattern of 0.46 deg where the transistors show 0.14 deg. Both rows are listed in signoff/pending.
+The quadrature skew with mismatch missed its row on the extracted LO buffer and divider in three recorded attempts (record of design failures). The third found that the extracted clock lines slowed the clock edge, so that each offset of the LO pair and the clock pairs moved it further than on the schematic. The divider's clock tracks were shortened and spaced, the clock pairs and the LO pair widened to W 32 and the LO buffer's tail raised from 2.4 to 3.2 mA at the same swing, which costs 1.3 mW and brought the worst of 20 samples from 0.97, 1.01 and 1.12 deg (CI run of 8f592a3) to 0.757, 0.896 and 0.783 deg, one sample over the limit at each corner. The same change moved the model's state-by-state difference at slow_cold from 0.2967 to 0.3277 deg, over its 0.3 deg. The cause was the model's adder term, whose gain table missed the sharp change of phase at low tail current and whose harmonic blend took both paths near an axis as exactly the sum of each alone. With one more gain level a path and a measured axis end, the difference is about 0.11 deg at every corner (record of design failures). The skew row is listed in signoff/pending.
 
 ### Model
 
-walkphase/model.py gives each state's phase and amplitude from the DC weights that ref_weighting and both DACs realise, the quadrature skew, the adder's I and Q gains against tail current, the change in gain with both paths on, and the driver. Each parameter comes from block runs at the corner inside the states bench (walkphase/model_runs.py). In the CI run the skew was 0.05, 0.07 and 0.01 deg, unit mismatch (from the kit's Pelgrom values at the unit's gm/Id) 1.3, 1.7 and 1.1 % at one sigma, and the model's RMS phase error 0.62, 0.47 and 0.78 deg against the transistors' 0.49, 0.38 and 0.58 deg at tt, slow_cold and fast_hot. The largest term is the driver's phase, which depends on the third harmonic that the divider's square waves put into the sum and gives a pattern repeating every 16 states of about 0.6 deg. The noise floor is an estimate from .noise of the static circuit at the carrier, 0.009 deg RMS in 20 MHz at each corner, because ngspice has no periodic noise analysis. A res_high_po resistor gave 7.754 nV/sqrt(Hz) in .noise against 7.755 from 4kTR, so the kit's resistors make noise there (one run outside the bench). The EVM uses one seeded mismatch draw and the noise floor on a seeded 64-QAM OFDM record of 40 symbols at 100 MS/s, whose 6-bit quantisation alone gives about -31 dB.
+walkphase/model.py gives each state's phase and amplitude from the DC weights that ref_weighting and both DACs realise, the quadrature skew, the adder's I and Q gains against tail current at four levels, the change in gain with both paths on near an axis and at 45 deg, and the driver. Each parameter comes from block runs at the corner inside the states bench (walkphase/model_runs.py). In the CI run the skew was 0.05, 0.07 and 0.01 deg, unit mismatch (from the kit's Pelgrom values at the unit's gm/Id) 1.3, 1.7 and 1.1 % at one sigma, and the model's RMS phase error 0.62, 0.47 and 0.78 deg against the transistors' 0.49, 0.38 and 0.58 deg at tt, slow_cold and fast_hot. The largest term is the driver's phase, which depends on the third harmonic that the divider's square waves put into the sum and gives a pattern repeating every 16 states of about 0.6 deg. The noise floor is an estimate from .noise of the static circuit at the carrier, 0.009 deg RMS in 20 MHz at each corner, because ngspice has no periodic noise analysis. A res_high_po resistor gave 7.754 nV/sqrt(Hz) in .noise against 7.755 from 4kTR, so the kit's resistors make noise there (one run outside the bench). The EVM uses one seeded mismatch draw and the noise floor on a seeded 64-QAM OFDM record of 40 symbols at 100 MS/s, whose 6-bit quantisation alone gives about -31 dB.
 
 ### Planted faults
 

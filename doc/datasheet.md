@@ -22,6 +22,7 @@ The sequencer passes the code pins through in functional mode and owns the code 
 | code5 to code0 | input | CMOS, 0 V and vdd | phase code k, code5 the most significant bit, ignored while tm is high |
 | tm | input | CMOS, 0 V and vdd | test mode, active high, and asynchronous clear of the sequencer while low |
 | tck | input | CMOS, 0 V and vdd | tester clock, ignored while tm is low |
+| pd | input | CMOS, 0 V and vdd | power-down, active high, which stops every current and clears the sequencer |
 | out_p, out_n | output | CML with 50 ohm back-termination per side | 800 MHz carrier into 50 ohm per side to vdd |
 | vdd | supply | 1.62 to 1.98 V | supply of every block |
 | vss | ground | 0 V | ground |
@@ -113,15 +114,15 @@ The sequencer is one SystemVerilog module between the pins and the blocks, place
 
 | tm | Code to the DACs | step | tck |
 | --- | --- | --- | --- |
-| low | code5 to code0 | held low | ignored, and every flop is cleared |
-| high | test counter, from 0 | toggles on each rising tck edge from the third | counted |
+| low, or pd high | code5 to code0 | held low | ignored, and every flop is cleared |
+| high, with pd low | test counter, from 0 | toggles on each rising tck edge from the third | counted |
 
-The clear is asserted asynchronously by tm low and released through two flops clocked by tck, so the step flop and the code counter leave it on the same edge. The code counter wraps from 63 to 0.
+The clear is asserted asynchronously by tm low or pd high and released through two flops clocked by tck, so the step flop and the code counter leave it on the same edge. The code counter wraps from 63 to 0.
 
 | Timing | Value |
 | --- | --- |
 | tck period as timed | 20 ns, with 0.2 ns setup and 0.05 ns hold uncertainty |
-| tm input delay | 1 to 5 ns after the rising tck edge |
+| tm and pd input delay | 1 to 5 ns after the rising tck edge |
 | code and step output delay to the blocks | at most 10 ns after the rising tck edge |
 | code pins to the DACs in functional mode | at most 2 ns |
 | worst setup slack, slow corner | 0.844 ns |

@@ -103,7 +103,9 @@ The LO pair is drawn with eight fingers of 4 um, because the first drawing with 
 
 ## The model's 16-state pattern after the clock path change
 
-With the clock path of the third skew attempt, model_state_difference_deg rose from 0.2967 to 0.3287 deg at slow_cold (signoff sim, states, slow_cold, on 8afa3a6 with the change) and from 0.17 to 0.2066 deg at tt, over its 0.3 deg limit at slow_cold. A run with the LO buffer's tail kept at 2.4 mA and only the pairs and the divider's tracks changed gave 0.316 deg, so the rise does not come from the current alone. The transistors' RMS phase error fell, from 0.18 to 0.1698 deg at slow_cold. A fit of the difference over the 64 states of that run (a script outside the project, reading the run's block runs and states) shows where the model departs: the component that turns four times over the 64 states (the -4 phi term of the driver's and adder's harmonic blend) is 0.458 deg in the model against 0.141 deg in the transistors, and the one that turns eight times is 0.324 deg against 0.034 deg. The model's driver term, measured with one path alone and with both at 45 deg, moves the phase by 0.79 deg between the two (-3.27 and -4.07 deg), which the whole circuit does not show. The row is listed in signoff/pending until the model's driver term follows the circuit, which is the next issue's work on the driver's AM-PM.
+With the clock path of the third skew attempt, model_state_difference_deg rose from 0.2967 to 0.3287 deg at slow_cold (signoff sim, states, slow_cold, on 8afa3a6 with the change) and from 0.17 to 0.2066 deg at tt, over its 0.3 deg limit at slow_cold. A run with the LO buffer's tail kept at 2.4 mA and only the pairs and the divider's tracks changed gave 0.316 deg, so the rise does not come from the current alone. The transistors' RMS phase error fell, from 0.18 to 0.1698 deg at slow_cold. A fit of the difference over the 64 states of that run (a script outside the project, reading the run's block runs and states) shows where the model departs: the component that turns four times over the 64 states (the -4 phi term of the driver's and adder's harmonic blend) is 0.458 deg in the model against 0.141 deg in the transistors, and the one that turns eight times is 0.324 deg against 0.034 deg. The model's driver term, measured with one path alone and with both at 45 deg, moves the phase by 0.79 deg between the two (-3.27 and -4.07 deg), and this was first taken for the fault.
+
+The adder's sum nodes, which the states runs save, split the transistors' phase into adder and driver at every state. At slow_cold the driver's phase from sum to output went from -3.32 deg at state 0 to -4.01 deg at state 8, as the block runs measured, and the old driver term matched the whole circuit within 0.057 deg RMS. The departure was in the adder's sum, 0.365 deg RMS from the transistors, for two reasons. Its gain table had three tail levels (32, 483 and 648 uA at slow_cold) joined by straight lines, while the gain's phase changes sharply at low current (44.5 deg at 32 uA, 51.8 at 96 uA, 53.0 at 159 uA and less than 2 deg over the rest, in single-path runs outside signoff with the run's start-up file), so the line spread the low-current lag up to 483 uA. And its harmonic blend took both paths on near an axis as exactly the sum of each alone, where the runs give 0.9958, 0.9965 and 0.9907 at tt, slow_cold and fast_hot. Three tries did not mend it: the extra gain level with the blend's axis end kept at 1 (fast_hot went from 0.080 to 0.246 deg, two errors had cancelled there), a blend linear in the smaller path's share (0.534 deg at fast_hot), and denser gain tables with the old blend (0.199 deg at slow_cold). The model now runs each adder path also at code 2 (I) and code 13 (Q), and both paths at code 0, whose ratio to the sum of each alone is the blend's axis end (compression_axis, solved with the 45 deg end by model.solve_blend). The state-by-state difference became 0.110, 0.113 and 0.099 deg at tt, slow_cold and fast_hot, with the model's agreement 0.045, 0.012 and 0.062 deg and the EVM -30.88, -30.91 and -30.83 dB (signoff sim, states, at each corner, before the power-down change, which left the transistors' figures of the tt run unchanged).
 
 ## The states bench's cost
 
@@ -112,3 +114,11 @@ CI's ngspice time was 156 CPU-minutes against a budget of 150, and the states be
 ## Plot footnotes that missed the merged extractions
 
 doc/plots.py read which blocks a run simulated extracted from signoff's cells.spice, whose block lines it matched as "extracted by" and one word. The merged netlists are marked "extracted by the project", so the first plots drawn from the CI run of 64e5b0c said "every block from schematic" while five cells were extracted. The pattern now takes the extractor's name in several words, and the plots were drawn again.
+
+## Power-down current of the decoder and the LO buffer
+
+The first power-down cut stopped the master reference, held every mirror gate at its rail and put a switch at the foot of the LO buffer's centre-tap divider and of the adder's bias ladder. It drew 13.2 uA through vss at fast_hot with tm low (signoff sim, bias_start, fast_hot, 1 us into power-down), against 10 uA. A run with each block's ground in a sense source of its own put 13.0 uA in ref_weighting, whose decoder is static CMOS of 0.15 um devices, and a short PMOS at Vgs = 0 leaks about 0.1 uA/um at fast_hot. A high-Vt PMOS header (M320, W 20 um), off in power-down, now feeds the decoder. The same run then gave 0.67 uA with tm low and 1.06 uA with tm high. In the LO buffer alone, the foot switch left 2.35 uA at fast_hot (tm low), from the follower XM1 and the test predriver's header XM28 at Vgs = 0 and the pd inverter's PMOS (scratch decks of the buffer alone). A switch at the follower's drain (XM34) and at the clamps' sources (XM35), and L = 0.35 um on the inverter's PMOS, brought it to 0.12 uA, and 0.40 uA with tm high.
+
+## Power-down current read too early
+
+The first benches read the power-down current 15 to 25 ns after the rise of pd. The current was still falling there as 1/t (219 uA at tt 15 ns in, in the sequence bench), for two reasons: the board's 20 pF LO capacitors charge to vdd through the centre tap's pull-up with a time constant near 0.5 us, and floating nodes such as the tail drains creep up through sub-threshold conduction and return their charging current through vss. The rows now read the current returning through vss over 100 ns after 1 us in power-down, in bias_start, with a static supply and the LO at rest. The LO buffer's own configuration reads its power-down current with the LO running, because the LO reaches no other block.
