@@ -28,7 +28,9 @@ clo_n lo_board_n lo_n 20p
 cclk_p clk_p 0 60f
 cclk_n clk_n 0 60f
 
-.options method=gear
+* the lo's displacement currents swing by about 1 mA, so their mean over whole
+* cycles falls to some tens of nA only with tight tolerances
+.options method=gear reltol=1e-5 abstol=1e-15
 
 * mean ground current over 32 lo cycles before each tm edge and the end
 .control

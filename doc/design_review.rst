@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and each finding below was recomputed before its fix went into the plan. R10 to R14 came from a second reading of the plan, in which nothing was simulated, and R15 to R18 from a reading of the plan after those fixes. R19 to R24 came from a review of the first circuit, in which its runs were repeated, R25 to R30 from a reading of the changed plan against the first circuit's netlists and figures, R31 to R36 from a review of the circuit that met the specification, and R37 to R41 from a reading of the plan beyond the specification, of which R37 to R39 and R41 belong to the power-down mode and the driver's AM-PM and are not built yet. A run marked open has not been built yet and is listed in signoff/pending.
+The plan was reviewed before any design work, and each finding below was recomputed before its fix went into the plan. R10 to R14 came from a second reading of the plan, in which nothing was simulated, and R15 to R18 from a reading of the plan after those fixes. R19 to R24 came from a review of the first circuit, in which its runs were repeated, R25 to R30 from a reading of the changed plan against the first circuit's netlists and figures, R31 to R36 from a review of the circuit that met the specification, R37 to R41 from a reading of the plan beyond the specification, and P1 to P5 from the review of the power-down change, in which its runs were read and repeated. A run marked open has not been built yet and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - moderate
      - The phase error is a 16-state pattern from the driver's AM-PM, which the test-mode prediction cannot see.
      - Taken out at its source in the next work.
-     - Open. The RMS phase error was 0.14, 0.17 and 0.20 deg in the CI run of 64e5b0c, with the driver drawn, against the goal of 0.3 deg. The states bench now prints the pattern's symmetric part between states k and 31 - k, the driver's AM-PM, at 0.071, 0.097 and 0.115 deg RMS, and its antisymmetric part at 0.118, 0.139 and 0.156 deg (same run). No row is built yet.
+     - Met without a change at the source. With the driver drawn the RMS phase error is 0.14, 0.17 and 0.19 deg, with a symmetric part of 0.070, 0.098 and 0.115 deg and an antisymmetric part of 0.117, 0.138 and 0.156 deg, which the states bench prints (CI run of e87ecd1). The row rms_phase_error_margin holds the RMS phase error at 0.3 deg at every corner, and it was met. No driver or law change was built, because neither part reaches the goal.
    * - R35
      - minor
      - `make` ran the benches with whatever python3 the machine had.
@@ -190,9 +190,54 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - The model's state-by-state difference was printed only as a comment.
      - states prints model_state_difference_deg with the row model_state_agreement, at most 0.3 deg.
-     - Open. 0.17, 0.30 (0.2967) and 0.10 deg at tt, slow_cold and fast_hot (CI run of 8f592a3), then 0.20, 0.33 and 0.08 deg after the clock path change of R32 (CI run of 64e5b0c), missed at slow_cold and listed in signoff/pending: the model's harmonic term gives a 16-state pattern of 0.46 deg where the transistors show 0.14 deg (record of design failures).
+     - Fixed. The row missed at slow_cold (0.33 deg, CI run of 64e5b0c) until the model's adder term took a fourth tail level a path and a measured blend end with both paths near an axis, after which it was 0.11, 0.11 and 0.10 deg (CI run of e87ecd1). The driver term was found right and left as it was (record of design failures).
+   * - R37
+     - serious
+     - A power-down that stops the reference and the mirrors leaves three paths biased from vdd, about 0.45 mA at tt.
+     - pd switches at the foot of the LO buffer's centre-tap divider, under its follower and under the adder's bias ladder, XM199's pull-up cut by pd, and a high-Vt header on the decoder, whose leakage review P2 found.
+     - Fixed. The current through vss 1 us into power-down with a static supply was 0.002, 0.0005 and 0.67 uA with tm low and 0.006, 0.004 and 1.06 uA with tm high (bias_start, CI run of e87ecd1), and the LO buffer alone with the LO running read at most 0.45 uA (lo_power_down). The planted driver_mirror_on_in_power_down was caught at 3.6 to 60.6 mA.
+   * - R38
+     - serious
+     - A law correction can cancel only the pattern's part antisymmetric between states k and 31 - k.
+     - Both parts are printed, and the driver's AM-PM would be taken out at its source.
+     - Met. Both parts are printed by states and both lie under 0.2 deg at every corner (CI run of e87ecd1), so neither a law change nor a driver change was built.
+   * - R39
+     - serious
+     - Cutting AM-PM by drive or range would break the power or swing budget.
+     - R31 was mended by drain switches at no current, and no AM-PM fix was needed.
+     - Met. Power was 43.2 mW at tt and the smallest carrier 266 mV at slow_cold in the states runs of the CI run of e87ecd1, against 45 mW and 250 mV.
    * - R40
      - serious
      - Magic's extraction writes every finger as a device, so the top level would reach about 1,280 transistors and CI would pass 60 minutes.
      - walkphase/merge.py folds each schematic device's fingers into one device with its total W and nf, keeps separate schematic devices and dummies, and is given as each drawn cell's extracted netlist.
-     - Fixed for the merge, open for the CI budget. One state at tt took 16.1 s merged and 41.2 s unmerged with the same phase within 0.004 deg. Without mismatch dnl gave 0.109 deg and 0.0232 LSB merged against 0.141 deg and 0.0238 LSB unmerged, a difference from the kit's narrow-width terms (record of design failures). The CI run of 8f592a3 took 22.9 minutes on 8 cores and 156 CPU-minutes of ngspice, over the budget of 150. The states bench now runs eight codes to an ngspice session at a 10 ps largest step, which halved its CPU time in runs outside CI with the same figures, but the CI run of 64e5b0c took 28.3 minutes and 207 CPU-minutes in all, with every bench's CPU time about 1.5 times that of the earlier run, so the budget is not shown met.
+     - Fixed for the merge, open for the CI budget. One state at tt took 16.1 s merged and 41.2 s unmerged with the same phase within 0.004 deg. Without mismatch dnl gave 0.109 deg and 0.0232 LSB merged against 0.141 deg and 0.0238 LSB unmerged, a difference from the kit's narrow-width terms (record of design failures). The CI run of 8f592a3 took 22.9 minutes on 8 cores and 156 CPU-minutes of ngspice, over the budget of 150. The states bench now runs eight codes to an ngspice session at a 10 ps largest step, which halved its CPU time in runs outside CI with the same figures, but the CI run of 64e5b0c took 28.3 minutes and 207 CPU-minutes in all, with every bench's CPU time about 1.5 times that of the earlier run, so the budget is not shown met. In the CI run of e87ecd1, with the power-down added, it took 28.8 minutes and 192 CPU-minutes in all, of which states took 51.8, dnl 64.2, startup 32.5 and sequence 19.2 CPU-minutes, so the budget is still not met.
+   * - R41
+     - serious
+     - A pd pulse with tm high loses the divider's state while a counting sequencer goes on.
+     - pd clears the sequencer as tm low does (rtl/sequencer.sv), and the datasheet says that a power-down ends a test.
+     - Fixed. The sequence bench holds pd high for 30 ns in mid-test with tm high; afterwards the codes restarted from 0 and no step from the second on missed, at every corner and in 20 samples at slow_cold (CI run of e87ecd1). The logic bench checks the clear by pd and the restart.
+   * - P1
+     - serious
+     - The first power-down benches read the current 15 to 25 ns into a power-down, where it still fell as 1/t (219 uA at tt in the sequence bench), from the board's LO capacitors and floating nodes charging.
+     - The current is read through vss 1 us into power-down, in bias_start.
+     - Fixed. bias_start prints the current at the start of each 100 ns window beside its mean, which agree within 7 %, and within 1.1 % at fast_hot (CI run of e87ecd1).
+   * - P2
+     - serious
+     - The decoder's short devices leaked 13 uA at fast_hot in power-down, over the 10 uA limit.
+     - A high-Vt header, off in power-down, feeds the decoder.
+     - Fixed. 0.67 uA at fast_hot (bias_start, CI run of e87ecd1), and the RMS phase error, settling residual and weighting law moved by at most 0.001 deg against the CI run of 64e5b0c.
+   * - P3
+     - moderate
+     - The release is timed from a 50 ns power-down, in which the board's LO capacitors hardly charge.
+     - A run from the steady power-down state was made once.
+     - Open as a CI run. From the steady state at slow_cold, with the capacitors at vdd, the carrier was back in 159 ns against 155 ns (one run outside signoff with its start-up file, on e87ecd1).
+   * - P4
+     - moderate
+     - The startup bench's master reference time read its last rise, which after the power-down is the release's.
+     - The time is taken before the power-down.
+     - Fixed in e87ecd1 (114 ns at tt in signoff sim, against 476 ns before the mend).
+   * - P5
+     - minor
+     - The LO buffer's power-down current with the LO running read -0.06 uA at tt, the mean of displacement currents of about 1 mA.
+     - Tight tolerances in its deck, and a row from -0.1 to 1 uA that fails a reading below the numerical floor.
+     - Fixed after e87ecd1: -0.017 to 0.45 uA over the corners (signoff run of signoff/lo_buffer.toml).

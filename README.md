@@ -5,20 +5,22 @@ walkphase is a 6-bit vector-sum phase modulator IP on SKY130 for the 2.4 GHz tra
 ```
  lo_p/lo_n --[lo_buffer]--clk--[divider]--I,Q--[adder]--[output_driver]-- out_p/out_n
                  ^ step                            ^ tails
- tm, tck, code[5:0] --[sequencer]--code--[ref_weighting: decode, steer, weight, bias]--[dac I]--+
-                                                                          \--[dac Q]--------+
+ tm, tck, pd, code[5:0] --[sequencer]--code--[ref_weighting: decode, steer, weight, bias]--[dac I]--+
+                                                                              \--[dac Q]--------+
 ```
 
 Every CML tail follows one master reference, a low-Vt Vgs/R loop on a high_po resistor, so each tail current times its high_po load stays within about 10 % over the corners and every swing with it. The weighting mirrors are built of identical 0.75 um fingers, and a complement of the reference sum is returned to the adder loads, so the adder's output common mode holds within 10 mV over the states. The LO buffer has one tail, whose gate stays on the reference in both modes, and tm steers its current by two drain switches to the LO pair or to the test pair, so the test clock is established within 5 ns of either edge of tm. In test mode a tm-gated, resistor-loaded predriver drives the test pair, so each edge of step advances the divider by one state with a clock as symmetric as the LO's. Five of the six leaves are drawn in Magic Tcl and simulated from their extracted netlists in every bench, and ref_weighting is still a schematic.
 
 The test-mode sequencer (rtl/sequencer.sv) sits between the pins and the blocks. With tm low it passes the code pins through and holds step low. With tm high each rising tck edge toggles step, which advances the divider by one quadrature state, and every fourth also advances the code, from code 0 upwards. The clear is released through two tck flops, so the first step comes on the third rising tck edge after tm rises. In ngspice the sequencer runs as its RTL in Icarus through a d_cosim instance, and it goes through the stock OpenROAD flow on sky130hd as a block of 64 cells. The datasheet (doc/datasheet.md) describes the IP for its user.
 
+The pin pd powers the IP down. It holds the master reference in its zero-current state and cuts its start-up pull-up, holds every mirror gate at its rail, opens switches at the foot of the LO buffer's centre-tap divider, under the LO buffer's follower and under the adder's bias ladder, and disconnects the code decoder through a high-Vt header. The outputs and the LO inputs' centre tap then rest at vdd. pd also clears the sequencer as tm low does, because a power-down loses the divider's state, so a power-down ends a test. After the fall of pd the start-up branch alone starts the master reference, and the driver's 5.6 pF of tail gate sets most of the time the carrier takes to return.
+
 | Drawn cell | Layout | Area |
 | --- | --- | --- |
-| lo_buffer | the termination as one matched pair with the centre tap between its halves, the LO pair and the test pair each split A B B A over its steering switch, the split tail and the matched loads mirrored about the centre, and the test-mode logic in a row of its own | 21,116 um² |
+| lo_buffer | the termination as one matched pair with the centre tap between its halves, the LO pair and the test pair each split A B B A over its steering switch, the split tail and the matched loads mirrored about the centre, and the test-mode logic in a row of its own | 24,382 um² |
 | divider | the two latches as mirror images about the clock tracks, each a row of a common-centroid tail, symmetric loads and A B B A track, clock and hold pairs between dummies, with a vss shield on the axis, outputs of equal length, and clock tracks of equal length that end at the last clock device, 2 um apart | 7,743 um² |
 | dac | 3 by 13 point-symmetric unit array (eight reference units, 31 half-LSB units) in a ring of dummies, with the steering switches below | 6,163 um² |
-| adder | each Gilbert quad as a mirrored row of split switches, A1 B2 B1 A2, A2 B1 B2 A1, around a common centroid | 5,768 um² |
+| adder | each Gilbert quad as a mirrored row of split switches, A1 B2 B1 A2, A2 B1 B2 A1, around a common centroid | 6,589 um² |
 | output_driver | the tails in twelve pieces about one centre over three rows (A B B A, B A A B, A B B A), the pair in eight pieces A B B A A B B A, the degeneration resistor under the pair between mirrored source trunks, and metal sized for the DC current | 8,713 um² |
 
 Every drawn cell passes DRC and LVS in its own configuration (signoff/CELL.toml), with one row on that cell alone. Magic writes every finger as a device of its own, which more than doubles the transistors of the top level, so walkphase/merge.py folds the fingers of each schematic device back into one device with their total width, finger count, areas and perimeters, keeps separate schematic devices (the DAC's units) and the dummies as drawn, and keeps every parasitic capacitor. signoff checks the merged netlist against the schematic and Magic's capacitance, and every bench of the main configuration simulates it. One state at tt took 16.1 s of ngspice time merged against 41.2 s unmerged, with the same phase within 0.004 deg (runs outside signoff on 8f592a3). An m-merge would give a device of four fingers the offset of one finger, which is why the merge writes nf instead.
@@ -35,42 +37,50 @@ Every drawn cell passes DRC and LVS in its own configuration (signoff/CELL.toml)
 
 ## Results
 
-The table is the CI run of `bash .ci/run` on a clean clone of commit 64e5b0c with an empty HOME, which ran `signoff run` whole on each configuration in signoff/ and exited 0 after 28.3 minutes. Five of the six leaves were simulated from their merged extractions (Magic, capacitance only): the LO buffer, the divider, the DAC, the adder and the output driver. ref_weighting was simulated from its schematic with junction areas, the nets between blocks kept their estimated loads, and the sequencer ran as its RTL in Icarus, so signoff still labels every row of the main configuration "met on the schematic". The five cell configurations ended SIGNOFF PASS (DRC, LVS and each cell's own row). The main configuration ended SIGNOFF OPEN: it met every row of the specification and missed two rows of the project's own, quadrature_skew_mismatch and model_state_agreement (at slow_cold), both listed in signoff/pending, and its three planted faults were caught. Rows without mismatch unless the row says so.
+The table is the CI run of `bash .ci/run` on a clean clone of commit e87ecd1 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/ and exited 0 after 28.8 minutes. Five of the six leaves were simulated from their merged extractions (Magic, capacitance only): the LO buffer, the divider, the DAC, the adder and the output driver. ref_weighting was simulated from its schematic with junction areas, the nets between blocks kept their estimated loads, and the sequencer ran as its RTL in Icarus, so signoff still labels every row of the main configuration "met on the schematic". The five cell configurations ended SIGNOFF PASS (DRC, LVS and each cell's own row). The main configuration ended SIGNOFF OPEN: it met every row of the specification and every row of the project's own but quadrature_skew_mismatch, which is listed in signoff/pending, and its four planted faults were caught. The LO buffer's two power-down rows with the LO running come from `signoff run signoff/lo_buffer.toml` (SIGNOFF PASS) after the change that follows that run, which tightened their deck's tolerances because the first reading at tt and slow_cold was -0.06 uA, the mean of the LO's displacement currents of about 1 mA. Rows without mismatch unless the row says so.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
 | Monotonic steps | 64 | 64 | 64 | 64 | states |
-| RMS phase error, 64 states | at most 3.0 deg | 0.14 deg | 0.17 deg | 0.20 deg | states |
+| RMS phase error, 64 states | at most 3.0 deg | 0.14 deg | 0.17 deg | 0.19 deg | states |
+| RMS phase error, 64 states, margin row | at most 0.3 deg | 0.14 deg | 0.17 deg | 0.19 deg | states |
 | Amplitude spread | at most 2.0 dB | 0.18 dB | 0.16 dB | 0.25 dB | states |
 | Smallest carrier, peak differential | at least 200 mV | 296 mV | 266 mV | 301 mV | states |
-| Test-mode DC prediction | within 1.5 deg | 0.38 deg | 0.96 deg | 0.33 deg | states |
+| Test-mode DC prediction | within 1.5 deg | 0.37 deg | 0.96 deg | 0.33 deg | states |
 | Power | at most 54 mW at tt | 43.2 mW | | | states |
-| Model against transistors, RMS phase error (model) | within 0.7 deg | 0.08 deg | 0.24 deg | 0.01 deg | states |
-| Model against transistors, state by state, RMS (model) | at most 0.3 deg | 0.20 deg | 0.33 deg (missed) | 0.08 deg | states |
-| Phase-only EVM, 64-QAM OFDM (model, stretch) | at most -27 dB | -30.9 dB | -30.7 dB | -30.9 dB | states |
-| Phase DNL, worst of 20 mismatch samples | at most 0.5 LSB | 0.082 LSB | 0.139 LSB | 0.075 LSB | dnl |
-| Quadrature skew, worst of 20 mismatch samples | at most 0.75 deg | 0.757 deg (missed) | 0.896 deg (missed) | 0.783 deg (missed) | dnl |
+| Model against transistors, RMS phase error (model) | within 0.7 deg | 0.04 deg | 0.01 deg | 0.06 deg | states |
+| Model against transistors, state by state, RMS (model) | at most 0.3 deg | 0.11 deg | 0.11 deg | 0.10 deg | states |
+| Phase-only EVM, 64-QAM OFDM (model, stretch) | at most -27 dB | -30.9 dB | -30.9 dB | -30.8 dB | states |
+| Phase DNL, worst of 20 mismatch samples | at most 0.5 LSB | 0.077 LSB | 0.109 LSB | 0.091 LSB | dnl |
+| Quadrature skew, worst of 20 mismatch samples | at most 0.75 deg | 0.683 deg | 0.817 deg (missed) | 0.723 deg | dnl |
 | Settling from 8 ns after a step | at most 2.8 deg | 0.025 deg | 0.020 deg | 0.034 deg | settling |
-| Start-up after a 100 ns ramp | at most 500 ns | 99 ns | 127 ns | 49 ns | startup |
+| Start-up after a 100 ns ramp | at most 500 ns | 100 ns | 129 ns | 49 ns | startup |
+| Carrier back after the fall of pd | at most 500 ns | 127 ns | 155 ns | 112 ns | startup |
 | Divider steps missed in test mode, stepped directly | 0 | 0 | 0 | 0 | steps |
 | Divider moves missed through the sequencer | 0 | 0 | 0, and 0 in 20 mismatch samples | 0 | sequence |
 | Step edges missed through the sequencer, 20 mismatch samples | 0 | | 0 | | sequence |
-| Test clock settled after the rise of tm | at most 30 ns | 4.9 ns | 4.5 ns | 5.3 ns | sequence |
-| Clock back to functional mode after the fall of tm | at most 30 ns | 5.7 ns | 1.3 ns | 6.7 ns | sequence |
+| Test clock settled after the rise of tm | at most 30 ns | 5.0 ns | 4.7 ns | 5.4 ns | sequence |
+| Step edges missed after a power-down with tm high, from the second step | 0 | 0 | 0, and 0 in 20 mismatch samples | 0 | sequence |
+| Clock back to functional mode after the fall of tm | at most 30 ns | 5.6 ns | 1.3 ns | 6.7 ns | sequence |
 | DC weights, RMS phase error with ideal quadrature | at most 0.31 deg | 0.044 deg | 0.035 deg | 0.101 deg | weights |
 | Master reference start from zero current | at least 0.9 | 1.000 | 1.000 | 1.000 | bias_start |
+| Master reference start from power-down | at least 0.9 | 1.000 | 1.000 | 1.000 | bias_start |
+| Supply current in power-down, tm low, 1 us in | at most 10 uA | 0.002 uA | 0.0005 uA | 0.67 uA | bias_start |
+| Supply current in power-down, tm high | at most 10 uA | 0.006 uA | 0.004 uA | 1.06 uA | bias_start |
 | Logic bench failures and reset-test unknowns | 0 | 0 and 0 | | | logic |
 | Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.844 and 0.155 ns | | | flow |
 | Sequencer routing, antenna, slew, capacitance and fanout violations | 0 | 0 | | | flow |
-| LO buffer duty error (drawn LO buffer alone) | at most 0.1 % | 0.0105 % | 0.0102 % | 0.0091 % | lo_duty |
+| LO buffer duty error (drawn LO buffer alone) | at most 0.1 % | 0.0106 % | 0.0103 % | 0.0091 % | lo_duty |
+| LO buffer power-down current with the LO running, tm low (drawn LO buffer alone) | -0.1 to 1 uA | -0.017 uA | -0.000 uA | 0.086 uA | lo_power_down |
+| The same with tm high | -0.1 to 1 uA | 0.049 uA | 0.071 uA | 0.45 uA | lo_power_down |
 | Divider quadrature skew (drawn divider alone) | at most 0.2 deg | 0.041 deg | 0.037 deg | 0.031 deg | divider_skew |
 | DAC group weight error (drawn DAC alone) | at most 1 % | 0.12 % | 0.33 % | 0.01 % | dac_dc |
 | Adder switched output (drawn adder alone) | at least 500 mV | 834 mV | 955 mV | 692 mV | adder_dc |
 | Driver gain at 800 MHz into 50 ohm (drawn driver alone) | at least 0.58 dB | | 0.99 dB | | driver_gain |
 
-The specification's rows are the monotonic steps, the RMS phase error, the amplitude spread, the smallest carrier, the test-mode prediction, the power, the model's RMS agreement and EVM, the phase DNL, settling, start-up, and the logic and flow rows. The others are the project's own. The driver's limit is its schematic's gain at slow_cold (0.887 dB) less 0.3 dB. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33), the movement of the adder's output common mode over the states (5.9, 8.6 and 5.1 mV), and the phase error's pattern over the half turn in two parts: symmetric between states k and 31 - k, the harmonic turn that the driver's AM-PM gives (0.071, 0.097 and 0.115 deg RMS), and antisymmetric, within reach of the weights (0.118, 0.139 and 0.156 deg). The RMS phase error fell from 0.49, 0.38 and 0.58 deg (CI run of 5cffac7) to 0.13, 0.18 and 0.20 deg (CI run of 8f592a3) once the output driver was simulated from its layout, and were 0.14, 0.17 and 0.20 deg after the clock path change (CI run of 64e5b0c). In a states run at tt with only the driver drawn it was already 0.37 deg (signoff sim, states, tt, on e8006ad), and its cause was not studied further.
+The specification's rows are the monotonic steps, the RMS phase error, the amplitude spread, the smallest carrier, the test-mode prediction, the power, the model's RMS agreement and EVM, the phase DNL, settling, start-up, and the logic and flow rows. The others are the project's own. The driver's limit is its schematic's gain at slow_cold (0.887 dB) less 0.3 dB. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33), the movement of the adder's output common mode over the states (5.9, 8.6 and 5.1 mV), and the phase error's pattern over the half turn in two parts: symmetric between states k and 31 - k, the harmonic turn that the driver's AM-PM gives (0.070, 0.098 and 0.115 deg RMS), and antisymmetric, within reach of the weights (0.117, 0.138 and 0.156 deg). Both parts are under the 0.3 deg goal of the design review's R34 and R38 without a change at the driver or in the weighting law: the driver's AM-PM fell to this level when the driver was first simulated from its layout, so no fix at its source was built, and the row rms_phase_error_margin holds the RMS phase error at 0.3 deg. The RMS phase error fell from 0.49, 0.38 and 0.58 deg (CI run of 5cffac7) to 0.13, 0.18 and 0.20 deg (CI run of 8f592a3) once the output driver was simulated from its layout, and were 0.14, 0.17 and 0.20 deg after the clock path change (CI run of 64e5b0c) and 0.14, 0.17 and 0.19 deg with the power-down (CI run of e87ecd1). In a states run at tt with only the driver drawn it was already 0.37 deg (signoff sim, states, tt, on e8006ad), and its cause was not studied further.
 
-The quadrature skew with mismatch missed its row on the extracted LO buffer and divider in three recorded attempts (record of design failures). The third found that the extracted clock lines slowed the clock edge, so that each offset of the LO pair and the clock pairs moved it further than on the schematic. The divider's clock tracks were shortened and spaced, the clock pairs and the LO pair widened to W 32 and the LO buffer's tail raised from 2.4 to 3.2 mA at the same swing, which costs 1.3 mW and brought the worst of 20 samples from 0.97, 1.01 and 1.12 deg (CI run of 8f592a3) to 0.757, 0.896 and 0.783 deg, one sample over the limit at each corner. The same change moved the model's state-by-state difference at slow_cold from 0.2967 to 0.3277 deg, over its 0.3 deg. The cause was the model's adder term, whose gain table missed the sharp change of phase at low tail current and whose harmonic blend took both paths near an axis as exactly the sum of each alone. With one more gain level a path and a measured axis end, the difference is about 0.11 deg at every corner (record of design failures). The skew row is listed in signoff/pending.
+The quadrature skew with mismatch missed its row on the extracted LO buffer and divider in three recorded attempts (record of design failures). The third found that the extracted clock lines slowed the clock edge, so that each offset of the LO pair and the clock pairs moved it further than on the schematic. The divider's clock tracks were shortened and spaced, the clock pairs and the LO pair widened to W 32 and the LO buffer's tail raised from 2.4 to 3.2 mA at the same swing, which costs 1.3 mW and brought the worst of 20 samples from 0.97, 1.01 and 1.12 deg (CI run of 8f592a3) to 0.757, 0.896 and 0.783 deg, one sample over the limit at each corner (CI run of 64e5b0c). After the power-down change, which added devices to the netlists, the CI run of e87ecd1 gave 0.683, 0.817 and 0.723 deg, over the limit at slow_cold only. Why the samples moved by up to 0.08 deg was not studied. The same change moved the model's state-by-state difference at slow_cold from 0.2967 to 0.3277 deg, over its 0.3 deg. The cause was the model's adder term, whose gain table missed the sharp change of phase at low tail current and whose harmonic blend took both paths near an axis as exactly the sum of each alone. With one more gain level a path and a measured axis end, the difference is about 0.11 deg at every corner (record of design failures). The skew row is listed in signoff/pending.
 
 ### Model
 
@@ -83,6 +93,7 @@ walkphase/model.py gives each state's phase and amplitude from the DC weights th
 | startup_branch_cut | the master reference's start-up device removed | master_reference_start (bias_start) |
 | weighting_bit2_sized_as_bit3 | the I weighting branch of bit 2 sized as bit 3 | weighting_law (weights) |
 | sequencer_single_flop_release | the sequencer's state released from the first synchroniser flop | logic_bench (logic) |
+| driver_mirror_on_in_power_down | the power-down switch of the driver's mirror gate tied to vdd instead of vss | power_down_current (bias_start), 3.6 to 60.6 mA over the corners |
 | quad_drain_swapped | two drains of an adder quad swapped in the layout | LVS of the adder |
 | divider_cross_gates_swapped | the gates of one latch's cross-coupled pair swapped in the layout | LVS of the divider |
 
@@ -105,21 +116,21 @@ A duty error of 2 % skews the quadrature, which raises the RMS phase error from 
 
 ### Simulation cost
 
-The CI run of 64e5b0c took 28.3 minutes of wall time on 8 cores and 207 CPU-minutes in all, builds included (from `/usr/bin/time` around `.ci/run`), against 22.9 minutes and 162 CPU-minutes for the run of 8f592a3. The budget of 150 CPU-minutes is not shown met. Every ngspice run is single-threaded. CPU time of each bench in the run of 64e5b0c, summed over its corners and samples, from ngspice's own totals, or for the command benches from the CPU time of their ngspice children, beside the run of 8f592a3:
+The CI run of e87ecd1 took 28.8 minutes of wall time on 8 cores and 192 CPU-minutes in all, builds included (from `/usr/bin/time` around `.ci/run`). The budget of 150 CPU-minutes is not met. Every ngspice run is single-threaded. CPU time of each bench, summed over its corners and samples, from ngspice's own totals, or for the command benches from the CPU time of their ngspice children:
 
-| Bench | CPU time, 64e5b0c | CPU time, 8f592a3 | Runs | Content |
+| Bench | CPU time, e87ecd1 | CPU time, 64e5b0c | Runs | Content |
 | --- | --- | --- | --- | --- |
-| states | 65.8 min | 64.2 min | 3 | 64 transients of 10.1 ns in eight ngspice sessions of eight codes at a 10 ps largest step, four frozen runs of 64 settles of 2 ns, and the model's block runs, in four workers a corner |
-| dnl | 82.6 min | 58.7 min | 60 | 20 ns of LO and one frozen transient, 20 samples a corner |
-| startup | 21.3 min | 13.5 min | 3 | one transient of 400 ns at a 10 ps largest step |
-| sequence | 16.0 min | 10.4 min | 23 | the whole top level through the sequencer for 363 ns, three corners and 20 samples at slow_cold |
-| settling | 11.6 min | 7.4 min | 3 | one transient of 200 ns at a 10 ps largest step |
-| steps | 1.5 min | 1.0 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
-| weights, bias_start | 1.1 min | 0.9 min | 6 | 64 operating points of the six blocks, and one short transient |
+| states | 51.8 min | 65.8 min | 3 | 64 transients of 10.1 ns in eight ngspice sessions of eight codes at a 10 ps largest step, four frozen runs of 64 settles of 2 ns, and the model's block runs, in four workers a corner |
+| dnl | 64.2 min | 82.6 min | 60 | 20 ns of LO and one frozen transient, 20 samples a corner |
+| startup | 32.5 min | 21.3 min | 3 | one transient of 700 ns at a 10 ps largest step, with a power-down from 400 to 450 ns |
+| sequence | 19.2 min | 16.0 min | 23 | the whole top level through the sequencer for 603 ns with a power-down in mid-test, three corners and 20 samples at slow_cold |
+| settling | 11.2 min | 11.6 min | 3 | one transient of 200 ns at a 10 ps largest step |
+| steps | 1.5 min | 1.5 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
+| weights, bias_start | 2.1 min | 1.1 min | 6 | 64 operating points of the six blocks, and short transients from the zero-current state and through 2.1 us of power-down |
 
-The same work costs more CPU time when the machine is full: startup, settling and sequence, whose decks did not change, took 1.5 to 1.6 times as long as in the run of 8f592a3, and one dnl sample took 93 to 118 s in CI against 68 to 81 s with only the dnl samples running on 8 cores. Runs outside CI measured the states bench's two cuts alone. Eight codes to an ngspice session took 86 against 117 CPU-seconds for eight states at tt (without signoff's start-up file), because loading and expanding the netlist took 7 of the 17 s of one state. A 10 ps largest step took 650 against 949 CPU-seconds for a whole states run at slow_cold, with the same figures (record of design failures). The CI run still showed the states bench at 65.8 CPU-minutes. The CPU time of a 2-core machine, which runs two jobs at a time, was not measured. A second CI run, on a clean clone of f2463c4, which changes no circuit or bench figure (its divider layout is identical, compared in KLayout), gave every figure of values.csv identically, exited 0 after 23.7 minutes and took 173 CPU-minutes in all: states 57.8, dnl 67.0, startup 16.9, sequence 11.8, settling 10.0 and steps 1.5 CPU-minutes. The same work thus measured 173 and 207 CPU-minutes in two runs on this machine, and neither is within the budget.
+The power-down added about 14 CPU-minutes, in the startup run's release and the sequence run's restart, and the model's three extra adder runs a corner about 2. The same work costs more CPU time when the machine is full: in the runs of f2463c4 and 64e5b0c the same benches took 173 and 207 CPU-minutes in all. The CPU time of a 2-core machine, which runs two jobs at a time, was not measured. The two largest benches, states and dnl, are held by the specification's rows at three corners and 20 samples, and no cut of either was compared in this work.
 
-Against the CI run of 59e53b9 (244 CPU-minutes), the earlier cuts were these. The steps bench ran two circuits, the whole top level through the sequencer and the blocks below it stepped directly, for 630 ns in each of its 23 runs. The direct stepping now runs alone at the three corners (steps), and the sequencer's runs, which carry the mismatch samples, run the whole top level alone for 363 ns (sequence). startup ends 300 ns after its ramp, against its 500 ns limit, because its drift check over the last 100 ns fails a start-up that is still moving. startup and settling run at a 10 ps largest step, which gave the same figures as 5 ps at slow_cold (record of design failures). The merged extractions keep each schematic device as one device, beside the drawn dummies. One state at tt took 16.1 s of ngspice time with the drawn cells merged against 41.2 s with every finger a device (runs outside signoff on 8f592a3).
+Against the CI run of 59e53b9 (244 CPU-minutes), the earlier cuts were these. The steps bench ran two circuits, the whole top level through the sequencer and the blocks below it stepped directly, for 630 ns in each of its 23 runs. The direct stepping now runs alone at the three corners (steps), and the sequencer's runs, which carry the mismatch samples, run the whole top level alone, for 363 ns before the power-down was added (sequence). startup judges its start-up up to 300 ns after its ramp, against its 500 ns limit, because its drift check over the last 100 ns fails a start-up that is still moving. startup and settling run at a 10 ps largest step, which gave the same figures as 5 ps at slow_cold (record of design failures). The merged extractions keep each schematic device as one device, beside the drawn dummies. One state at tt took 16.1 s of ngspice time with the drawn cells merged against 41.2 s with every finger a device (runs outside signoff on 8f592a3).
 
 ## Layout of the repository
 

@@ -43,25 +43,25 @@ Every characteristic below was simulated with a 0.5 V LO of 50 % duty cycle, 50 
 
 ## Electrical characteristics
 
-The figures are the CI run of `bash .ci/run` on a clean clone of commit 64e5b0c, which ran `signoff run` whole. The LO buffer, the divider, the DAC, the adder and the output driver were simulated from their extracted layouts (Magic, capacitance only, each schematic device's fingers merged into one device), ref_weighting from its schematic with junction areas, and the nets between blocks with estimated wire loads, with the sequencer's RTL in Icarus. Each row is without mismatch unless it says otherwise, and the two model rows come from the model with parameters from block runs at the same corner. The plots below come from the same CI run (`make plots` on its signoff folder, with matplotlib in an environment outside CI's).
+The figures are the CI run of `bash .ci/run` on a clean clone of commit e87ecd1, which ran `signoff run` whole. The LO buffer, the divider, the DAC, the adder and the output driver were simulated from their extracted layouts (Magic, capacitance only, each schematic device's fingers merged into one device), ref_weighting from its schematic with junction areas, and the nets between blocks with estimated wire loads, with the sequencer's RTL in Icarus. Each row is without mismatch unless it says otherwise, and the two model rows come from the model with parameters from block runs at the same corner. The plots below come from the same CI run (`make plots` on its signoff folder, with matplotlib in an environment outside CI's).
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit |
 | --- | --- | --- | --- | --- | --- |
 | Monotonic steps of the 64 states | 64 | 64 | 64 | 64 | |
-| RMS phase error over 64 states, no trim | at most 3.0 | 0.14 | 0.17 | 0.20 | deg |
+| RMS phase error over 64 states, no trim | at most 3.0 | 0.14 | 0.17 | 0.19 | deg |
 | Amplitude spread over the states | at most 2.0 | 0.18 | 0.16 | 0.25 | dB |
 | Smallest carrier, peak differential | at least 200 | 296 | 266 | 301 | mV |
-| Test-mode DC prediction, worst state | within 1.5 | 0.38 | 0.96 | 0.33 | deg |
+| Test-mode DC prediction, worst state | within 1.5 | 0.37 | 0.96 | 0.33 | deg |
 | Power | at most 54 at tt | 43.2 | | | mW |
-| Phase DNL, worst of 20 mismatch samples | at most 0.5 | 0.082 | 0.139 | 0.075 | LSB |
-| Quadrature skew, worst of 20 mismatch samples (project's own, missed) | at most 0.75 | 0.757 | 0.896 | 0.783 | deg |
+| Phase DNL, worst of 20 mismatch samples | at most 0.5 | 0.077 | 0.109 | 0.091 | LSB |
+| Quadrature skew, worst of 20 mismatch samples (project's own, missed at slow_cold) | at most 0.75 | 0.683 | 0.817 | 0.723 | deg |
 | Phase error from 8 ns after a code step | at most 2.8 | 0.025 | 0.020 | 0.034 | deg |
-| Start-up after a 100 ns supply ramp | at most 500 | 99 | 127 | 49 | ns |
-| Test clock settled after the rise of tm | | 4.9 | 4.5 | 5.3 | ns |
-| Adder output common-mode movement over the states | | 5.9 | 8.6 | 5.1 | mV |
-| RMS phase error of the model, against the transistors' (model) | within 0.7 | 0.22 | 0.41 | 0.20 | deg |
-| Model against transistors, state by state, RMS (project's own, missed at slow_cold) | at most 0.3 | 0.20 | 0.33 | 0.08 | deg |
-| Phase-only EVM, 20 MHz 64-QAM OFDM at 100 MS/s, 6 bits (model) | at most -27 | -30.9 | -30.7 | -30.9 | dB |
+| Start-up after a 100 ns supply ramp | at most 500 | 100 | 129 | 49 | ns |
+| Test clock settled after the rise of tm | | 5.0 | 4.7 | 5.4 | ns |
+| Adder output common-mode movement over the states | | 5.9 | 8.5 | 5.0 | mV |
+| RMS phase error of the model, against the transistors' (model) | within 0.7 | 0.18 | 0.16 | 0.26 | deg |
+| Model against transistors, state by state, RMS (project's own) | at most 0.3 | 0.11 | 0.11 | 0.10 | deg |
+| Phase-only EVM, 20 MHz 64-QAM OFDM at 100 MS/s, 6 bits (model) | at most -27 | -30.9 | -30.9 | -30.8 | dB |
 | Largest frozen test-mode level, of the driver's full swing | | 0.38 | 0.51 | 0.33 | |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 105 C, low resistance and capacitance). The process crossings (slow and cold, fast and hot at 1.62 V, and passives against transistors) met every row that they ran, with RMS phase errors of 0.38 to 0.50 deg and smallest carriers of 249 to 310 mV.
@@ -107,6 +107,21 @@ The four readings L0 to L3 of one code, in the order read, give the weights with
 | predicted phase of code k | atan2(wI, wQ) - 90 deg, modulo 360 deg |
 
 The state in which the divider froze is not known, so every code's solved phase is turned by the same whole number of quarter turns. That turn is common to every code, and removing the common phase offset removes it. The error of code k is its predicted phase less (k + 0.5) x 5.625 deg, wrapped to within 180 deg, less the circular mean of those differences over the 64 codes. The prediction agrees with the phase fitted to the RF carrier within 1.5 deg on every state at every corner (0.33 to 0.95 deg in the run above).
+
+## Power-down
+
+With pd high every current stops. The master reference is held in its zero-current state with its start-up pull-up cut, every mirror gate is held at its rail, and switches open the three paths biased straight from vdd: the LO buffer's centre-tap divider with its follower, and the adder's bias ladder. A high-Vt header disconnects the code decoder, whose short devices would otherwise leak about 13 uA at fast_hot. The outputs rest at vdd through their loads, and the LO inputs' centre tap rests at vdd, so the board's LO coupling capacitors charge to vdd over a few microseconds.
+
+| Parameter | Limit | tt | slow_cold | fast_hot | Unit |
+| --- | --- | --- | --- | --- | --- |
+| Supply current in power-down, tm low | at most 10 | 0.002 | 0.0005 | 0.67 | uA |
+| Supply current in power-down, tm high | at most 10 | 0.006 | 0.004 | 1.06 | uA |
+| LO buffer alone in power-down with the LO running, tm low and high | at most 1 | -0.017 and 0.049 | -0.000 and 0.071 | 0.086 and 0.45 | uA |
+| From the fall of pd to a carrier within 10 % and 2.8 deg of its state before | at most 500 | 127 | 155 | 112 | ns |
+
+The supply current is the current through vss 1 us into power-down, with a static supply and the LO at rest. It leaves out the sequencer's 66 standard cells, which the simulation runs as RTL. The kit's Liberty at ff, 100 C and 1.95 V gives them 0.93 uW of leakage, about 0.5 uA. With the LO running, the LO buffer's reading is resolved to a few tens of nA, the mean of displacement currents of about 1 mA. The release is timed from a power-down of 50 ns after start-up. After a power-down of several microseconds, with the board capacitors charged to vdd, the release took 159 ns at slow_cold against 155 ns (one run outside signoff with its start-up file). The divider may come back in either of its two states, so the carrier's phase after a release is its phase before, or that phase turned by 180 deg, as after any start-up. The figures come from the CI run of e87ecd1, on the schematic of ref_weighting and the extracted LO buffer, divider, DACs, adder and driver, and the LO buffer's own from `signoff run signoff/lo_buffer.toml` after it.
+
+A power-down ends a test. pd clears the sequencer as tm low does, because the divider loses its state. After the fall of pd with tm high, the sequencer starts a new test from code 0 with two release edges, as after the rise of tm. The divider's state is lost, and only the first step toggle decides it, so reading 0 of the new test is not valid and the readings are good from reading 1. The sequence bench's restart after a 30 ns power-down missed no step from the second toggle on at any corner, nor in 20 mismatch samples at slow_cold.
 
 ## Sequencer
 
