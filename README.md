@@ -84,7 +84,7 @@ The quadrature skew with mismatch missed its row on the extracted LO buffer and 
 
 ### Model
 
-walkphase/model.py gives each state's phase and amplitude from the DC weights that ref_weighting and both DACs realise, the quadrature skew, the adder's I and Q gains against tail current at four levels, the change in gain with both paths on near an axis and at 45 deg, and the driver. Each parameter comes from block runs at the corner inside the states bench (walkphase/model_runs.py). In the CI run the skew was 0.05, 0.07 and 0.01 deg, unit mismatch (from the kit's Pelgrom values at the unit's gm/Id) 1.3, 1.7 and 1.1 % at one sigma, and the model's RMS phase error 0.62, 0.47 and 0.78 deg against the transistors' 0.49, 0.38 and 0.58 deg at tt, slow_cold and fast_hot. The largest term is the driver's phase, which depends on the third harmonic that the divider's square waves put into the sum and gives a pattern repeating every 16 states of about 0.6 deg. The noise floor is an estimate from .noise of the static circuit at the carrier, 0.009 deg RMS in 20 MHz at each corner, because ngspice has no periodic noise analysis. A res_high_po resistor gave 7.754 nV/sqrt(Hz) in .noise against 7.755 from 4kTR, so the kit's resistors make noise there (one run outside the bench). The EVM uses one seeded mismatch draw and the noise floor on a seeded 64-QAM OFDM record of 40 symbols at 100 MS/s, whose 6-bit quantisation alone gives about -31 dB.
+walkphase/model.py gives each state's phase and amplitude from the DC weights that ref_weighting and both DACs realise, the quadrature skew, the adder's I and Q gains against tail current at four levels, the change in gain with both paths on near an axis and at 45 deg, and the driver. Each parameter comes from block runs at the corner inside the states bench (walkphase/model_runs.py). In the CI run of e87ecd1 the skew was 0.05, 0.07 and 0.01 deg, unit mismatch (from the kit's Pelgrom values at the unit's gm/Id) 1.3, 1.7 and 1.1 % at one sigma, and the model's RMS phase error 0.18, 0.16 and 0.26 deg against the transistors' 0.14, 0.17 and 0.19 deg at tt, slow_cold and fast_hot. The driver's phase moves by 0.8 to 0.9 deg between one path alone and both at 45 deg, and the adder's sum by an opposite amount, through the third harmonic that the divider's square waves put into the sum, so each term alone gives a pattern repeating every 16 states that the other largely cancels. The noise floor is an estimate from .noise of the static circuit at the carrier, 0.009 deg RMS in 20 MHz at each corner, because ngspice has no periodic noise analysis. A res_high_po resistor gave 7.754 nV/sqrt(Hz) in .noise against 7.755 from 4kTR, so the kit's resistors make noise there (one run outside the bench). The EVM uses one seeded mismatch draw and the noise floor on a seeded 64-QAM OFDM record of 40 symbols at 100 MS/s, whose 6-bit quantisation alone gives about -31 dB.
 
 ### Planted faults
 
