@@ -122,3 +122,11 @@ The first power-down cut stopped the master reference, held every mirror gate at
 ## Power-down current read too early
 
 The first benches read the power-down current 15 to 25 ns after the rise of pd. The current was still falling there as 1/t (219 uA at tt 15 ns in, in the sequence bench), for two reasons: the board's 20 pF LO capacitors charge to vdd through the centre tap's pull-up with a time constant near 0.5 us, and floating nodes such as the tail drains creep up through sub-threshold conduction and return their charging current through vss. The rows now read the current returning through vss over 100 ns after 1 us in power-down, in bias_start, with a static supply and the LO at rest. The LO buffer's own configuration reads its power-down current with the LO running, because the LO reaches no other block.
+
+## Release from power-down at slow_cold
+
+The first startup deck with a power-down ran to 650 ns, 200 ns after the fall of pd, and required the carrier to stay in its band over the last 50 ns. At slow_cold the carrier stayed near zero for about 110 ns after the release and entered the band about 160 ns after it, 45 ns before the end, so the bench failed (signoff sim, startup, slow_cold, on the tree of e87ecd1 before the change). The time is set by the master reference's start through its start-up pull-up (43 ns to 90 % at slow_cold in bias_start) and by the mirror current charging the driver's 5.6 pF of tail gate. The run now ends at 700 ns, and the release read 155 ns at slow_cold against the 500 ns limit.
+
+## LO buffer's power-down current with the LO running
+
+The LO buffer's own power-down bench first read -0.056 and -0.067 uA at tt and slow_cold with tm low (CI run of e87ecd1), a mean of displacement currents of about 1 mA over 32 LO cycles at ngspice's default tolerances, and the row, a lone maximum, passed them. With reltol = 1e-5 and abstol = 1e-15 the readings were -0.017 and -0.0002 uA with tm low, against 0.002 and 0.0005 uA for the whole circuit with the LO at rest, and the rows now fail any reading below -0.1 uA.
