@@ -11,7 +11,7 @@ walkphase is a 6-bit vector-sum phase modulator IP on SKY130 for the 2.4 GHz tra
 
 Every CML tail follows one master reference, a low-Vt Vgs/R loop on a high_po resistor, so each tail current times its high_po load stays within about 10 % over the corners and every swing with it. The weighting mirrors are built of identical 0.75 um fingers, and a complement of the reference sum is returned to the adder loads, so the adder's output common mode holds within 10 mV over the states. The LO buffer has one tail, whose gate stays on the reference in both modes, and tm steers its current by two drain switches to the LO pair or to the test pair, so the test clock is established within 5 ns of either edge of tm. In test mode a tm-gated, resistor-loaded predriver drives the test pair, so each edge of step advances the divider by one state with a clock as symmetric as the LO's. Five of the six leaves are drawn in Magic Tcl and simulated from their extracted netlists in every bench, and ref_weighting is still a schematic.
 
-The test-mode sequencer (rtl/sequencer.sv) sits between the pins and the blocks. With tm low it passes the code pins through and holds step low. With tm high each rising tck edge toggles step, which advances the divider by one quadrature state, and every fourth also advances the code, from code 0 upwards. The clear is released through two tck flops, so the first step comes on the third rising tck edge after tm rises. In ngspice the sequencer runs as its RTL in Icarus through a d_cosim instance, and it goes through the stock OpenROAD flow on sky130hd as a block of 64 cells. The datasheet (doc/datasheet.md) describes the IP for its user.
+The test-mode sequencer (rtl/sequencer.sv) sits between the pins and the blocks. With tm low, or pd high, it passes the code pins through and holds step low. With tm high each rising tck edge toggles step, which advances the divider by one quadrature state, and every fourth also advances the code, from code 0 upwards. The clear is released through two tck flops, so the first step comes on the third rising tck edge after tm rises. In ngspice the sequencer runs as its RTL in Icarus through a d_cosim instance, and it goes through the stock OpenROAD flow on sky130hd as a block of 66 cells. The datasheet (doc/datasheet.md) describes the IP for its user.
 
 The pin pd powers the IP down. It holds the master reference in its zero-current state and cuts its start-up pull-up, holds every mirror gate at its rail, opens switches at the foot of the LO buffer's centre-tap divider, under the LO buffer's follower and under the adder's bias ladder, and disconnects the code decoder through a high-Vt header. The outputs and the LO inputs' centre tap then rest at vdd. pd also clears the sequencer as tm low does, because a power-down loses the divider's state, so a power-down ends a test. After the fall of pd the start-up branch alone starts the master reference, and the driver's 5.6 pF of tail gate sets most of the time the carrier takes to return.
 
@@ -68,7 +68,7 @@ The table is the CI run of `bash .ci/run` on a clean clone of commit e87ecd1 wit
 | Supply current in power-down, tm low, 1 us in | at most 10 uA | 0.002 uA | 0.0005 uA | 0.67 uA | bias_start |
 | Supply current in power-down, tm high | at most 10 uA | 0.006 uA | 0.004 uA | 1.06 uA | bias_start |
 | Logic bench failures and reset-test unknowns | 0 | 0 and 0 | | | logic |
-| Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.844 and 0.155 ns | | | flow |
+| Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.844 and 0.156 ns | | | flow |
 | Sequencer routing, antenna, slew, capacitance and fanout violations | 0 | 0 | | | flow |
 | LO buffer duty error (drawn LO buffer alone) | at most 0.1 % | 0.0106 % | 0.0103 % | 0.0091 % | lo_duty |
 | LO buffer power-down current with the LO running, tm low (drawn LO buffer alone) | -0.1 to 1 uA | -0.017 uA | -0.000 uA | 0.086 uA | lo_power_down |

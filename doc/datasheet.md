@@ -125,7 +125,7 @@ A power-down ends a test. pd clears the sequencer as tm low does, because the di
 
 ## Sequencer
 
-The sequencer is one SystemVerilog module between the pins and the blocks, placed as 64 standard cells of the kit's high-density library (692 um² without fill and taps). The simulations above the cells run its RTL in ngspice through a co-simulation instance, with bridges at vdd/2.
+The sequencer is one SystemVerilog module between the pins and the blocks, placed as 66 standard cells of the kit's high-density library (703 um² without fill and taps). The simulations above the cells run its RTL in ngspice through a co-simulation instance, with bridges at vdd/2.
 
 | tm | Code to the DACs | step | tck |
 | --- | --- | --- | --- |
@@ -141,11 +141,11 @@ The clear is asserted asynchronously by tm low or pd high and released through t
 | code and step output delay to the blocks | at most 10 ns after the rising tck edge |
 | code pins to the DACs in functional mode | at most 2 ns |
 | worst setup slack, slow corner | 0.844 ns |
-| worst hold slack, fast corner | 0.155 ns |
+| worst hold slack, fast corner | 0.156 ns |
 | routing DRC, antenna, slew, capacitance and fanout violations | 0 |
 | library recovery time of the cleared flops, slow corner | 0.38 ns |
 
-The timing comes from the kit's OpenROAD flow with a 5 % derate at its slow and fast corners, in the CI run of 5cffac7. The logic bench and the reset test in Icarus passed in the same run with no failure and no unknown output.
+The timing comes from the kit's OpenROAD flow with a 5 % derate at its slow and fast corners, in the CI run of e87ecd1, with pd among its inputs. The logic bench and the reset test in Icarus passed in the same run with no failure and no unknown output.
 
 ## Noise
 
