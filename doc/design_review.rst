@@ -210,7 +210,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - Magic's extraction writes every finger as a device, so the top level would reach about 1,280 transistors and CI would pass 60 minutes.
      - walkphase/merge.py folds each schematic device's fingers into one device with its total W and nf, keeps separate schematic devices and dummies, and is given as each drawn cell's extracted netlist.
-     - Fixed for the merge, open for the CI budget. One state at tt took 16.1 s merged and 41.2 s unmerged with the same phase within 0.004 deg. Without mismatch dnl gave 0.109 deg and 0.0232 LSB merged against 0.141 deg and 0.0238 LSB unmerged, a difference from the kit's narrow-width terms (record of design failures). The CI run of 8f592a3 took 22.9 minutes on 8 cores and 156 CPU-minutes of ngspice, over the budget of 150. The states bench now runs eight codes to an ngspice session at a 10 ps largest step, which halved its CPU time in runs outside CI with the same figures, but the CI run of 64e5b0c took 28.3 minutes and 207 CPU-minutes in all, with every bench's CPU time about 1.5 times that of the earlier run, so the budget is not shown met. In the CI run of e87ecd1, with the power-down added, it took 28.8 minutes and 192 CPU-minutes in all, of which states took 51.8, dnl 64.2, startup 32.5 and sequence 19.2 CPU-minutes, so the budget is still not met.
+     - Fixed for the merge, open for the CI budget. One state at tt took 16.1 s merged and 41.2 s unmerged with the same phase within 0.004 deg. Without mismatch dnl gave 0.109 deg and 0.0232 LSB merged against 0.141 deg and 0.0238 LSB unmerged, a difference from the kit's narrow-width terms (record of design failures). The CI run of 8f592a3 took 22.9 minutes on 8 cores and 156 CPU-minutes of ngspice, over the budget of 150. The states bench now runs eight codes to an ngspice session at a 10 ps largest step, which halved its CPU time in runs outside CI with the same figures, but the CI run of 64e5b0c took 28.3 minutes and 207 CPU-minutes in all, with every bench's CPU time about 1.5 times that of the earlier run, so the budget is not shown met. In the CI run of e87ecd1, with the power-down added, it took 28.8 minutes and 192 CPU-minutes in all, of which states took 51.8, dnl 64.2, startup 32.5 and sequence 19.2 CPU-minutes, so the budget is still not met. A CI run held to two cores (44c008e, documents only against e87ecd1) exited 0 after 85.5 minutes and 167 CPU-minutes, with the same values.csv.
    * - R41
      - serious
      - A pd pulse with tm high loses the divider's state while a counting sequencer goes on.

@@ -128,7 +128,7 @@ The CI run of e87ecd1 took 28.8 minutes of wall time on 8 cores and 192 CPU-minu
 | steps | 1.5 min | 1.5 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
 | weights, bias_start | 2.1 min | 1.1 min | 6 | 64 operating points of the six blocks, and short transients from the zero-current state and through 2.1 us of power-down |
 
-The power-down added about 14 CPU-minutes, in the startup run's release and the sequence run's restart, and the model's three extra adder runs a corner about 2. The same work costs more CPU time when the machine is full: in the runs of f2463c4 and 64e5b0c the same benches took 173 and 207 CPU-minutes in all. The CPU time of a 2-core machine, which runs two jobs at a time, was not measured. The two largest benches, states and dnl, are held by the specification's rows at three corners and 20 samples, and no cut of either was compared in this work.
+A second CI run, on a clean clone of 44c008e (which changes only documents against e87ecd1), was held to two cores with `taskset -c 0,1`, as on a 2-core CI machine. It gave a values.csv identical to the run of e87ecd1, exited 0 after 85.5 minutes of wall time, inside CI's 120 minutes, and took 167 CPU-minutes in all, of which the benches took 158.7: states 52.6, dnl 53.8, startup 26.5, sequence 15.0, settling 7.8, steps 1.3, weights 0.8 and bias_start 0.8 CPU-minutes. The budget of 150 CPU-minutes is therefore not met on two cores either. In dnl the frozen transient takes 86 % of a sample's time points (9,551 of 11,046 in one sample of the run of e87ecd1), about 37 for each code change, which is where a cut would have to be compared. The power-down added about 14 CPU-minutes, in the startup run's release and the sequence run's restart, and the model's three extra adder runs a corner about 2. The same work costs more CPU time when the machine is full: in the runs of f2463c4 and 64e5b0c the same benches took 173 and 207 CPU-minutes in all. The two largest benches, states and dnl, are held by the specification's rows at three corners and 20 samples, and no cut of either was compared in this work.
 
 Against the CI run of 59e53b9 (244 CPU-minutes), the earlier cuts were these. The steps bench ran two circuits, the whole top level through the sequencer and the blocks below it stepped directly, for 630 ns in each of its 23 runs. The direct stepping now runs alone at the three corners (steps), and the sequencer's runs, which carry the mismatch samples, run the whole top level alone, for 363 ns before the power-down was added (sequence). startup judges its start-up up to 300 ns after its ramp, against its 500 ns limit, because its drift check over the last 100 ns fails a start-up that is still moving. startup and settling run at a 10 ps largest step, which gave the same figures as 5 ps at slow_cold (record of design failures). The merged extractions keep each schematic device as one device, beside the drawn dummies. One state at tt took 16.1 s of ngspice time with the drawn cells merged against 41.2 s with every finger a device (runs outside signoff on 8f592a3).
 
