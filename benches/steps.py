@@ -109,15 +109,14 @@ def count_missed(label, data, path, edges, readings, codes, advances, seeded=FIR
     missed = []
     for edge, code, advance, before, after in zip(edges, codes[1:], advances, states, states[1:]):
         if advance is None:
-            reached = "undecided" if after[0] is None else f"state {after[0]}"
-            print(f"# {label}: edge at {edge * 1e9:5.1f} ns, code {code:2d}: {reached} "
-                  f"(I {after[1]:+.3f} V, Q {after[2]:+.3f} V), not judged")
-            continue
-        moved = before[0] is not None and after[0] is not None and (after[0] - before[0]) % 4 == advance
-        missed.append(not moved)
+            verdict = ", not judged"
+        else:
+            moved = before[0] is not None and after[0] is not None and (after[0] - before[0]) % 4 == advance
+            missed.append(not moved)
+            verdict = "" if moved else " missed"
         reached = "undecided" if after[0] is None else f"state {after[0]}"
         print(f"# {label}: edge at {edge * 1e9:5.1f} ns, code {code:2d}: {reached} "
-              f"(I {after[1]:+.3f} V, Q {after[2]:+.3f} V){'' if moved else ' missed'}")
+              f"(I {after[1]:+.3f} V, Q {after[2]:+.3f} V){verdict}")
     judged = [state for state, advance in zip(states, [advances[0], *advances]) if advance is not None]
     smallest = min(min(abs(level[1]), abs(level[2])) for level in judged)
     return missed, smallest
@@ -134,8 +133,7 @@ def direct(data, vdd):
     return sum(missed), smallest
 
 
-def sequencer(data, vdd):
-    edges = check_edges(data, "v(tck)", ALL_EDGES, vdd, rising_only=True)[:SEQUENCER_EDGES]
+def sequencer(data, vdd, edges):
     readings = reading_times(data, edges)
     codes = [code_at(data, SEQUENCER_CODE_NETS, time, vdd) for time in readings]
     due = [max(index - RELEASE_EDGES, 0) // 4 for index in range(SEQUENCER_EDGES + 1)]
@@ -146,9 +144,8 @@ def sequencer(data, vdd):
     return sum(missed), sum(missed[RELEASE_EDGES:]), smallest, edges[RELEASE_EDGES]
 
 
-def restart(data, vdd):
+def restart(data, vdd, edges):
     """The test after a power-down with tm high: codes from 0 again, and one state a step."""
-    edges = HOLD * np.arange(1, ALL_EDGES + 1)[-RESTART_EDGES:]
     readings = reading_times(data, edges)
     codes = [code_at(data, SEQUENCER_CODE_NETS, time, vdd) for time in readings]
     due = [max(index - RELEASE_EDGES, 0) // 4 for index in range(RESTART_EDGES + 1)]
@@ -230,10 +227,11 @@ def main(arguments):
         print(f"smallest_reading_mv = {smallest * 1e3:.1f}")
         print(f"missed_states = {missed}")
     else:
-        missed, step_missed, smallest, first_toggle = sequencer(data, vdd)
+        edges = check_edges(data, "v(tck)", ALL_EDGES, vdd, rising_only=True)
+        missed, step_missed, smallest, first_toggle = sequencer(data, vdd, edges[:SEQUENCER_EDGES])
         start, release = test_clock(data, vdd, first_toggle)
         check_power_down(data, vdd)
-        restart_missed, restart_smallest = restart(data, vdd)
+        restart_missed, restart_smallest = restart(data, vdd, edges[-RESTART_EDGES:])
         print(f"restart_smallest_reading_mv = {restart_smallest * 1e3:.1f}")
         print(f"restart_missed_states = {restart_missed}")
         print(f"test_clock_start_ns = {start * 1e9:.2f}")
