@@ -117,7 +117,7 @@ doc/plots.py read which blocks a run simulated extracted from signoff's cells.sp
 
 ## Power-down current of the decoder and the LO buffer
 
-The first power-down cut stopped the master reference, held every mirror gate at its rail and put a switch at the foot of the LO buffer's centre-tap divider and of the adder's bias ladder. It drew 13.2 uA through vss at fast_hot with tm low (signoff sim, bias_start, fast_hot, 1 us into power-down), against 10 uA. A run with each block's ground in a sense source of its own put 13.0 uA in ref_weighting, whose decoder is static CMOS of 0.15 um devices, and a short PMOS at Vgs = 0 leaks about 0.1 uA/um at fast_hot. A high-Vt PMOS header (M320, W 20 um), off in power-down, now feeds the decoder. The same run then gave 0.67 uA with tm low and 1.06 uA with tm high. In the LO buffer alone, the foot switch left 2.35 uA at fast_hot (tm low), from the follower XM1 and the test predriver's header XM28 at Vgs = 0 and the pd inverter's PMOS (scratch decks of the buffer alone). A switch at the follower's drain (XM34) and at the clamps' sources (XM35), and L = 0.35 um on the inverter's PMOS, brought it to 0.12 uA, and 0.40 uA with tm high.
+The first power-down cut stopped the master reference, held every mirror gate at its rail and put a switch at the foot of the LO buffer's centre-tap divider and of the adder's bias ladder. It drew 13.2 uA through vss at fast_hot with tm low (signoff sim, bias_start, fast_hot, 1 us into power-down), against 10 uA. A run with each block's ground in a sense source of its own put 13.0 uA in ref_weighting, whose decoder is static CMOS of 0.15 um devices, and a short PMOS at Vgs = 0 leaks about 0.1 uA/um at fast_hot. A high-Vt PMOS header (M320, W 20 um), off in power-down, now feeds the decoder. The same run then gave 0.67 uA with tm low and 1.06 uA with tm high. In the LO buffer alone, the foot switch left 2.35 uA at fast_hot (tm low), from the follower XM1 and the test predriver's header XM28 at Vgs = 0 and the pd inverter's PMOS (scratch decks of the buffer alone). A switch at the follower's drain (XM34) and at the clamps' sources (XM35), and L = 0.35 um on the inverter's PMOS, brought it to 0.12 uA, and 0.40 uA with tm high. The foot switch itself (W 40 um, about 22 ohm) first raised vg by 1.2 mV at tt and 1.8 mV at fast_hot, so XR5 was shortened by 0.07 um to give it back, and a follower switch of W 40 um raised ct by 1.7 mV at fast_hot, so it is W 80 um (0.8 mV).
 
 ## Power-down current read too early
 
