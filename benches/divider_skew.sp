@@ -1,4 +1,5 @@
 walkphase divider alone, quadrature skew at 800 MHz
+.include $ROOT/spice/lo.spice
 vdd vdd 0 DC {vdd}
 xdut clk_p clk_n ibias i_p i_n q_p q_n vdd 0 divider
 
@@ -6,8 +7,8 @@ xdut clk_p clk_n ibias i_p i_n q_p q_n vdd 0 divider
 ibias vdd ibias DC 50u
 
 * lo buffer outputs, 0.6 V under vdd and 0.6 V peak differential, behind its 250 ohm loads
-vclk_p clk_src_p 0 PULSE({vdd - 0.3} {vdd - 0.9} 0 50p 50p 262.5p 625p)
-vclk_n clk_src_n 0 PULSE({vdd - 0.9} {vdd - 0.3} 0 50p 50p 262.5p 625p)
+vclk_p clk_src_p 0 PULSE({vdd - 0.3} {vdd - 0.9} 0 {lo_edge} {lo_edge} {lo_period / 2 - lo_edge} {lo_period})
+vclk_n clk_src_n 0 PULSE({vdd - 0.9} {vdd - 0.3} 0 {lo_edge} {lo_edge} {lo_period / 2 - lo_edge} {lo_period})
 rclk_p clk_src_p clk_p 250
 rclk_n clk_src_n clk_n 250
 

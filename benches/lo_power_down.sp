@@ -1,4 +1,5 @@
 walkphase lo buffer alone in power-down with the lo running
+.include $ROOT/spice/lo.spice
 .param vdd=1.8
 
 vdd vdd 0 DC {vdd}
@@ -17,8 +18,10 @@ vstep step_src 0 DC 0
 rstep step_src step 100
 
 * lo, each side starting at its mean
-vlo_p lo_src_p 0 PWL(0 0 25p 0.5 287.5p 0.5 337.5p -0.5 600p -0.5 650p 0.5) r=25p
-vlo_n lo_src_n 0 PWL(0 0 25p -0.5 287.5p -0.5 337.5p 0.5 600p 0.5 650p -0.5) r=25p
+vlo_p lo_src_p 0 PWL(0 0 {lo_edge / 2} 0.5 {lo_period / 2 - lo_edge / 2} 0.5 {lo_period / 2 + lo_edge / 2} -0.5
++ {lo_period - lo_edge / 2} -0.5 {lo_period + lo_edge / 2} 0.5) r={lo_edge / 2}
+vlo_n lo_src_n 0 PWL(0 0 {lo_edge / 2} -0.5 {lo_period / 2 - lo_edge / 2} -0.5 {lo_period / 2 + lo_edge / 2} 0.5
++ {lo_period - lo_edge / 2} 0.5 {lo_period + lo_edge / 2} -0.5) r={lo_edge / 2}
 rlo_p lo_src_p lo_board_p 50
 rlo_n lo_src_n lo_board_n 50
 clo_p lo_board_p lo_p 20p

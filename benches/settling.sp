@@ -1,4 +1,5 @@
 walkphase settling after code steps
+.include $ROOT/spice/lo.spice
 .include $ROOT/spice/walkphase.spice
 
 .param vdd=1.8
@@ -13,8 +14,10 @@ cload_n out_n 0 0.3p
 xdut lo_p lo_n code5 code4 code3 code2 code1 code0 tm tck pd out_p out_n vdd 0 walkphase
 
 * lo, each side starting at its mean
-vlo_p lo_src_p 0 PWL(0 0 25p 0.5 287.5p 0.5 337.5p -0.5 600p -0.5 650p 0.5) r=25p
-vlo_n lo_src_n 0 PWL(0 0 25p -0.5 287.5p -0.5 337.5p 0.5 600p 0.5 650p -0.5) r=25p
+vlo_p lo_src_p 0 PWL(0 0 {lo_edge / 2} 0.5 {lo_period / 2 - lo_edge / 2} 0.5 {lo_period / 2 + lo_edge / 2} -0.5
++ {lo_period - lo_edge / 2} -0.5 {lo_period + lo_edge / 2} 0.5) r={lo_edge / 2}
+vlo_n lo_src_n 0 PWL(0 0 {lo_edge / 2} -0.5 {lo_period / 2 - lo_edge / 2} -0.5 {lo_period / 2 + lo_edge / 2} 0.5
++ {lo_period - lo_edge / 2} 0.5 {lo_period + lo_edge / 2} -0.5) r={lo_edge / 2}
 rlo_p lo_src_p lo_board_p 50
 rlo_n lo_src_n lo_board_n 50
 clo_p lo_board_p lo_p 20p

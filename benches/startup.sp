@@ -1,4 +1,5 @@
 walkphase start-up under a supply ramp with the LO running
+.include $ROOT/spice/lo.spice
 .include $ROOT/spice/walkphase.spice
 
 * supply and load supply ramp from 0 to vdd in 100 ns
@@ -33,8 +34,10 @@ vpd pd_src 0 PWL(0 0 400n 0 400.2n {vdd} 450n {vdd} 450.2n 0)
 rpd pd_src pd 100
 
 * lo from 50 ohm per side through the board capacitors, each side starting at its mean
-vlo_p lo_src_p 0 PWL(0 0 25p 0.5 287.5p 0.5 337.5p -0.5 600p -0.5 650p 0.5) r=25p
-vlo_n lo_src_n 0 PWL(0 0 25p -0.5 287.5p -0.5 337.5p 0.5 600p 0.5 650p -0.5) r=25p
+vlo_p lo_src_p 0 PWL(0 0 {lo_edge / 2} 0.5 {lo_period / 2 - lo_edge / 2} 0.5 {lo_period / 2 + lo_edge / 2} -0.5
++ {lo_period - lo_edge / 2} -0.5 {lo_period + lo_edge / 2} 0.5) r={lo_edge / 2}
+vlo_n lo_src_n 0 PWL(0 0 {lo_edge / 2} -0.5 {lo_period / 2 - lo_edge / 2} -0.5 {lo_period / 2 + lo_edge / 2} 0.5
++ {lo_period - lo_edge / 2} 0.5 {lo_period + lo_edge / 2} -0.5) r={lo_edge / 2}
 rlo_p lo_src_p lo_board_p 50
 rlo_n lo_src_n lo_board_n 50
 clo_p lo_board_p lo_p 20p

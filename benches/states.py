@@ -195,6 +195,9 @@ def main():
     print(f"min_swing_mv = {amplitudes.min() * 1e3:.2f}")
     print(f"power_mw = {power.mean() * 1e3:.3f}")
     print(f"dc_prediction_error_deg = {np.abs(prediction).max():.4f}")
+    compression = figures.compression_term(prediction)
+    print(f"# prediction error's sin 4 theta term {compression:+.4f} deg, the compression of the frozen levels")
+    print(f"dc_prediction_sin4_deg = {abs(compression):.4f}")
     print(f"frozen_level_of_range = {np.abs(levels).max() / driver_range:.4f}")
     print(f"adder_cm_movement_mv = {np.ptp(adder_common) * 1e3:.2f}")
 

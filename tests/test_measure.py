@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from walkphase import dcsolve, figures
-from walkphase.carrier import LockError, carrier_phase
+from walkphase.carrier import CARRIER as BENCH_CARRIER, LO_FREQUENCY, LockError, carrier_phase, read_lo_frequency
 from walkphase.fit import FitError, fit_sine
 from walkphase.rawfile import RawFileError, read_raw
 from tests.rawwrite import write_raw
@@ -192,13 +192,44 @@ def test_missing_raw_file_fails(tmp_path):
 
 # carrier phase against the LO at the pins
 
-def modulator_waves(carrier_delay, divider_delay, carrier_phase_deg=30.0, lo_offset=0.0):
-    time = np.arange(0, 12 / CARRIER, 1e-12)
-    omega = 2 * np.pi * CARRIER
+def modulator_waves(carrier_delay, divider_delay, carrier_phase_deg=30.0, lo_offset=0.0, carrier=CARRIER,
+                    amplitude=0.2):
+    time = np.arange(0, 12 / carrier, 1e-12)
+    omega = 2 * np.pi * carrier
     lo = 0.5 * np.sign(np.cos(2 * omega * time)) + lo_offset
     divider = 0.6 * np.tanh(4 * np.cos(omega * (time - 150e-12 - divider_delay)))
-    out = 0.2 * np.cos(omega * (time - carrier_delay) + np.radians(carrier_phase_deg))
+    out = amplitude * np.cos(omega * (time - carrier_delay) + np.radians(carrier_phase_deg))
     return time, lo, divider, out
+
+
+def test_the_benches_lo_frequency_is_read_from_the_decks_parameter(tmp_path):
+    assert LO_FREQUENCY == read_lo_frequency() == 1.6e9
+    assert BENCH_CARRIER == LO_FREQUENCY / 2
+    garbled = tmp_path / "lo.spice"
+    garbled.write_text(".param lo_frequency=1.6e9\n.param lo_frequency=1.66e9\n")
+    with pytest.raises(ValueError, match="2 lo_frequency"):
+        read_lo_frequency(garbled)
+    garbled.write_text(".param lo_frequency=1.6\n")
+    with pytest.raises(ValueError):
+        read_lo_frequency(garbled)
+
+
+@pytest.mark.parametrize("phase_deg, amplitude", [(30.0, 0.2), (-117.0, 0.35)])
+def test_a_known_phase_and_amplitude_are_recovered_at_the_top_of_the_lo_band(phase_deg, amplitude):
+    lo_frequency = 1.66e9
+    time, lo, divider, out = modulator_waves(0.0, 0.0, phase_deg, carrier=lo_frequency / 2, amplitude=amplitude)
+    reference_time, reference_lo, reference_divider, reference_out = modulator_waves(
+        0.0, 0.0, 0.0, carrier=lo_frequency / 2)
+    start = 2 / (lo_frequency / 2)
+    fitted_amplitude, phase = carrier_phase(time, lo, divider, out, start, 4, lo_frequency)
+    _, reference = carrier_phase(reference_time, reference_lo, reference_divider, reference_out, start, 4,
+                                 lo_frequency)
+    assert fitted_amplitude == pytest.approx(amplitude, rel=1e-4)
+    assert figures.wrap(phase - reference) == pytest.approx(phase_deg, abs=0.01)
+
+    # fitted at the band's bottom, the window holds no whole number of LO cycles
+    with pytest.raises(LockError, match="mean differential"):
+        carrier_phase(time, lo, divider, out, start, 4)
 
 
 def test_a_delay_of_carrier_and_divider_against_the_lo_is_a_phase_error():
@@ -243,3 +274,25 @@ def test_pattern_parts_split_a_symmetric_and_an_antisymmetric_pattern():
     assert parts[0] == pytest.approx(0.3 / np.sqrt(2), abs=1e-9)
     assert parts[1] == pytest.approx(0.1 / np.sqrt(2), abs=1e-9)
     assert parts[2] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_compression_term_is_exact_on_orthogonal_patterns():
+    theta = np.radians(figures.ideal_phase(np.arange(figures.STATES)))
+    pattern = 0.7 * np.sin(4 * theta) + 0.3 * np.cos(4 * theta) + 0.2 * np.sin(8 * theta) + 0.1
+    assert figures.compression_term(pattern) == pytest.approx(0.7, abs=1e-9)
+    assert figures.compression_term(-pattern) == pytest.approx(-0.7, abs=1e-9)
+    with pytest.raises(ValueError):
+        figures.compression_term(pattern[:32])
+
+
+def test_cubic_compression_of_the_frozen_levels_gives_its_sin_4_theta_term():
+    amplitude, cubic = 0.5, 0.02
+    theta = np.radians(figures.ideal_phase(np.arange(figures.STATES)))
+    weight_i, weight_q = amplitude * np.cos(theta), -amplitude * np.sin(theta)
+    assert figures.code_phase(weight_i[5], weight_q[5]) == pytest.approx(figures.ideal_phase(5))
+    compressed_i = weight_i * (1 - cubic * (weight_i ** 2 + 3 * weight_q ** 2))
+    compressed_q = weight_q * (1 - cubic * (weight_q ** 2 + 3 * weight_i ** 2))
+    phases = [figures.code_phase(i, q) for i, q in zip(compressed_i, compressed_q)]
+    errors = figures.prediction_errors(phases, figures.ideal_phase(np.arange(figures.STATES)))
+    expected = -np.degrees(cubic * amplitude ** 2 / 2)
+    assert figures.compression_term(errors) == pytest.approx(expected, rel=0.02)

@@ -85,3 +85,17 @@ def pattern_parts(errors):
         return float(np.sqrt(np.mean(values ** 2)))
 
     return rms(symmetric), rms(antisymmetric), rms(left)
+
+
+def compression_term(errors):
+    """Least-squares coefficient of sin 4 theta in a per-state error, in deg.
+
+    Cubic compression of the frozen DC levels turns the solved weights into
+    wI (1 - a (wI^2 + 3 wQ^2)) and wQ (1 - a (wQ^2 + 3 wI^2)), whose phase error
+    is a A^2 / 2 sin 4 theta, with theta the state's ideal phase.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != (STATES,):
+        raise ValueError(f"{errors.size} errors, {STATES} expected")
+    shape = np.sin(np.radians(4 * ideal_phase(np.arange(STATES))))
+    return float(shape @ errors / (shape @ shape))
