@@ -58,7 +58,10 @@ set rows [dict create \
 # clk_p lies 2 um below clk_n: at the least spacing the two tracks coupled 22 fF, which counts
 # twice against the clock's differential edge and slowed it, so each offset of the clock path
 # gave more skew than on the schematic
-set track_space {clk_p 2.0}
+#
+# The output pairs sit 1.2 um apart, so that their coupling is small and the drawn capacitors
+# below set each pair's capacitance.
+set track_space {clk_p 2.0 i_p 1.2 i_n 1.2 q_p 1.2 q_n 1.2}
 set channel_order {
     divider_latch1 {ibias 0.4 vss 1.4 l1_tail 1.0 l1_track 0.8 l1_hold 0.8
         q_n 0.4 q_p 0.4 i_n 0.5 i_p 0.5 vdd 1.4 clk_n 0.4 clk_p 0.4}
@@ -73,6 +76,10 @@ set risers {vss clk_p vdd clk_n vss ibias vdd i_p vdd i_n vdd q_p vdd q_n vdd}
 set outputs {i_p i_n q_p q_n}
 set clocks {clk_p clk_n}
 set riser_pitch 0.8
+
+# each latch's own outputs and the MIM of each half of its crossed pair
+set own_outputs {divider_latch1 {i_p i_n} divider_latch2 {q_p q_n}}
+set mim_size 2
 set riser_start -1.2
 
 set gaps {}
@@ -158,6 +165,8 @@ proc draw_latch {cell} {
         rect m2 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
     }
 
+    output_capacitors $cell $row_end $left
+
     # a second via2 cut where a stub meets a wide track
     foreach stub $stubs {
         lassign $stub net sx sy
@@ -168,6 +177,52 @@ proc draw_latch {cell} {
     }
 
     return [list $bottom $row_end]
+}
+
+# two MIMs across the latch's own outputs beyond the row's end, each output on the top
+# plate of one and the bottom plate of the other, so both outputs carry the same bottom plate
+proc output_capacitors {cell row_end left} {
+    global tracks
+    lassign [dict get $::own_outputs $cell] net_a net_b
+    set name [string map {. p} "walkphase_cap_mim_m3_1_$::mim_size"]
+    set bbox [device_cell $name sky130_fd_pr__cap_mim_m3_1 [list w $::mim_size l $::mim_size]]
+    set half [expr {[lindex $bbox 2] * $::grid}]
+    set y_a [dict get $tracks $net_a]
+    set y_b [dict get $tracks $net_b]
+    set cap_y [expr {($y_a + $y_b) / 2.0}]
+
+    # plate contacts on metal4 about the cell's centre: the top plate left of it, the
+    # bottom plate's strip at its right edge
+    set top_plate -0.73
+    set bottom_plate [expr {$half - 0.26}]
+
+    # taps clear of the plates by the kit's 1.34 um from a MIM to other metal3
+    set clear 1.8
+    set tap_a [expr {$row_end + 1.5}]
+    set x_first [expr {$tap_a + $clear + $half}]
+    set tap_b [expr {$x_first + $half + $clear}]
+    set x_second [expr {$tap_b + $clear + $half}]
+    set tap_end [expr {$x_second + $half + $clear}]
+    place $name $x_first $cap_y
+    place $name $x_second $cap_y
+
+    rect m4 $tap_a [expr {$cap_y - 0.25}] [expr {$x_first + $top_plate}] [expr {$cap_y + 0.25}]
+    rect m4 [expr {$x_first + $bottom_plate}] [expr {$cap_y - 0.25}] [expr {$x_second + $top_plate}] [expr {$cap_y + 0.25}]
+    rect m4 [expr {$x_second + $bottom_plate}] [expr {$cap_y - 0.25}] $tap_end [expr {$cap_y + 0.25}]
+
+    # down from each tap to its output's track, which runs on under the capacitors
+    foreach net [list $net_a $net_b $net_a] tap [list $tap_a $tap_b $tap_end] {
+        set ty [dict get $tracks $net]
+        square m3 $tap $cap_y 0.5
+        square via3 $tap $cap_y 0.4
+        rect m3 [expr {$tap - 0.2}] $cap_y [expr {$tap + 0.2}] $ty
+        square m3 $tap $ty 0.4
+        square via2 $tap $ty 0.28
+    }
+    foreach net [list $net_a $net_b] end [list $tap_end $tap_b] {
+        set ty [dict get $tracks $net]
+        rect m2 $row_end [expr {$ty - 0.2}] [expr {$end + 0.3}] [expr {$ty + 0.2}]
+    }
 }
 
 set bounds [dict create]

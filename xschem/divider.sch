@@ -123,3 +123,19 @@ C {devices/lab_pin.sym} 580 600 0 0 {name=l70 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {tail 40x diode, 2 mA} 640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C11 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 570 0 0 {name=l73 sig_type=std_logic lab=i_p}
+C {devices/lab_pin.sym} 900 630 0 0 {name=l74 sig_type=std_logic lab=i_n}
+T {output pole: with C12 and the wiring about 40 fF across the pair, which softens the edges that switch the adder's quads and so sets the 16-state phase pattern} 940 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C12 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=l75 sig_type=std_logic lab=i_n}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=l76 sig_type=std_logic lab=i_p}
+T {crossed, so each output carries one bottom plate} 1240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C21 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 570 0 0 {name=l77 sig_type=std_logic lab=q_p}
+C {devices/lab_pin.sym} 1500 630 0 0 {name=l78 sig_type=std_logic lab=q_n}
+T {output pole} 1540 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C22 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 570 0 0 {name=l79 sig_type=std_logic lab=q_n}
+C {devices/lab_pin.sym} 1800 630 0 0 {name=l80 sig_type=std_logic lab=q_p}
+T {crossed} 1840 640 0 0 0.2 0.2 {}
