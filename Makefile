@@ -127,3 +127,15 @@ plots:
 
 clean:
 	rm -rf build
+
+# the divider's output waveform, outside CI: states at the three corners with the outputs'
+# wiring and load at half and twice their value and the output MIMs at the kit's low and high
+# values, and the capacitor groups of the extracted divider removed one at a time at tt
+.PHONY: divider-waveform divider-waveform-groups
+divider-waveform: venv netlists layout merged
+	@mkdir -p build/divider_waveform
+	$(PYTHON) benches/divider_waveform.py recorded build/divider_waveform/recorded | tee build/divider_waveform/recorded.log
+
+divider-waveform-groups: venv netlists layout merged
+	@mkdir -p build/divider_waveform
+	$(PYTHON) benches/divider_waveform.py groups build/divider_waveform/groups | tee build/divider_waveform/groups.log
