@@ -134,8 +134,10 @@ clean:
 .PHONY: divider-waveform divider-waveform-groups
 divider-waveform: venv netlists layout merged
 	@mkdir -p build/divider_waveform
-	$(PYTHON) benches/divider_waveform.py recorded build/divider_waveform/recorded | tee build/divider_waveform/recorded.log
+	$(PYTHON) benches/divider_waveform.py recorded build/divider_waveform/recorded > build/divider_waveform/recorded.log; \
+	  status=$$?; cat build/divider_waveform/recorded.log; exit $$status
 
 divider-waveform-groups: venv netlists layout merged
 	@mkdir -p build/divider_waveform
-	$(PYTHON) benches/divider_waveform.py groups build/divider_waveform/groups | tee build/divider_waveform/groups.log
+	$(PYTHON) benches/divider_waveform.py groups build/divider_waveform/groups > build/divider_waveform/groups.log; \
+	  status=$$?; cat build/divider_waveform/groups.log; exit $$status

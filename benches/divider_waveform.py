@@ -171,7 +171,8 @@ def run_variant(folder, corner, **changes):
     (folder / "signoff.log").write_text(run.stdout + run.stderr)
     figures_line = next((line for line in run.stdout.splitlines() if line.startswith("divider_waveform ")), "")
     if run.returncode != 0 or not figures_line:
-        raise SystemExit(f"{folder}: signoff sim failed, see signoff.log there")
+        print(f"{folder}: signoff sim failed, see signoff.log there", file=sys.stderr)
+        return kept, removed, None
     values = dict(re.findall(r"(\w+)=(-?[\d.]+)", figures_line))
     return kept, removed, values
 
@@ -180,8 +181,12 @@ COLUMNS = ["rms_phase_error_deg", "symmetric_deg", "dc_prediction_error_deg", "p
 
 
 def report(name, corner, kept, removed, values):
-    figures_text = " ".join(f"{values.get(column, 'missing'):>8}" for column in COLUMNS)
+    if values is None:
+        figures_text = "failed"
+    else:
+        figures_text = " ".join(f"{values.get(column, 'missing'):>8}" for column in COLUMNS)
     print(f"{name:16} {corner:10} {kept * 1e15:7.1f} {removed * 1e15:7.1f} {figures_text}", flush=True)
+    return values is not None and all(column in values for column in COLUMNS)
 
 
 def main():
@@ -197,19 +202,21 @@ def main():
         return
 
     out = ROOT / args.target
+    passed = True
     print(f"{'variant':16} {'corner':10} {'kept fF':>7} {'gone fF':>7} {'rms':>8} {'sym':>8} {'dc':>8} {'sin4':>8}")
     if args.mode == "groups":
         for name, nets in GROUPS.items():
             if args.only and name not in args.only:
                 continue
-            report(name, "tt", *run_variant(out / name, "tt", drop=sorted(nets)))
-        return
+            passed &= report(name, "tt", *run_variant(out / name, "tt", drop=sorted(nets)))
+        sys.exit(0 if passed else 1)
 
     for corner in args.corners:
         for name, changes in RECORDED.items():
             if args.only and name not in args.only:
                 continue
-            report(name, corner, *run_variant(out / name, corner, **changes))
+            passed &= report(name, corner, *run_variant(out / name, corner, **changes))
+    sys.exit(0 if passed else 1)
 
 
 if __name__ == "__main__":
