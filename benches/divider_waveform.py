@@ -47,12 +47,9 @@ MIM = {"low": (1.778, 0.03), "typical": (2.00, 0.19), "high": (2.231, 0.35)}
 CAP_CORNER = {"tt": "typical", "slow_cold": "high", "fast_hot": "low"}
 
 
-def mim_side(side, extreme, corner):
-    """Side of a square MIM that gives, in the corner's model, the value of one of side um at the extreme."""
-    area, edge = MIM[extreme]
-    target = area * side ** 2 + edge * 4 * side
-    area, edge = MIM[CAP_CORNER[corner]]
-    return (-4 * edge + np.sqrt(16 * edge ** 2 + 4 * area * target)) / (2 * area)
+def mim_value(width, length, corner):
+    area, edge = MIM[corner]
+    return area * width * length + edge * 2 * (width + length)
 RECORDED_CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 
@@ -119,9 +116,13 @@ def write_divider(source, target, drop=(), output_scale=1.0, mim=None, corner="t
             kept += value
             line = f"{fields[0]} {fields[1]} {fields[2]} {value:.6g}"
         elif mim and "cap_mim" in line:
-            sizes = dict(field.split("=") for field in fields[4:])
-            side = mim_side(float(sizes["w"]), mim, corner)
-            line = f"{' '.join(fields[:4])} l={side:.4f} w={side:.4f}"
+            # LVS holds the drawn size, so the change to the kit's extreme is an ideal
+            # capacitor beside the MIM, negative for the low one
+            sizes = dict(field.lower().split("=") for field in fields[4:])
+            width, length = float(sizes["w"]), float(sizes["l"])
+            change = mim_value(width, length, mim) - mim_value(width, length, CAP_CORNER[corner])
+            lines.append(line)
+            line = f"C{fields[0]}_{mim} {fields[1]} {fields[2]} {change:.4g}f"
         if line.startswith(".ends") and removed:
             lines.append(f"Cparked vdd vss {removed:.6g}")
         lines.append(line)
