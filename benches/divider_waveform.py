@@ -53,12 +53,6 @@ def mim_value(width, length, corner):
 RECORDED_CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 
-def sin4_term(prediction):
-    theta = np.radians(figures.ideal_phase(np.arange(figures.STATES)))
-    basis = np.sin(4 * theta)
-    return float(np.dot(prediction, basis) / np.dot(basis, basis))
-
-
 class PrivateTop(bench.Corner):
     def __init__(self, top):
         super().__init__()
@@ -94,7 +88,7 @@ def measure(top):
     print(f"symmetric_deg = {symmetric:.4f}")
     print(f"antisymmetric_deg = {antisymmetric:.4f}")
     print(f"dc_prediction_error_deg = {np.abs(prediction).max():.4f}")
-    print(f"prediction_sin4_deg = {sin4_term(prediction):.4f}")
+    print(f"prediction_sin4_deg = {figures.compression_term(prediction):.4f}")
 
 
 # private copies: the divider's merged netlist and the top level, each changed as asked.
