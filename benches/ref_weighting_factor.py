@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from walkphase import bench
+from walkphase import bench, merge
 
 CODES = 16
 SCHEMATIC = ROOT / "build" / "xschem" / "ref_weighting.spice"
@@ -75,9 +75,14 @@ def main():
     corner = bench.Corner()
     folder = corner.folder / "ref_factor"
     runs = {}
-    for name, netlist in (("extracted", corner.netlist), ("schematic", SCHEMATIC)):
-        if not Path(netlist).exists():
-            raise bench.SimulationError(f"no netlist {netlist}")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # the model gives a device of nf fingers less current per finger than as many single-finger devices
+    # (2.5 % at nf 54, fast_hot), so the extraction is compared with its fingers merged, as the main
+    # configuration simulates it
+    merged = folder / "merged.spice"
+    merged.write_text(merge.merge(Path(corner.netlist).read_text(), SCHEMATIC.read_text())[0])
+    for name, netlist in (("extracted", merged), ("schematic", SCHEMATIC)):
         include = f".include {corner.header}\n.include {netlist}"
         runs[name] = factors(read_currents(bench.run(deck(include, corner.vdd), folder, name)))
     differences = rms_difference_pct(runs["extracted"], runs["schematic"])

@@ -4,13 +4,11 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 
-# a square is centred on the grid first: fingers of 0.565 and 0.625 put contact centres on the half grid,
-# where rounding each edge apart can leave a via 5 nm under its least size, and such a via writes no cut
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    set x [on_grid $x]
-    set y [on_grid $y]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+# half-grid values round up alike: fingers of 0.565 and 0.625 put contact edges on the half grid, where
+# rounding noise can leave a via 5 nm under its least size, and such a via writes no cut
+proc on_grid {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid + 1e-6) * $grid}]]
 }
 
 set top ref_weighting
@@ -104,9 +102,9 @@ set ring_end [string first "return" $mos_body $ring_start]
 proc railed_mos {generator left bottom w l nf pmos {net_gate ""} {net_drain ""} {net_source ""} {net_body ""}} \
     "[string range $mos_body 0 [expr {$ring_start - 1}]][string range $mos_body $ring_end end]"
 
-# point-symmetric placement of finger groups over rows x columns slots, nearest the centre first; each
-# pair of mirrored slots goes to the group with the largest share of its fingers still to place, and the
-# odd finger of each odd group takes a slot near the centre
+# point-symmetric placement of finger groups over rows x columns slots, nearest the centre first: the odd
+# finger of each odd group takes the centre or one of a mirrored pair of slots beside it, and each further
+# mirrored pair goes to the group with the largest share of its fingers still to place
 proc centroid_array {groups rows columns} {
     set count [expr {$rows * $columns}]
     set total 0
@@ -122,18 +120,28 @@ proc centroid_array {groups rows columns} {
     foreach slot [lsort -real -index 1 [lsort -integer -index 0 $slots]] {lappend order [lindex $slot 0]}
     set placement [lrepeat $count ""]
     set left [dict create]
+    set singles {}
     foreach {group fingers} $groups {
         dict set left $group $fingers
         if {$fingers % 2} {
-            foreach index $order {
-                if {[lindex $placement $index] eq ""} {lset placement $index $group; break}
-            }
+            lappend singles $group
             dict incr left $group -1
         }
     }
     foreach index $order {
         set mirror [expr {$count - 1 - $index}]
-        if {[lindex $placement $index] ne "" || [lindex $placement $mirror] ne ""} continue
+        if {![llength $singles]} break
+        if {[lindex $placement $index] ne ""} continue
+        lset placement $index [lindex $singles 0]
+        set singles [lrange $singles 1 end]
+        if {$mirror != $index} {
+            lset placement $mirror [lindex $singles 0]
+            set singles [lrange $singles 1 end]
+        }
+    }
+    foreach index $order {
+        set mirror [expr {$count - 1 - $index}]
+        if {[lindex $placement $index] ne ""} continue
         set best ""
         set share -1.0
         foreach {group fingers} $groups {
@@ -234,8 +242,8 @@ proc draw_row {items kind row_top} {
     return [route_channel [stub_nets] [expr {$row_bottom - 1.0}]]
 }
 
-# a weighting array: rows of fingers at one pitch, a dummy at each end of every row
-proc weighting_array {groups rows columns row_top} {
+# a weighting array: rows of fingers at one pitch, a dummy at each end of every row and any spare slot
+proc weighting_array {groups rows row_top} {
     set lengths [dict create dummy 0.5]
     set drains [dict create dummy vdd]
     set counts {}
@@ -244,6 +252,10 @@ proc weighting_array {groups rows columns row_top} {
         dict set drains $name $drain
         lappend counts $name $fingers
     }
+    set total 0
+    foreach {name fingers} $counts {incr total $fingers}
+    set columns [expr {($total + $rows - 1) / $rows}]
+    if {$rows * $columns > $total} {lappend counts dummy [expr {$rows * $columns - $total}]}
     set widest 0.0
     dict for {name length} $lengths {
         finger_cell $length
@@ -277,16 +289,16 @@ proc switch_row {dac select row_top} {
 
 # i array and its switches, then q
 set y 0.0
-set y [weighting_array [branches i] 5 23 $y]
+set y [weighting_array [branches i] 5 $y]
 set y [switch_row i ci $y]
-set y [weighting_array [branches q] 5 23 $y]
+set y [weighting_array [branches q] 5 $y]
 set y [switch_row q cq $y]
 
 # common-mode complement, its fingers in one row and its switches under them
 set y [weighting_array {
     cm0 1.03 cm_bit0 1  cm1 1.03 cm_bit1 3  cm2 0.565 cm_bit2 5  cm01 0.565 cm_pair01 1
     cm02 0.565 cm_pair02 2  cm12 0.565 cm_pair12 4  base 0.565 cm_ref 1
-} 1 17 $y]
+} 1 $y]
 set items {}
 foreach {gate drain source} {
     fold0_n cm_ref cm_bit0  fold1_n cm_ref cm_bit1  fold2_n cm_ref cm_bit2
