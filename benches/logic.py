@@ -5,10 +5,16 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from walkphase.decoder_table import OUTPUTS, table  # noqa: E402
+
 RTL = ROOT / "rtl" / "sequencer.sv"
+DECODER = ROOT / "rtl" / "decoder.sv"
 BENCHES = {
     "sequencer_tb": r"sequencer_tb: checks = (\d+) failures = (\d+)",
     "reset_tb": r"reset_tb: trials = (\d+) unknowns = (\d+) mismatches = (\d+)",
+    "decoder_tb": r"decoder_tb: checks = (\d+) failures = (\d+)",
 }
 
 
@@ -22,21 +28,36 @@ def run(command):
     return result.stdout
 
 
-def simulate(name, pattern, folder):
+def simulate(name, folder, sources, arguments=(), options=()):
     image = folder / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches" / "logic" / f"{name}.sv"), str(RTL)])
-    found = re.findall(pattern, run(["vvp", "-n", str(image)]))
+    run(["iverilog", "-g2012", *options, "-o", str(image),
+         str(ROOT / "benches" / "logic" / f"{name}.sv"), *map(str, sources)])
+    found = re.findall(BENCHES[name], run(["vvp", "-n", str(image), *arguments]))
     if len(found) != 1 or int(found[0][0]) == 0:
         sys.exit(f"{name} printed no summary, or ran nothing")
     return [int(value) for value in found[0][1:]]
 
 
+def write_vectors(path):
+    lines = []
+    for code, tm, pd, levels in table():
+        lines.append(f"{code:06b}{tm}{pd}" + "".join(str(levels[name]) for name in OUTPUTS))
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    (failures,) = simulate("sequencer_tb", BENCHES["sequencer_tb"], folder)
-    unknowns, mismatches = simulate("reset_tb", BENCHES["reset_tb"], folder)
-    print(f"failures = {failures + mismatches}")
+    (sequencer_failures,) = simulate("sequencer_tb", folder, [RTL])
+    unknowns, mismatches = simulate("reset_tb", folder, [RTL])
+
+    vectors = folder / "decoder_vectors.txt"
+    write_vectors(vectors)
+    (decoder_failures,) = simulate("decoder_tb", folder, [DECODER], [f"+vectors={vectors}"])
+
+    print(f"failures = {sequencer_failures + mismatches + decoder_failures}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"sequencer_failures = {sequencer_failures + mismatches}")
+    print(f"decoder_failures = {decoder_failures}")
 
 
 if __name__ == "__main__":
