@@ -1,9 +1,13 @@
 read_liberty $env(LIBERTY)
 read_verilog $env(NETLIST)
-link_design sequencer
+link_design $env(DESIGN)
 read_sdc $env(SDC)
 read_spef $env(SPEF)
-set_propagated_clock [get_clocks tck]
+
+# the decoder's clock is virtual, so only a real clock is propagated
+if {$env(CLOCK) ne ""} {
+  set_propagated_clock [get_clocks $env(CLOCK)]
+}
 set sta_recovery_removal_checks_enabled 1
 
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
