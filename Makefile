@@ -127,3 +127,27 @@ plots:
 
 clean:
 	rm -rf build
+
+# the decoder through the stock flow: its GDS is the layout and the cell-call
+# netlist written from its routed Verilog is the schematic
+DECODER_FLOW := build/decoder/flow/results/sky130hd/decoder/base
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.PHONY: decoder decoder-extracted
+
+decoder: build/decoder/decoder.gds build/decoder/decoder.v build/decoder/decoder.spice
+
+$(DECODER_FLOW)/6_final.gds $(DECODER_FLOW)/6_final.v &: rtl/decoder.sv flow/run.sh $(wildcard flow/decoder/*)
+	@mkdir -p build/decoder
+	flow/run.sh build/decoder/flow flow/decoder/config.mk > build/decoder/flow.log 2>&1 || { tail -20 build/decoder/flow.log; exit 1; }
+
+build/decoder/decoder.gds: $(DECODER_FLOW)/6_final.gds flow/decoder/pins_drawn.py
+	$(PYTHON_EXE) flow/decoder/pins_drawn.py $< $@
+
+build/decoder/decoder.v: $(DECODER_FLOW)/6_final.v
+	cp $< $@
+
+build/decoder/decoder.spice: build/decoder/decoder.v flow/decoder_spice.py
+	$(PYTHON) flow/decoder_spice.py $< $(HD_SPICE) $@
+
+decoder-extracted: decoder signoff/decoder.toml
+	$(SIGNOFF) extract signoff/decoder.toml decoder --to build/extracted
