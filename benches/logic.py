@@ -11,10 +11,13 @@ from walkphase.decoder_table import OUTPUTS, table  # noqa: E402
 
 RTL = ROOT / "rtl" / "sequencer.sv"
 DECODER = ROOT / "rtl" / "decoder.sv"
+ROUTED = ROOT / "build" / "decoder" / "decoder.v"
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 BENCHES = {
     "sequencer_tb": r"sequencer_tb: checks = (\d+) failures = (\d+)",
     "reset_tb": r"reset_tb: trials = (\d+) unknowns = (\d+) mismatches = (\d+)",
     "decoder_tb": r"decoder_tb: checks = (\d+) failures = (\d+)",
+    "decoder_netlist_tb": r"decoder_netlist_tb: checks = (\d+) failures = (\d+)",
 }
 
 
@@ -45,6 +48,21 @@ def write_vectors(path):
     path.write_text("\n".join(lines) + "\n")
 
 
+# the RTL is copied under another module name, so both can be elaborated together
+def check_routed(folder):
+    if not ROUTED.is_file():
+        sys.exit(f"no routed decoder {ROUTED}, run make decoder")
+    models = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v"]
+    missing = [str(path) for path in models if not path.is_file()]
+    if missing:
+        sys.exit(f"no cell models {' '.join(missing)}")
+    reference = folder / "decoder_rtl.sv"
+    reference.write_text(re.sub(r"\bmodule decoder\b", "module decoder_rtl", DECODER.read_text()))
+    (failures,) = simulate("decoder_netlist_tb", folder, [ROUTED, reference, *models],
+                           options=["-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-Wno-timescale"])
+    return failures
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     (sequencer_failures,) = simulate("sequencer_tb", folder, [RTL])
@@ -53,11 +71,13 @@ def main():
     vectors = folder / "decoder_vectors.txt"
     write_vectors(vectors)
     (decoder_failures,) = simulate("decoder_tb", folder, [DECODER], [f"+vectors={vectors}"])
+    netlist_failures = check_routed(folder)
 
     print(f"failures = {sequencer_failures + mismatches + decoder_failures}")
     print(f"reset_unknowns = {unknowns}")
     print(f"sequencer_failures = {sequencer_failures + mismatches}")
     print(f"decoder_failures = {decoder_failures}")
+    print(f"netlist_failures = {netlist_failures}")
 
 
 if __name__ == "__main__":
