@@ -19,7 +19,7 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 
 .PHONY: all venv netlists layout merged test check check-lo-pulse check-lo-lock extracted crossings crossings-process crossings-duty skew-split layout-png plots clean
 
-all: venv netlists layout merged
+all: venv netlists layout merged decoder
 	$(SIGNOFF) sim signoff/walkphase.toml states --corner tt
 
 venv: $(VENV)/pinned
@@ -78,7 +78,7 @@ build/rtl/sequencer_model.spice: build/rtl/sequencer.vvp
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: venv netlists layout merged test
+check: venv netlists layout merged decoder test
 	@mkdir -p build
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -94,7 +94,7 @@ check-lo-pulse: extracted
 check-lo-lock: extracted
 	$(PYTHON) benches/lo_checks.py lock build/lo_checks/lock
 
-extracted: netlists layout merged
+extracted: netlists layout merged decoder-extracted
 
 # crossings of the corners, outside CI; the results are recorded in the README
 crossings: crossings-process crossings-duty check-lo-lock

@@ -55,7 +55,8 @@ rtck tck_src tck 100
 * .ic without uic holds the divider in one state through the operating point, because
 * a .nodeset can let it settle on the balanced latch
 .ic v(xdut.xcore.i_p)={vdd-0.05} v(xdut.xcore.i_n)={vdd-0.55} v(xdut.xcore.q_p)={vdd-0.55} v(xdut.xcore.q_n)={vdd-0.05}
-.options method=gear
+* klu gave the same time points and figures as the default solver at slow_cold, in 235 s against 290 s
+.options method=gear klu
 
 .control
 set num_threads=1

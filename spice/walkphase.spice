@@ -23,9 +23,12 @@ xcore lo_p lo_n seq5 seq4 seq3 seq2 seq1 seq0 tm step pd out_p out_n vdd vss wal
 * and bias_start drive directly
 .subckt walkphase_core lo_p lo_n code5 code4 code3 code2 code1 code0 tm step pd out_p out_n vdd vss
 
-xweight code5 code4 code3 code2 code1 code0 tm pd
+xdec code5 code4 code3 code2 code1 code0 pd
 + i_ph i_nh i_p0 i_n0 i_d0 i_p1 i_n1 i_d1 i_p2 i_n2 i_d2 i_p3 i_n3 i_d3
 + q_ph q_nh q_p0 q_n0 q_d0 q_p1 q_n1 q_d1 q_p2 q_n2 q_d2 q_p3 q_n3 q_d3
++ ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 fold2_n fold1_n fold0_n vdd vss decoder
+
+xweight ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 fold2_n fold1_n fold0_n pd
 + ref_i ref_q ibias_lo ibias_div ibias_drv dump vdd vss ref_weighting
 
 xlo lo_p lo_n tm step pd ibias_lo clk_p clk_n vdd vss lo_buffer
@@ -51,5 +54,38 @@ cw_sum_n sum_n vss 15f
 cw_ref_i ref_i vss 30f
 cw_ref_q ref_q vss 30f
 cw_dump dump vss 40f
+
+* decoder outputs to the DACs and ref_weighting, 100 um of bus each
+cw_i_ph i_ph vss 10f
+cw_i_nh i_nh vss 10f
+cw_i_p0 i_p0 vss 10f
+cw_i_n0 i_n0 vss 10f
+cw_i_d0 i_d0 vss 10f
+cw_i_p1 i_p1 vss 10f
+cw_i_n1 i_n1 vss 10f
+cw_i_d1 i_d1 vss 10f
+cw_i_p2 i_p2 vss 10f
+cw_i_n2 i_n2 vss 10f
+cw_i_d2 i_d2 vss 10f
+cw_i_p3 i_p3 vss 10f
+cw_i_n3 i_n3 vss 10f
+cw_i_d3 i_d3 vss 10f
+cw_q_ph q_ph vss 10f
+cw_q_nh q_nh vss 10f
+cw_q_p0 q_p0 vss 10f
+cw_q_n0 q_n0 vss 10f
+cw_q_d0 q_d0 vss 10f
+cw_q_p1 q_p1 vss 10f
+cw_q_n1 q_n1 vss 10f
+cw_q_d1 q_d1 vss 10f
+cw_q_p2 q_p2 vss 10f
+cw_q_n2 q_n2 vss 10f
+cw_q_d2 q_d2 vss 10f
+cw_q_p3 q_p3 vss 10f
+cw_q_n3 q_n3 vss 10f
+cw_q_d3 q_d3 vss 10f
+cw_fold2_n fold2_n vss 10f
+cw_fold1_n fold1_n vss 10f
+cw_fold0_n fold0_n vss 10f
 
 .ends walkphase_core

@@ -58,8 +58,17 @@ class KitCorner(Corner):
         leaves = sorted((ROOT / "build" / "xschem").glob("*.spice"))
         if len(leaves) != 6:
             raise SystemExit(f"{len(leaves)} built leaves in build/xschem, six expected: run make")
+
+        # the decoder's schematic is kit cell calls, so it runs as signoff's own extraction
+        decoder = ROOT / "build" / "extracted" / "decoder.spice"
+        if not decoder.exists():
+            raise SystemExit(f"{decoder} missing: run make extracted")
+        leaves.append(decoder)
+
         # drawn cells run as their merged extraction, as inside signoff
         for cell in drawn_cells():
+            if cell == "decoder":
+                continue
             extracted = ROOT / "build" / "merged" / f"{cell}.spice"
             if not extracted.exists():
                 raise SystemExit(f"{extracted} missing: run make merged")

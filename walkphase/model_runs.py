@@ -29,7 +29,9 @@ def blocks(dac_tails, vdd):
     controls = " ".join(f"{{0}}_{name}" for name in ["ph", "nh", "p0", "n0", "d0", "p1", "n1", "d1",
                                                         "p2", "n2", "d2", "p3", "n3", "d3"])
     lines = [
-        f"xweight code5 code4 code3 code2 code1 code0 tm pd {controls.format('i')} {controls.format('q')}"
+        f"xdec code5 code4 code3 code2 code1 code0 pd {controls.format('i')} {controls.format('q')}"
+        " ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 fold2_n fold1_n fold0_n vdd 0 decoder",
+        "xweight ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 fold2_n fold1_n fold0_n pd"
         " ref_i ref_q ibias_lo ibias_div ibias_drv dump vdd 0 ref_weighting",
         "xlo lo_p lo_n tm step pd ibias_lo clk_p clk_n vdd 0 lo_buffer",
         "xdiv clk_p clk_n ibias_div i_p i_n q_p q_n vdd 0 divider",
@@ -41,6 +43,9 @@ def blocks(dac_tails, vdd):
     ]
     wires = [("clk_p", 15), ("clk_n", 15), ("i_p", 20), ("i_n", 20), ("q_p", 20), ("q_n", 20),
              ("sum_p", 15), ("sum_n", 15), ("ref_i", 30), ("ref_q", 30), ("dump", 40)]
+    wires += [(f"{path}_{name}", 10) for path in "iq" for name in ["ph", "nh", "p0", "n0", "d0", "p1", "n1", "d1",
+                                                                     "p2", "n2", "d2", "p3", "n3", "d3"]]
+    wires += [(f"fold{bit}_n", 10) for bit in range(3)]
     lines += [f"cw_{node} {node} 0 {value}f" for node, value in wires]
     lines += dac_tails
     return lines
