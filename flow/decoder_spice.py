@@ -9,7 +9,7 @@ from pathlib import Path
 PORTS = ("code5 code4 code3 code2 code1 code0 pd "
          "i_ph i_nh i_p0 i_n0 i_d0 i_p1 i_n1 i_d1 i_p2 i_n2 i_d2 i_p3 i_n3 i_d3 "
          "q_ph q_nh q_p0 q_n0 q_d0 q_p1 q_n1 q_d1 q_p2 q_n2 q_d2 q_p3 q_n3 q_d3 "
-         "ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 fold2_n fold1_n fold0_n VDD VSS").split()
+         "fold2_n fold1_n fold0_n VDD VSS").split()
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 PHYSICAL = re.compile(r"__(fill|tapvpwrvgnd)")
 INSTANCE = re.compile(r"^\s*(sky130_\w+)\s+(\S+)\s*\((.*?)\);", re.M | re.S)

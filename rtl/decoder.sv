@@ -7,8 +7,6 @@ module decoder (
     output logic i_p0, i_n0, i_d0, i_p1, i_n1, i_d1, i_p2, i_n2, i_d2, i_p3, i_n3, i_d3,
     output logic q_ph, q_nh,
     output logic q_p0, q_n0, q_d0, q_p1, q_n1, q_d1, q_p2, q_n2, q_d2, q_p3, q_n3, q_d3,
-    output logic ci3, ci2, ci1, ci0,
-    output logic cq3, cq2, cq1, cq0,
     output logic fold2_n, fold1_n, fold0_n
 );
 
@@ -34,16 +32,14 @@ module decoder (
     assign q_ph = on & ~sign_q;
     assign q_nh = on & sign_q;
 
-    assign {i_p3, i_p2, i_p1, i_p0} = {4{on & ~sign_i}} & code_i;
-    assign {i_n3, i_n2, i_n1, i_n0} = {4{on & sign_i}} & code_i;
+    // a dump control also selects the other DAC's weighting branch of its bit
+    assign {i_p3, i_p2, i_p1, i_p0} = {4{i_ph}} & code_i;
+    assign {i_n3, i_n2, i_n1, i_n0} = {4{i_nh}} & code_i;
     assign {i_d3, i_d2, i_d1, i_d0} = {4{on}} & ~code_i;
 
-    assign {q_p3, q_p2, q_p1, q_p0} = {4{on & ~sign_q}} & code_q;
-    assign {q_n3, q_n2, q_n1, q_n0} = {4{on & sign_q}} & code_q;
+    assign {q_p3, q_p2, q_p1, q_p0} = {4{q_ph}} & code_q;
+    assign {q_n3, q_n2, q_n1, q_n0} = {4{q_nh}} & code_q;
     assign {q_d3, q_d2, q_d1, q_d0} = {4{on}} & ~code_q;
-
-    assign {ci3, ci2, ci1, ci0} = {4{on}} & code_i;
-    assign {cq3, cq2, cq1, cq0} = {4{on}} & code_q;
 
     // the common-mode complement folds the magnitude about its midpoint
     assign {fold2_n, fold1_n, fold0_n} = {3{on}} & (magnitude[2:0] ^ {3{code3}});

@@ -20,17 +20,23 @@ def phase_error_deg(levels, code):
     return (phase - (code + 0.5) * LSB_DEG + 180) % 360 - 180
 
 
+# the weighting branch selects of ref_weighting are the other DAC's dump controls
+def branch_codes(levels):
+    code_i = sum(levels[f"q_d{bit}"] << bit for bit in range(4))
+    code_q = sum(levels[f"i_d{bit}"] << bit for bit in range(4))
+    return code_i, code_q
+
+
 def test_known_entries():
     code_5 = decode(5)
-    assert [code_5[f"ci{bit}"] for bit in range(4)] == [1, 0, 1, 0]
-    assert [code_5[f"cq{bit}"] for bit in range(4)] == [0, 1, 0, 1]
+    assert branch_codes(code_5) == (5, 10)
     assert (code_5["i_ph"], code_5["i_nh"], code_5["q_ph"], code_5["q_nh"]) == (1, 0, 1, 0)
     assert (code_5["i_p0"], code_5["i_d1"], code_5["q_p1"], code_5["q_d0"]) == (1, 1, 1, 1)
     assert (code_5["fold2_n"], code_5["fold1_n"], code_5["fold0_n"]) == (1, 0, 1)
 
     # quadrant 3 folds the magnitude, and both DACs are negative
     code_55 = decode(55)
-    assert [code_55[f"ci{bit}"] for bit in range(4)] == [0, 0, 0, 1]
+    assert branch_codes(code_55) == (8, 7)
     assert (code_55["i_nh"], code_55["q_nh"], code_55["i_n3"], code_55["i_p3"]) == (1, 0, 1, 0)
     assert (code_55["q_ph"], code_55["q_p0"], code_55["q_d3"]) == (1, 1, 1)
 
@@ -45,8 +51,7 @@ def test_each_state_within_the_unweighted_error():
 @pytest.mark.parametrize("code", [3, 12, 19, 28, 35, 44, 51, 60])
 def test_unequal_codes_both_ways(code):
     levels = decode(code)
-    code_i = sum(levels[f"ci{bit}"] << bit for bit in range(4))
-    code_q = sum(levels[f"cq{bit}"] << bit for bit in range(4))
+    code_i, code_q = branch_codes(levels)
     assert code_i + code_q == 15
     assert abs(abs(weight(levels, "i")) - code_i - 0.5) < 1e-12
     assert abs(abs(weight(levels, "q")) - code_q - 0.5) < 1e-12
@@ -80,7 +85,7 @@ def test_tm_has_no_effect_and_pd_clears():
         assert decode(code, tm=1) == decode(code, tm=0)
         assert set(decode(code, pd=1).values()) == {0}
         assert set(decode(code, tm=1, pd=1).values()) == {0}
-    assert len(OUTPUTS) == 39
+    assert len(OUTPUTS) == 31
 
 
 def test_code_out_of_range():

@@ -4,14 +4,18 @@ While pd is high every output is 0. The transistor decoder of ref_weighting had 
 such rule: its high-Vt header held its supply at about 1.1 V at tt in DC, so its
 outputs kept their pattern at a weak level. The DACs carry no current then, and a
 defined 0 keeps their switches off.
+
+ref_weighting's weighting branches take no outputs of their own: bit k of the I
+code is q_dk and bit k of the Q code is i_dk, so the top level wires the I branch
+select ci_k to q_dk and cq_k to i_dk.
 """
 
 INPUTS = ["code5", "code4", "code3", "code2", "code1", "code0", "pd"]
 
 DAC_CONTROLS = [f"{dac}_{name}" for dac in "iq"
                 for name in ["ph", "nh"] + [f"{kind}{bit}" for bit in range(4) for kind in "pnd"]]
-BRANCH_SELECTS = ["ci3", "ci2", "ci1", "ci0", "cq3", "cq2", "cq1", "cq0", "fold2_n", "fold1_n", "fold0_n"]
-OUTPUTS = DAC_CONTROLS + BRANCH_SELECTS
+FOLDS = ["fold2_n", "fold1_n", "fold0_n"]
+OUTPUTS = DAC_CONTROLS + FOLDS
 
 
 def dac_controls(prefix, code, negative):
@@ -42,9 +46,6 @@ def decode(code, tm=0, pd=0):
 
     levels = dac_controls("i", code_i, sign_i)
     levels.update(dac_controls("q", code_q, sign_q))
-    for bit in range(4):
-        levels[f"ci{bit}"] = (code_i >> bit) & 1
-        levels[f"cq{bit}"] = (code_q >> bit) & 1
 
     # the common-mode complement folds the magnitude about its midpoint
     msb = magnitude >> 3

@@ -15,16 +15,15 @@ set_output_delay -clock code_clock 0 [all_outputs]
 # sequencer's pass-through the code pins settle the DACs within 2 ns
 set_max_delay 1 -from [all_inputs] -to [all_outputs]
 
-# DAC switch gates at 2 fF/um of width with 15 fF of bus to the DAC
+# DAC switch gates at 2 fF/um of width with 15 fF of bus to the DAC, and on each
+# dump control the other DAC's weighting branch switches with 10 fF of wire
 set_load 0.0165 [get_ports {i_ph i_nh q_ph q_nh}]
-set_load 0.018 [get_ports {i_p0 i_n0 i_d0 q_p0 q_n0 q_d0}]
-set_load 0.021 [get_ports {i_p1 i_n1 i_d1 q_p1 q_n1 q_d1}]
-set_load 0.027 [get_ports {i_p2 i_n2 i_d2 q_p2 q_n2 q_d2}]
-set_load 0.039 [get_ports {i_p3 i_n3 i_d3 q_p3 q_n3 q_d3}]
-
-# weighting branch switches in ref_weighting with 10 fF of wire
-set_load 0.026 [get_ports {ci0 cq0}]
-set_load 0.028 [get_ports {ci1 cq1}]
-set_load 0.036 [get_ports {ci2 cq2}]
-set_load 0.048 [get_ports {ci3 cq3}]
+set_load 0.018 [get_ports {i_p0 i_n0 q_p0 q_n0}]
+set_load 0.021 [get_ports {i_p1 i_n1 q_p1 q_n1}]
+set_load 0.027 [get_ports {i_p2 i_n2 q_p2 q_n2}]
+set_load 0.039 [get_ports {i_p3 i_n3 q_p3 q_n3}]
+set_load 0.044 [get_ports {i_d0 q_d0}]
+set_load 0.049 [get_ports {i_d1 q_d1}]
+set_load 0.063 [get_ports {i_d2 q_d2}]
+set_load 0.087 [get_ports {i_d3 q_d3}]
 set_load 0.022 [get_ports {fold2_n fold1_n fold0_n}]

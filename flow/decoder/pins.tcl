@@ -5,9 +5,9 @@ foreach name {ph nh p0 n0 d0 p1 n1 d1 p2 n2 d2 p3 n3 d3} {
   lappend q_controls q_$name
 }
 
-# each DAC on its own side, the branch selects towards ref_weighting, and the
-# code from the sequencer below
+# each DAC on its own side, the folds towards ref_weighting, and the code from
+# the sequencer below
 set_io_pin_constraint -pin_names $i_controls -region left:*
 set_io_pin_constraint -pin_names $q_controls -region right:*
-set_io_pin_constraint -pin_names {ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 fold2_n fold1_n fold0_n} -region top:*
+set_io_pin_constraint -pin_names {fold2_n fold1_n fold0_n} -region top:*
 set_io_pin_constraint -pin_names {code5 code4 code3 code2 code1 code0 pd} -region bottom:*
