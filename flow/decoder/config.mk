@@ -11,7 +11,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# a buffer on each of the 46 ports would outnumber the logic in every bench
+# a buffer on each of the 38 ports would outnumber the logic in every bench
 export DONT_BUFFER_PORTS = 1
 
 # the power grid's met4 stripes are 27 um apart, so the core spans two
@@ -21,9 +21,18 @@ export PLACE_DENSITY = 0.5
 
 export IO_CONSTRAINTS = $(DESIGN_DIR)/pins.tcl
 
-# stacks of three or more at the slow cold corner cost more than a second gate,
-# so the decode is mapped to two-input gates
-export DONT_USE_CELLS += $(foreach cell,or3 or4 nor3 nor4 nand3 nand4 and3 and4 a2 a3 a4 o2 o3 o4 mux maj3 xor3 xnor3,sky130_fd_sc_hd__$(cell)*)
+# every bench simulates these cells, so the decode is mapped for area to
+# two-input NAND gates and inverters of drive 1 and 2. A NOR2 of drive 2 cannot
+# drive a dump control (63 fF at most at ss_n40C_1v60 against 87 fF), and the
+# resizer would buffer it.
+export ABC_AREA = 1
+export DONT_USE_CELLS += $(foreach cell,nor2 or3 or4 nor3 nor4 nand3 nand4 and3 and4 a2 a3 a4 o2 o3 o4 mux maj3 xor3 xnor3,sky130_fd_sc_hd__$(cell)*)
+export DONT_USE_CELLS += $(foreach size,3 4 6 8 12 16,sky130_fd_sc_hd__*_$(size))
+export DONT_USE_CELLS += sky130_fd_sc_hd__xor2_2 sky130_fd_sc_hd__xnor2_2
+export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/pre_floorplan.tcl
 
-
-export PRE_GLOBAL_PLACE_TCL = $(DESIGN_DIR)/keep_port_buffers.tcl
+# timing repair ends with the floorplan's resizing: timing-driven placement,
+# the clock tree step and global routing would add buffers
+export GPL_TIMING_DRIVEN = 0
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
