@@ -26,9 +26,10 @@ xcore lo_p lo_n seq5 seq4 seq3 seq2 seq1 seq0 tm step pd out_p out_n vdd vss wal
 xdec code5 code4 code3 code2 code1 code0 pd
 + i_ph i_nh i_p0 i_n0 i_d0 i_p1 i_n1 i_d1 i_p2 i_n2 i_d2 i_p3 i_n3 i_d3
 + q_ph q_nh q_p0 q_n0 q_d0 q_p1 q_n1 q_d1 q_p2 q_n2 q_d2 q_p3 q_n3 q_d3
-+ ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 fold2_n fold1_n fold0_n vdd vss decoder
++ fold2_n fold1_n fold0_n vdd vss decoder
 
-xweight ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 fold2_n fold1_n fold0_n pd
+* the I branch selects are the bits of cI, which the Q DAC dumps, and the other way round
+xweight q_d3 q_d2 q_d1 q_d0 i_d3 i_d2 i_d1 i_d0 fold2_n fold1_n fold0_n pd
 + ref_i ref_q ibias_lo ibias_div ibias_drv dump vdd vss ref_weighting
 
 xlo lo_p lo_n tm step pd ibias_lo clk_p clk_n vdd vss lo_buffer

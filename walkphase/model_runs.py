@@ -30,8 +30,8 @@ def blocks(dac_tails, vdd):
                                                         "p2", "n2", "d2", "p3", "n3", "d3"])
     lines = [
         f"xdec code5 code4 code3 code2 code1 code0 pd {controls.format('i')} {controls.format('q')}"
-        " ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 fold2_n fold1_n fold0_n vdd 0 decoder",
-        "xweight ci3 ci2 ci1 ci0 cq3 cq2 cq1 cq0 fold2_n fold1_n fold0_n pd"
+        " fold2_n fold1_n fold0_n vdd 0 decoder",
+        "xweight q_d3 q_d2 q_d1 q_d0 i_d3 i_d2 i_d1 i_d0 fold2_n fold1_n fold0_n pd"
         " ref_i ref_q ibias_lo ibias_div ibias_drv dump vdd 0 ref_weighting",
         "xlo lo_p lo_n tm step pd ibias_lo clk_p clk_n vdd 0 lo_buffer",
         "xdiv clk_p clk_n ibias_div i_p i_n q_p q_n vdd 0 divider",
