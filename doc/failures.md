@@ -138,3 +138,11 @@ The states bench prints the sin 4 theta term of the test-mode prediction error. 
 ## The divider's output pole
 
 The RMS phase error at tt fell from 0.49 to 0.14 deg when the divider was first simulated from its layout (R43). States runs at tt with the extracted divider's capacitors removed by groups (each moved between vdd and vss in a private copy, because signoff refuses an extraction with less than half of Magic's capacitance) gave 0.403 deg with all 681 fF removed and 0.415 deg with only the 275 fF on the four outputs removed, while the clock lines, tails and latch nodes together left it at 0.13 to 0.15 deg (signoff sim, states, tt, on a5ad676). The outputs' capacitance forms a pole with the 300 ohm loads that softens the edges switching the adder's quads, and about half of it was the coupling across each output pair (29 fF). The pole is now set in part by four drawn MIMs of 2 by 2 um, crossed over each pair (about 19 of the 40 fF across each pair), and the output tracks are 1.2 um apart. The first placement of the MIMs failed DRC (capm.11 in Magic, capm.2b_a in KLayout) until their taps were moved 1.8 um clear of the plates. A MIM resized in the schematic alone failed LVS, so the recorded run takes the kit's low and high MIM values as an ideal capacitor beside each drawn MIM. With the outputs' capacitance at twice its value the RMS phase error at tt is 0.399 deg, over the 0.3 deg goal (make divider-waveform, tt, on f606f77).
+
+## The decoder through the flow
+
+The decoder's truth table was read from the transistor decoder at tt over every code with tm and pd (one operating point each, a deck outside signoff). Every output matched the table of code and phase with pd low, and tm changed none, so it is no port of the new decoder. With pd high the outputs did not fall to 0 V as expected: the high-Vt header's leakage held the decoder's supply at 1.1 V. The RTL clears every output while pd is high. The first routed decoder (stock flow, no port buffers) missed 1 ns from every input to every output at ss_n40C_1v60 by 1.67 ns, with or4_1 and nor3 cells of 0.7 to 1.4 ns and buffer trees on pd and code4. With the decode mapped to two-input gates it missed by 0.50 ns, but timing repair had brought it to 107 cells and 1,500 transistors, against 221 transistors in the decoder it replaced, which would have doubled the time of every bench. The flow's buffer removal also joined i_d0 to i_d3 with the Q branch selects and q_d0 to q_d3 with the I selects, which carry the same logic, as assign lines in the routed netlist. The branch selects were then dropped from the decoder, and ref_weighting takes them from the dump controls in the top level. The decode is now mapped for area to NAND2 gates and inverters of drive 1 and 2, with the flow's floorplan resizing held to the dont-use list (it ignored the list until the list was set in a pre-floorplan hook), no timing-driven placement (which kept 15 buffers) and no repair after placement. NOR2 cells could not drive the 87 fF of the largest dump control at ss_n40C_1v60, and XOR cells of drive 2 cost 51 transistors, so both are banned. The decoder is 91 cells and 384 transistors and misses the 1 ns by 1.13 ns (flow bench, on cf5bf3b), which is listed. The flow's GDS puts its pins on the pin layer away from the routed metal, so Magic found every port unconnected until a short script copied each pin shape onto its drawn metal.
+
+## ref_weighting drawn
+
+Magic's transistor generator builds the gate from half the length on the 5 nm grid, so gate lengths of 0.565 and 0.625 um came out as 0.57 and 0.63 um. Those fingers are drawn 5 nm short and the gate widened by 5 nm on the drain side. Contact squares at half-grid edges were rounded to 5 nm under size, got no cut in the GDS and left nine finger drains floating in LVS; centring them on the grid then broke via1's metal enclosure (met2.5, via.5a). Every half-grid value is now rounded up the same way. The first drawing had the diode XM206 twice and the wrong nets on one device, which LVS caught. Each weighting finger is a device of its own, and the extraction with each finger as its own device realised r(c) 0.044, 0.218 and 0.246 % RMS away from the schematic at tt, slow_cold and fast_hot, against 0.1 %, while the merged extraction gave 0.044, 0.043 and 0.048 % (signoff run signoff/ref_weighting.toml on the ref_weighting branch's daa1799). The kit's model gives 54 fingers of one device each 2.6 % more current than one device of nf 54 at fast_hot, through its narrow-width terms, which see the finger's width only when the finger is a device of its own. The schematic draws each mirror with nf, and so does every bench, so the block's row compares the merged extraction, as the main configuration simulates it. Which of the two silicon follows was not settled.
