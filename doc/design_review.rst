@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and each finding below was recomputed before its fix went into the plan. R10 to R14 came from a second reading of the plan, in which nothing was simulated, and R15 to R18 from a reading of the plan after those fixes. R19 to R24 came from a review of the first circuit, in which its runs were repeated, R25 to R30 from a reading of the changed plan against the first circuit's netlists and figures, R31 to R36 from a review of the circuit that met the specification, R37 to R41 from a reading of the plan beyond the specification, and P1 to P5 from the review of the power-down change, in which its runs were read and repeated. A run marked open has not been built yet and is listed in signoff/pending.
+The plan was reviewed before any design work, and each finding below was recomputed before its fix went into the plan. R10 to R14 came from a second reading of the plan, in which nothing was simulated, and R15 to R18 from a reading of the plan after those fixes. R19 to R24 came from a review of the first circuit, in which its runs were repeated, R25 to R30 from a reading of the changed plan against the first circuit's netlists and figures, R31 to R36 from a review of the circuit that met the specification, R37 to R41 from a reading of the plan beyond the specification, P1 to P5 from the review of the power-down change, in which its runs were read and repeated, R42 to R44 from a review of the circuit with five leaves drawn, in which its runs were repeated, and R45 to R51 from a reading of the plan for the macro. A run marked open has not been built yet and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +241,48 @@ The plan was reviewed before any design work, and each finding below was recompu
      - The LO buffer's power-down current with the LO running read -0.06 uA at tt, the mean of displacement currents of about 1 mA.
      - Tight tolerances in its deck, and a row from -0.1 to 1 uA that fails a reading below the numerical floor.
      - Fixed after e87ecd1: -0.017 to 0.45 uA over the corners (signoff run of signoff/lo_buffer.toml).
+   * - R42
+     - serious
+     - The test-mode prediction error at slow_cold (0.96 deg) is almost all one term, -0.84 sin 4 theta over the states, which compression of the frozen DC levels gives.
+     - states prints the fitted sin 4 theta term as dc_prediction_sin4_deg with the row testmode_compression (at most 0.1 deg). The term was split into the shunt switch's compression, the driver's and the RF phase error's own sin 4 theta part, which DC readings cannot see and which is +0.13 deg at slow_cold. A wider switch with half the shunt resistance loaded the adder's outputs and was taken back.
+     - Open. @SIN4@ (states, @CI@), listed in signoff/pending with one recorded attempt.
+   * - R43
+     - serious
+     - The fall of the RMS phase error from 0.49 to 0.14 deg at tt came mostly from the extracted divider, through a parasitic that nobody chose.
+     - The capacitors of the extracted divider were removed by groups: the 275 fF on its four outputs make the difference (0.415 deg without them). The output pole is now set in part by drawn MIMs crossed over each output pair.
+     - @R43@
+   * - R44
+     - moderate
+     - The crossings and the LO conditions came from c3c6632, and the README said the blocks were unchanged since.
+     - The crossings run again on the final circuit.
+     - @R44@
+   * - R45
+     - serious
+     - The routed decoder's cell-call netlist has no capacitance and no junction areas.
+     - Every bench simulates signoff's own extraction of the decoder's GDS (parasitics "c"), and the cell-call netlist serves LVS and the Icarus check.
+     - signoff/decoder.toml ends SIGNOFF PASS, and the main configuration lists the decoder with its layout (@CI@).
+   * - R46
+     - serious
+     - Port buffers and timing repair would take the decoder far past the transistor decoder it replaces, and every bench with it.
+     - DONT_BUFFER_PORTS, cells of drive 1 and 2 only and no repair after placement: 91 cells and 384 transistors, with the row decoder_transistors (at most 400). The 1 ns budget is missed by 1.13 ns and listed.
+     - One states run at tt took 727 s of ngspice time before the decoder and ref_weighting's extraction joined the benches and 1,315 s after (signoff sim, states, tt, two workers each, run side by side on 436c7f0 and c28b414). @R46@
+   * - R47
+     - serious
+     - A 0.3 deg row on the whole test-mode prediction fails at fast_hot whatever the test-mode gain.
+     - The row judges the fitted sin 4 theta term only, and the whole prediction keeps the specification's row.
+     - testmode_compression and testmode_prediction (states, @CI@).
+   * - R48
+     - serious
+     - A row holding the realised r(c) to 0.2 % of the ideal law fails with a perfect layout.
+     - ref_weighting's row compares its extracted r(c) with the same DC run on its schematic, within 0.1 % RMS.
+     - 0.044, 0.043 and 0.048 % at tt, slow_cold and fast_hot (signoff run of signoff/ref_weighting.toml, merged extraction). The extraction with every finger a device of its own gave 0.218 % at slow_cold, through the kit's narrow-width terms, which the record of design failures explains.
+   * - R49
+     - serious
+     - Every fit, window and LO source was fixed at 1.6 GHz.
+     - spice/lo.spice holds lo_frequency, which every deck's LO source and every fit reads.
+     - test_a_known_phase_and_amplitude_are_recovered_at_the_top_of_the_lo_band (pytest). The band run waits for the assembled core.
+   * - R51
+     - minor
+     - The flow timed the sequencer at ss_100C_1v60, faster than slow_cold at -40 C.
+     - The flow bench times the sequencer and the decoder at ss_n40C_1v60 as well.
+     - sequencer_cold_setup_slack 0.619 ns (flow, @CI@).
