@@ -128,14 +128,16 @@ plots:
 clean:
 	rm -rf build
 
-# the divider's output waveform, outside CI: states at the three corners with the outputs'
+# the divider's output waveform, outside CI: states at each corner of WAVEFORM_CORNERS with the outputs'
 # wiring and load at half and twice their value and the output MIMs at the kit's low and high
 # values, and the capacitor groups of the extracted divider removed one at a time at tt
 .PHONY: divider-waveform divider-waveform-groups
+WAVEFORM_CORNERS ?= tt
+WAVEFORM_LOG = build/divider_waveform/recorded_$(subst $(eval) ,_,$(strip $(WAVEFORM_CORNERS))).log
 divider-waveform: venv netlists layout merged
 	@mkdir -p build/divider_waveform
-	$(PYTHON) benches/divider_waveform.py recorded build/divider_waveform/recorded > build/divider_waveform/recorded.log; \
-	  status=$$?; cat build/divider_waveform/recorded.log; exit $$status
+	$(PYTHON) benches/divider_waveform.py recorded build/divider_waveform/recorded --corners $(WAVEFORM_CORNERS) \
+	  > $(WAVEFORM_LOG); status=$$?; cat $(WAVEFORM_LOG); exit $$status
 
 divider-waveform-groups: venv netlists layout merged
 	@mkdir -p build/divider_waveform

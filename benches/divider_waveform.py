@@ -89,6 +89,7 @@ def measure(top):
     print(f"antisymmetric_deg = {antisymmetric:.4f}")
     print(f"dc_prediction_error_deg = {np.abs(prediction).max():.4f}")
     print(f"prediction_sin4_deg = {figures.compression_term(prediction):.4f}")
+    print(f"rf_sin4_deg = {figures.compression_term(errors):.4f}")
 
 
 # private copies: the divider's merged netlist and the top level, each changed as asked.
@@ -172,7 +173,7 @@ def run_variant(folder, corner, **changes):
     return kept, removed, values
 
 
-COLUMNS = ["rms_phase_error_deg", "symmetric_deg", "dc_prediction_error_deg", "prediction_sin4_deg"]
+COLUMNS = ["rms_phase_error_deg", "symmetric_deg", "dc_prediction_error_deg", "prediction_sin4_deg", "rf_sin4_deg"]
 
 
 def report(name, corner, kept, removed, values):
@@ -198,7 +199,7 @@ def main():
 
     out = ROOT / args.target
     passed = True
-    print(f"{'variant':16} {'corner':10} {'kept fF':>7} {'gone fF':>7} {'rms':>8} {'sym':>8} {'dc':>8} {'sin4':>8}")
+    print(f"{'variant':16} {'corner':10} {'kept fF':>7} {'gone fF':>7} {'rms':>8} {'sym':>8} {'dc':>8} {'dc sin4':>8} {'rf sin4':>8}")
     if args.mode == "groups":
         for name, nets in GROUPS.items():
             if args.only and name not in args.only:
