@@ -41,11 +41,13 @@ set nets {
 
 # rows from the left; latch 2 puts its clk_p device where latch 1 has its own, so each clock
 # line lands on the same places in both rows. The diode's place in latch 2 holds a dummy.
+# The tail's pieces all lie beyond the right load, so that the outputs' tracks end there and
+# the output capacitors sit in the channel under the tail.
 proc latch_row {tail r_left track_a track_b clock_a clock_b hold_a hold_b r_right first} {
-    set tails [lrepeat [expr {$::tail_pieces / 2}] $tail]
-    return [concat $first dummy_tail $tails $r_left dummy_pair \
+    set tails [lrepeat $::tail_pieces $tail]
+    return [concat $first $r_left dummy_pair \
         $track_a $track_b $track_b $track_a $clock_a $clock_b $clock_b $clock_a \
-        $hold_a $hold_b $hold_b $hold_a dummy_pair $r_right $tails dummy_tail]
+        $hold_a $hold_b $hold_b $hold_a dummy_pair $r_right dummy_tail $tails dummy_tail]
 }
 set rows [dict create \
     divider_latch1 [latch_row XM17 XR11 XM11 XM12 XM15 XM16 XM13 XM14 XR12 XM01] \
@@ -59,9 +61,9 @@ set rows [dict create \
 # twice against the clock's differential edge and slowed it, so each offset of the clock path
 # gave more skew than on the schematic
 #
-# The output pairs sit 1.2 um apart, so that their coupling is small and the drawn capacitors
-# below set each pair's capacitance.
-set track_space {clk_p 2.0 i_p 1.2 i_n 1.2 q_p 1.2 q_n 1.2}
+# The output tracks sit 1.2 um from their neighbours, vdd included, so that their wiring is a
+# small part of the output pole and the drawn capacitors below set it.
+set track_space {clk_p 2.0 i_p 1.2 i_n 1.2 q_p 1.2 q_n 1.2 vdd 1.2}
 set channel_order {
     divider_latch1 {ibias 0.4 vss 1.4 l1_tail 1.0 l1_track 0.8 l1_hold 0.8
         q_n 0.4 q_p 0.4 i_n 0.5 i_p 0.5 vdd 1.4 clk_n 0.4 clk_p 0.4}
@@ -139,11 +141,17 @@ proc draw_latch {cell} {
     rect m1 0.0 0.095 $row_end 0.325
     foreach rx [lrange $gaps 0 end-1] {spot vss $rx 0.21}
 
-    # riser columns, one for each net joined across the axis
+    # riser columns, one for each net joined across the axis. An output's riser starts at its
+    # own track rather than at the row, to keep it short beside its vdd risers.
     set column $::riser_start
+    set columns [dict create]
     foreach net $::risers {
-        lappend stubs [list $net $column 0.0]
-        rect m3 [expr {$column - 0.2}] -0.2 [expr {$column + 0.2}] 0.2
+        if {$net in $::outputs} {
+            dict set columns $net $column
+        } else {
+            lappend stubs [list $net $column 0.0]
+            rect m3 [expr {$column - 0.2}] -0.2 [expr {$column + 0.2}] 0.2
+        }
         set column [expr {$column - $::riser_pitch}]
     }
 
@@ -153,19 +161,33 @@ proc draw_latch {cell} {
     }
     set bottom [route -1.0]
 
-    # the outputs' tracks all span the same length, to the row's end, and so do the clocks',
-    # which end at the last clock device: a clock track run on to the row's end added wire
-    # capacitance that slows the clock edge
+    # the clocks' tracks span the same length and end at the last clock device: a clock track
+    # run on to the row's end added wire capacitance that slows the clock edge. Each output
+    # pair's tracks span the same length too, from the pair's farther riser to its last landing,
+    # because their wiring is part of the output pole that the capacitors below set.
     set left [expr {$column - 0.3}]
     set clock_end [tcl::mathfunc::max {*}[concat {*}[lmap net $::clocks {dict get $extent $net}]]]
-    foreach net [concat $::outputs $::clocks] {
+    foreach net $::clocks {
         set ty [dict get $tracks $net]
         set half [expr {[dict get $track_width $net] / 2.0}]
-        set right [expr {$net in $::clocks ? $clock_end + 0.3 : $row_end + 0.5}]
-        rect m2 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
+        rect m2 $left [expr {$ty - $half}] [expr {$clock_end + 0.3}] [expr {$ty + $half}]
+    }
+    set pair_end [dict create]
+    foreach pair {{i_p i_n} {q_p q_n}} {
+        set start [expr {[tcl::mathfunc::min {*}[lmap net $pair {dict get $columns $net}]] - 0.3}]
+        set end [tcl::mathfunc::max {*}[concat {*}[lmap net $pair {dict get $extent $net}]]]
+        foreach net $pair {
+            dict set pair_end $net $end
+            set ty [dict get $tracks $net]
+            set half [expr {[dict get $track_width $net] / 2.0}]
+            rect m2 $start [expr {$ty - $half}] [expr {$end + 0.3}] [expr {$ty + $half}]
+            set column [dict get $columns $net]
+            square via2 $column $ty 0.28
+            rect m3 [expr {$column - 0.2}] [expr {$ty + 0.2}] [expr {$column + 0.2}] $bottom
+        }
     }
 
-    output_capacitors $cell $row_end $left
+    output_capacitors $cell [dict get $pair_end [lindex [dict get $::own_outputs $cell] 0]]
 
     # a second via2 cut where a stub meets a wide track
     foreach stub $stubs {
@@ -181,7 +203,7 @@ proc draw_latch {cell} {
 
 # two MIMs across the latch's own outputs beyond the row's end, each output on the top
 # plate of one and the bottom plate of the other, so both outputs carry the same bottom plate
-proc output_capacitors {cell row_end left} {
+proc output_capacitors {cell output_end} {
     global tracks
     lassign [dict get $::own_outputs $cell] net_a net_b
     set name [string map {. p} "walkphase_cap_mim_m3_1_$::mim_size"]
@@ -198,7 +220,7 @@ proc output_capacitors {cell row_end left} {
 
     # taps clear of the plates by the kit's 1.34 um from a MIM to other metal3
     set clear 1.8
-    set tap_a [expr {$row_end + 1.5}]
+    set tap_a [expr {$output_end + 1.5}]
     set x_first [expr {$tap_a + $clear + $half}]
     set tap_b [expr {$x_first + $half + $clear}]
     set x_second [expr {$tap_b + $clear + $half}]
@@ -221,7 +243,7 @@ proc output_capacitors {cell row_end left} {
     }
     foreach net [list $net_a $net_b] end [list $tap_end $tap_b] {
         set ty [dict get $tracks $net]
-        rect m2 $row_end [expr {$ty - 0.2}] [expr {$end + 0.3}] [expr {$ty + 0.2}]
+        rect m2 $output_end [expr {$ty - 0.2}] [expr {$end + 0.3}] [expr {$ty + 0.2}]
     }
 }
 
@@ -250,7 +272,11 @@ set base2 [expr {$bottom2 - $axis_gap}]
 set column $riser_start
 set labelled {}
 foreach net $risers {
-    rect m3 [expr {$column - 0.2}] $base2 [expr {$column + 0.2}] $base1
+    if {$net in $outputs} {
+        rect m3 [expr {$column - 0.2}] -0.6 [expr {$column + 0.2}] 0.6
+    } else {
+        rect m3 [expr {$column - 0.2}] $base2 [expr {$column + 0.2}] $base1
+    }
     if {$net ni $labelled} {
         box values [on_grid [expr {$column - 0.1}]]um -0.1um [on_grid [expr {$column + 0.1}]]um 0.1um
         label $net c m3
