@@ -126,7 +126,7 @@ T {tail 40x diode, 2 mA} 640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C11 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l73 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l74 sig_type=std_logic lab=i_n}
-T {output pole: with C12 and the wiring about 40 fF across the pair, which softens the edges that switch the adder's quads and so sets the 16-state phase pattern} 940 640 0 0 0.2 0.2 {}
+T {output pole: with C12 19 fF across the pair against about 15 fF of wiring. The pole softens the edges that switch the adder's quads and so sets the 16-state phase pattern. 2 um puts it a little below its best at tt, so that the wiring at half or twice its value stays under 0.3 deg there} 940 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C12 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l75 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l76 sig_type=std_logic lab=i_p}
