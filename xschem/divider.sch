@@ -23,7 +23,7 @@ C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R11 W=9.6 L=4.44 model=res_high
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {about 190 ohm, 3.2 mA gives 0.6 V swing. Lower than the first 300 ohm so that the outputs' wiring is a smaller part of the output pole, and wide because the head term sets the mismatch} 340 40 0 0 0.2 0.2 {}
+T {about 300 ohm, 2 mA gives 0.6 V swing, 6 um wide because the head term sets the mismatch} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R12 W=9.6 L=4.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l9 sig_type=std_logic lab=i_n}
@@ -70,12 +70,12 @@ C {devices/lab_pin.sym} 320 270 0 0 {name=l35 sig_type=std_logic lab=l1_tail}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l36 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {tail 64x diode, 3.2 mA} 340 340 0 0 0.2 0.2 {}
+T {tail 40x diode, 2 mA} 340 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R21 W=9.6 L=4.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l40 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {about 190 ohm, 3.2 mA gives 0.6 V swing. Lower than the first 300 ohm so that the outputs' wiring is a smaller part of the output pole, and wide because the head term sets the mismatch} 640 340 0 0 0.2 0.2 {}
+T {about 300 ohm, 2 mA gives 0.6 V swing, 6 um wide because the head term sets the mismatch} 640 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R22 W=9.6 L=4.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l43 sig_type=std_logic lab=q_n}
@@ -122,11 +122,11 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l69 sig_type=std_logic lab=l2_tail}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l70 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {tail 64x diode, 3.2 mA} 640 640 0 0 0.2 0.2 {}
+T {tail 40x diode, 2 mA} 640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C11 W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l73 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l74 sig_type=std_logic lab=i_n}
-T {output pole: with C12 70 fF across the pair against about 18 fF of wiring, so that the wiring moves the pole little. The pole softens the edges that switch the adder's quads and so sets the 16-state phase pattern. 4 um puts it a little below its best at tt} 940 640 0 0 0.2 0.2 {}
+T {output pole: with C12 and the wiring about 40 fF across the pair, which softens the edges that switch the adder's quads and so sets the 16-state phase pattern} 940 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C12 W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l75 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l76 sig_type=std_logic lab=i_p}
