@@ -14,13 +14,13 @@ set sizes {
     XM11 {w 16 l 0.15 nf 4}  XM12 {w 16 l 0.15 nf 4}
     XM13 {w 16 l 0.15 nf 4}  XM14 {w 16 l 0.15 nf 4}
     XM15 {w 32 l 0.15 nf 4}  XM16 {w 32 l 0.15 nf 4}
-    XM17 {w 256 l 0.5 nf 64}
+    XM17 {w 160 l 0.5 nf 40}
     XM21 {w 16 l 0.15 nf 4}  XM22 {w 16 l 0.15 nf 4}
     XM23 {w 16 l 0.15 nf 4}  XM24 {w 16 l 0.15 nf 4}
     XM25 {w 32 l 0.15 nf 4}  XM26 {w 32 l 0.15 nf 4}
-    XM27 {w 256 l 0.5 nf 64}
+    XM27 {w 160 l 0.5 nf 40}
 }
-set load_size {w 9.6 l 4.44}
+set load_size {w 6 l 4.44}
 set pair_pieces 2
 set tail_pieces 8
 
@@ -61,8 +61,8 @@ set rows [dict create \
 # twice against the clock's differential edge and slowed it, so each offset of the clock path
 # gave more skew than on the schematic
 #
-# The output pairs sit 1.2 um apart, so that their coupling is small and the drawn capacitors
-# below set each pair's capacitance.
+# The output tracks sit 1.2 um from their neighbours, vdd included, so that their wiring is a
+# small part of the output pole and the drawn capacitors below set it.
 set track_space {clk_p 2.0 i_p 1.2 i_n 1.2 q_p 1.2 q_n 1.2 vdd 1.2}
 set channel_order {
     divider_latch1 {ibias 0.4 vss 1.4 l1_tail 1.0 l1_track 0.8 l1_hold 0.8
@@ -81,7 +81,7 @@ set riser_pitch 0.8
 
 # each latch's own outputs and the MIM of each half of its crossed pair
 set own_outputs {divider_latch1 {i_p i_n} divider_latch2 {q_p q_n}}
-set mim_size 4
+set mim_size 2
 set riser_start -1.2
 
 set gaps {}

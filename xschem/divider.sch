@@ -19,12 +19,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {diode, 50 uA at Vov 0.2 V} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R11 W=9.6 L=4.44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R11 W=6 L=4.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {about 300 ohm, 2 mA gives 0.6 V swing, 6 um wide because the head term sets the mismatch} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R12 W=9.6 L=4.44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R12 W=6 L=4.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l9 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=vss}
@@ -65,18 +65,18 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l32 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l33 sig_type=std_logic lab=l1_tail}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {clock pair} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M17 L=0.5 W=256 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M17 L=0.5 W=160 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l35 sig_type=std_logic lab=l1_tail}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l36 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {tail 40x diode, 2 mA} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R21 W=9.6 L=4.44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R21 W=6 L=4.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l40 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {about 300 ohm, 2 mA gives 0.6 V swing, 6 um wide because the head term sets the mismatch} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R22 W=9.6 L=4.44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R22 W=6 L=4.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l43 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l44 sig_type=std_logic lab=vss}
@@ -117,25 +117,25 @@ C {devices/lab_pin.sym} 280 600 0 0 {name=l66 sig_type=std_logic lab=clk_p}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l67 sig_type=std_logic lab=l2_tail}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {clock pair} 340 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M27 L=0.5 W=256 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M27 L=0.5 W=160 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l69 sig_type=std_logic lab=l2_tail}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l70 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {tail 40x diode, 2 mA} 640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C11 W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C11 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l73 sig_type=std_logic lab=i_p}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l74 sig_type=std_logic lab=i_n}
-T {output pole: with C12 and the wiring about 40 fF across the pair, which softens the edges that switch the adder's quads and so sets the 16-state phase pattern} 940 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C12 W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {output pole: with C12 19 fF across the pair against about 15 fF of wiring. The pole softens the edges that switch the adder's quads and so sets the 16-state phase pattern. 2 um puts it a little below its best at tt, so that the wiring at half or twice its value stays under 0.3 deg there} 940 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C12 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l75 sig_type=std_logic lab=i_n}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l76 sig_type=std_logic lab=i_p}
 T {crossed, so each output carries one bottom plate} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C21 W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C21 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 570 0 0 {name=l77 sig_type=std_logic lab=q_p}
 C {devices/lab_pin.sym} 1500 630 0 0 {name=l78 sig_type=std_logic lab=q_n}
 T {output pole} 1540 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C22 W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C22 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l79 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 1800 630 0 0 {name=l80 sig_type=std_logic lab=q_p}
 T {crossed} 1840 640 0 0 0.2 0.2 {}
