@@ -162,9 +162,10 @@ proc draw_latch {cell} {
     set bottom [route -1.0]
 
     # the clocks' tracks span the same length and end at the last clock device: a clock track
-    # run on to the row's end added wire capacitance that slows the clock edge. Each output
-    # pair's tracks span the same length too, from the pair's farther riser to its last landing,
-    # because their wiring is part of the output pole that the capacitors below set.
+    # run on to the row's end added wire capacitance that slows the clock edge. Every output
+    # track starts beyond the farthest output riser, because a q track 3.2 um longer than its
+    # i track skewed the quadrature by 0.1 deg. Each pair's tracks end together at the pair's
+    # last landing, to keep their wiring a small part of the output pole.
     set left [expr {$column - 0.3}]
     set clock_end [tcl::mathfunc::max {*}[concat {*}[lmap net $::clocks {dict get $extent $net}]]]
     foreach net $::clocks {
@@ -173,8 +174,8 @@ proc draw_latch {cell} {
         rect m2 $left [expr {$ty - $half}] [expr {$clock_end + 0.3}] [expr {$ty + $half}]
     }
     set pair_end [dict create]
+    set start [expr {[tcl::mathfunc::min {*}[dict values $columns]] - 0.3}]
     foreach pair {{i_p i_n} {q_p q_n}} {
-        set start [expr {[tcl::mathfunc::min {*}[lmap net $pair {dict get $columns $net}]] - 0.3}]
         set end [tcl::mathfunc::max {*}[concat {*}[lmap net $pair {dict get $extent $net}]]]
         foreach net $pair {
             dict set pair_end $net $end
