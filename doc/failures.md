@@ -146,3 +146,7 @@ The decoder's truth table was read from the transistor decoder at tt over every 
 ## ref_weighting drawn
 
 Magic's transistor generator builds the gate from half the length on the 5 nm grid, so gate lengths of 0.565 and 0.625 um came out as 0.57 and 0.63 um. Those fingers are drawn 5 nm short and the gate widened by 5 nm on the drain side. Contact squares at half-grid edges were rounded to 5 nm under size, got no cut in the GDS and left nine finger drains floating in LVS; centring them on the grid then broke via1's metal enclosure (met2.5, via.5a). Every half-grid value is now rounded up the same way. The first drawing had the diode XM206 twice and the wrong nets on one device, which LVS caught. Each weighting finger is a device of its own, and the extraction with each finger as its own device realised r(c) 0.044, 0.218 and 0.246 % RMS away from the schematic at tt, slow_cold and fast_hot, against 0.1 %, while the merged extraction gave 0.044, 0.043 and 0.048 % (signoff run signoff/ref_weighting.toml on the ref_weighting branch's daa1799). The kit's model gives 54 fingers of one device each 2.6 % more current than one device of nf 54 at fast_hot, through its narrow-width terms, which see the finger's width only when the finger is a device of its own. The schematic draws each mirror with nf, and so does every bench, so the block's row compares the merged extraction, as the main configuration simulates it. Which of the two silicon follows was not settled.
+
+## The divider's output pole, sized
+
+The half-and-twice run of the outputs' capacitance (the extracted wiring and the estimated loads scaled, the MIMs held, as a routing change would move them) missed 0.3 deg on the circuit with the first MIMs at slow_cold twice (0.564 deg) and fast_hot half (0.313 deg), and its slow_cold nominal had risen from 0.17 to 0.249 deg (make divider-waveform, on 42ae659). The best pole is lower at slow_cold and higher at fast_hot than at tt, and the MIMs follow the capacitance corner, high at slow_cold and low at fast_hot, which is the wrong way at both. A quadratic fit of the error against the scaled capacitance at each corner puts every corner within 0.3 deg only if the wiring and the estimated loads fall to 0.3 to 0.4 of their present share of the pole. The first attempt cut the outputs' wiring by a quarter (the tail beyond the right load, each pair's tracks ending at its last landing, risers from track to track, 276.7 to 200.3 fF on the outputs) and held tt at 0.148, 0.244 and 0.263 deg, but gave 0.425 deg at slow_cold twice and 0.354 deg at fast_hot half (on 46f2523). Its q tracks were first 3.2 um longer than its i tracks, which raised the divider's own skew to 0.13 deg until every output track started beyond the farthest riser (0.03 deg). The second attempt lowered the loads to about 190 ohm on a 3.2 mA tail so that MIMs of 4 by 4 um would carry the pole. At fast_hot the hold latch lost its loop gain and the divider neither held a frozen state nor divided (on 49027b1), so it was taken back. The first attempt is kept, and no size was found that meets the run at every corner. A pole that tracks the corners, set by a resistor rather than a fixed capacitor, was not tried.
