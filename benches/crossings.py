@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from states import measure_state
+from states import BATCH, measure_states
 from walkphase import bench, figures
 from walkphase.kitcorner import KitCorner
 
@@ -45,11 +45,12 @@ def run_deck(corner, name):
 def run_states(corner, codes, workers, lo_options):
     folder = corner.folder / "states"
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(measure_state, corner, folder, code, lo_options) for code in codes]
+        batches = [codes[start:start + BATCH] for start in range(0, len(codes), BATCH)]
+        jobs = [pool.submit(measure_states, corner, folder, batch, lo_options) for batch in batches]
         results = []
         for job in jobs:
             try:
-                results.append(job.result())
+                results += job.result()
             except bench.SimulationError as error:
                 return f"states failed: {error}"
     amplitudes = np.array([result[0] for result in results])
