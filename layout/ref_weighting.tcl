@@ -317,7 +317,7 @@ set items [list \
     [list "" $plvt 36 1 4 vbp_core vbn vdd] [list "" $pmos 40 1 4 vbp vbp vdd] \
     [list "" $pmos 40 1 4 vbp ibias_lo vdd] [list "" $pmos 40 1 4 vbp ibias_div vdd] \
     [list "" $pmos 40 1 4 vbp ibias_drv vdd] \
-    [list "" $pmos 0.42 20 1 vss start start_supply] \
+    [list "" $pmos 0.42 4 1 vss start start_supply] \
     [list "" $pmos 1 0.15 1 pd pd_n vdd] [list "" $pmos 1 0.15 1 pd_n vbp_core vdd] \
     [list "" $pmos 1 0.15 1 pd start_supply vdd] [list "" $pmos 1 0.15 1 pd_n vbp vdd] \
     [list "" $pmos 1 0.15 1 pd_n weight_bias vdd]]

@@ -102,6 +102,8 @@ walkphase/model.py gives each state's phase and amplitude from the DC weights th
 | driver_mirror_on_in_power_down | the power-down switch of the driver's mirror gate tied to vdd instead of vss | power_down_current (bias_start), 3.6 to 60.6 mA over the corners |
 | quad_drain_swapped | two drains of an adder quad swapped in the layout | LVS of the adder |
 | divider_cross_gates_swapped | the gates of one latch's cross-coupled pair swapped in the layout | LVS of the divider |
+| ref_weighting_bias_copy_gate_on_drain | XM196's gate drawn on its own drain | LVS of ref_weighting |
+| decoder_sign_from_wrong_quadrant_bit | the I DAC's sign taken from code4 instead of code5 in the decoder's RTL | logic_bench (logic) |
 
 Each was caught in the CI run of 8f592a3. With weighting_bit2_sized_as_bit3 applied to a copy, the states bench at tt gave an RMS phase error of 1.36 deg on the transistors and 1.57 deg on the model, against 0.49 and 0.62 deg without it, and an EVM of -27.9 dB (signoff sim, states, tt, on a clone of 7752fdd with the model files of 657f1e6 and the patch applied).
 
@@ -143,14 +145,14 @@ Against the CI run of 59e53b9 (244 CPU-minutes), the earlier cuts were these. Th
 | Path | Holds |
 | --- | --- |
 | xschem/ | leaf schematics and symbols, and an xschemrc that sources the kit's |
-| spice/ | the hand-written top level |
-| layout/ | Magic Tcl scripts that draw the five drawn cells into build/layout/, and the script of the layout pictures |
+| spice/ | the hand-written top level, and the LO frequency that every bench reads (lo.spice) |
+| layout/ | Magic Tcl scripts that draw the six drawn cells into build/layout/, and the script of the layout pictures |
 | benches/ | ngspice decks and their post scripts, the block decks of the drawn cells, and the crossings sweeps |
 | walkphase/ | measurement code: raw-file reading, the sine fit, the carrier phase against the LO, the frozen-state solve, the figures, the merge of extracted fingers, and corners for runs outside signoff |
-| rtl/ | the sequencer, and the wrapper through which the circuit simulation loads it |
-| flow/ | the sequencer's OpenROAD flow configuration, constraints and timing scripts |
+| rtl/ | the sequencer, the wrapper through which the circuit simulation loads it, and the code decoder |
+| flow/ | the OpenROAD flow configurations of the sequencer and of the decoder (flow/decoder/), their constraints and timing scripts, and the generator of the decoder's cell-call netlist |
 | tests/ | pytest cases, and in tests/faults/ the planted faults that signoff applies to a copy |
-| signoff/ | the sign-off configurations (the whole circuit, and one for each drawn cell), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole circuit, and one for each drawn cell and the decoder), the locked limits and the pending list |
 | doc/ | the datasheet and the script of its plots, the design review table, the record of design failures and the layout pictures, which `make layout-png` writes |
 
 ## Tools

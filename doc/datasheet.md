@@ -110,7 +110,7 @@ The state in which the divider froze is not known, so every code's solved phase 
 
 ## Power-down
 
-With pd high every current stops. The master reference is held in its zero-current state with its start-up pull-up cut, every mirror gate is held at its rail, and switches open the three paths biased straight from vdd: the LO buffer's centre-tap divider with its follower, and the adder's bias ladder. A high-Vt header disconnects the code decoder, whose short devices would otherwise leak about 13 uA at fast_hot. The outputs rest at vdd through their loads, and the LO inputs' centre tap rests at vdd, so the board's LO coupling capacitors charge to vdd over a few microseconds.
+With pd high every current stops. The master reference is held in its zero-current state with its start-up pull-up cut, every mirror gate is held at its rail, and switches open the three paths biased straight from vdd: the LO buffer's centre-tap divider with its follower, and the adder's bias ladder. The code decoder drives every output low, so every DAC switch and weighting branch is off. The outputs rest at vdd through their loads, and the LO inputs' centre tap rests at vdd, so the board's LO coupling capacitors charge to vdd over a few microseconds.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit |
 | --- | --- | --- | --- | --- | --- |

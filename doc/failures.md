@@ -150,3 +150,7 @@ Magic's transistor generator builds the gate from half the length on the 5 nm gr
 ## The divider's output pole, sized
 
 The half-and-twice run of the outputs' capacitance (the extracted wiring and the estimated loads scaled, the MIMs held, as a routing change would move them) missed 0.3 deg on the circuit with the first MIMs at slow_cold twice (0.564 deg) and fast_hot half (0.313 deg), and its slow_cold nominal had risen from 0.17 to 0.249 deg (make divider-waveform, on 42ae659). The best pole is lower at slow_cold and higher at fast_hot than at tt, and the MIMs follow the capacitance corner, high at slow_cold and low at fast_hot, which is the wrong way at both. A quadratic fit of the error against the scaled capacitance at each corner puts every corner within 0.3 deg only if the wiring and the estimated loads fall to 0.3 to 0.4 of their present share of the pole. The first attempt cut the outputs' wiring by a quarter (the tail beyond the right load, each pair's tracks ending at its last landing, risers from track to track, 276.7 to 200.3 fF on the outputs) and held tt at 0.148, 0.244 and 0.263 deg, but gave 0.425 deg at slow_cold twice and 0.354 deg at fast_hot half (on 46f2523). Its q tracks were first 3.2 um longer than its i tracks, which raised the divider's own skew to 0.13 deg until every output track started beyond the farthest riser (0.03 deg). The second attempt lowered the loads to about 190 ohm on a 3.2 mA tail so that MIMs of 4 by 4 um would carry the pole. At fast_hot the hold latch lost its loop gain and the divider neither held a frozen state nor divided (on 49027b1), so it was taken back. The first attempt is kept, and no size was found that meets the run at every corner. A pole that tracks the corners, set by a resistor rather than a fixed capacitor, was not tried.
+
+## Restart of the master reference from power-down, drawn
+
+The first CI run with ref_weighting drawn (on 363dee5) missed power_down_restart: after the 30 ns power-down of the sequence bench the divider read 0 V on I and Q for every edge up to 180 ns after the release at slow_cold, in the nominal run and in all 20 mismatch samples, and one edge was missed at tt. The test clock's return after the fall of tm took 21.7 ns at slow_cold against 1.3 ns before. bias_start showed why: the start node, now 68 fF of drawn wiring, charged through the start-up pull-up M199 (W/L 0.42/20, about 0.6 uA at slow_cold) at about 4.5 V/us, so the reference started 200 to 250 ns after the fall of pd. M199 is now W/L 0.42/4. The reference then started within 75 ns of the release at slow_cold, the restart missed no edge at tt and slow_cold, and the test clock returned in 1.33 ns (signoff sim, bias_start and sequence, on the tree of 363dee5 with the change).
