@@ -215,6 +215,26 @@ proc route {channel_top} {
 }
 
 # each channel track in metal2, over the span of its landings
+# a metal3 riser up the left side for each net with more than one track end,
+# joined to each end by metal2; returns the next riser's place
+proc risers {joins} {
+    set riser_x -1.0
+    dict for {net ends} $joins {
+        if {[llength $ends] < 2} continue
+        set ys {}
+        foreach end $ends {
+            lassign $end y left
+            rect m2 [expr {$riser_x - 0.3}] [expr {$y - 0.2}] $left [expr {$y + 0.2}]
+            square via2 $riser_x $y 0.28
+            lappend ys $y
+        }
+        rect m3 [expr {$riser_x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$riser_x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set riser_x [expr {$riser_x - 0.8}]
+    }
+    return $riser_x
+}
+
 proc draw_tracks {} {
     global tracks track_width extent
     foreach net [dict keys $tracks] {

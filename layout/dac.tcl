@@ -160,20 +160,7 @@ route_channel {vss node_h node0 node1 node2 node3 tail_p tail_n dump ph nh p0 n0
     [expr {$bottom - 1.0}]
 
 # risers, metal3 up the left side with metal2 out from each track
-set riser_x -1.0
-dict for {net ends} $joins {
-    if {[llength $ends] < 2} continue
-    set ys {}
-    foreach end $ends {
-        lassign $end y left
-        rect m2 [expr {$riser_x - 0.3}] [expr {$y - 0.2}] $left [expr {$y + 0.2}]
-        square via2 $riser_x $y 0.28
-        lappend ys $y
-    }
-    rect m3 [expr {$riser_x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {$riser_x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    set riser_x [expr {$riser_x - 0.8}]
-}
+risers $joins
 
 # ports on the lowest track of each net
 set index 1

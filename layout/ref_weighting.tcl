@@ -340,20 +340,7 @@ set items [list \
 set y [draw_row $items nmos $y]
 
 # risers, metal3 up the left side with metal2 out from each track
-set riser_x -1.0
-dict for {net ends} $joins {
-    if {[llength $ends] < 2} continue
-    set ys {}
-    foreach end $ends {
-        lassign $end ty left
-        rect m2 [expr {$riser_x - 0.3}] [expr {$ty - 0.2}] $left [expr {$ty + 0.2}]
-        square via2 $riser_x $ty 0.28
-        lappend ys $ty
-    }
-    rect m3 [expr {$riser_x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {$riser_x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    set riser_x [expr {$riser_x - 0.8}]
-}
+set riser_x [risers $joins]
 
 # ports at the left edge, each on metal2 out from the lowest track of its net
 set edge [expr {$riser_x - 0.2}]
