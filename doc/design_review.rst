@@ -245,22 +245,22 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - The test-mode prediction error at slow_cold (0.96 deg) is almost all one term, -0.84 sin 4 theta over the states, which compression of the frozen DC levels gives.
      - states prints the fitted sin 4 theta term as dc_prediction_sin4_deg with the row testmode_compression (at most 0.1 deg). The term was split into the shunt switch's compression, the driver's and the RF phase error's own sin 4 theta part, which DC readings cannot see and which is +0.13 deg at slow_cold. A wider switch with half the shunt resistance loaded the adder's outputs and was taken back.
-     - Open. @SIN4@ (states, @CI@), listed in signoff/pending with one recorded attempt.
+     - Open. @SIN4@ (states, CI run of edfa1c2), listed in signoff/pending with one recorded attempt.
    * - R43
      - serious
      - The fall of the RMS phase error from 0.49 to 0.14 deg at tt came mostly from the extracted divider, through a parasitic that nobody chose.
      - The capacitors of the extracted divider were removed by groups: the 275 fF on its four outputs make the difference (0.415 deg without them). The output pole is now set in part by drawn MIMs crossed over each output pair.
-     - @R43@
+     - Open. make divider-waveform at the three corners, the outputs' wiring and estimated loads at half and twice with the MIMs held and the MIMs at the kit's low and high values: at most 0.3 deg at tt (0.148, 0.244 and 0.263 deg nominal, half and twice), but 0.425 deg at slow_cold twice and 0.354 deg at fast_hot half (extracted layout, on 46f2523, two recorded attempts in the record of design failures).
    * - R44
      - moderate
      - The crossings and the LO conditions came from c3c6632, and the README said the blocks were unchanged since.
      - The crossings run again on the final circuit.
-     - @R44@
+     - Open. The crossings were not run again in this work, because the final circuit and its CI run took the session's time; make crossings runs them.
    * - R45
      - serious
      - The routed decoder's cell-call netlist has no capacitance and no junction areas.
      - Every bench simulates signoff's own extraction of the decoder's GDS (parasitics "c"), and the cell-call netlist serves LVS and the Icarus check.
-     - signoff/decoder.toml ends SIGNOFF PASS, and the main configuration lists the decoder with its layout (@CI@).
+     - signoff/decoder.toml ends SIGNOFF PASS, and the main configuration lists the decoder with its layout (CI run of edfa1c2).
    * - R46
      - serious
      - Port buffers and timing repair would take the decoder far past the transistor decoder it replaces, and every bench with it.
@@ -270,7 +270,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - A 0.3 deg row on the whole test-mode prediction fails at fast_hot whatever the test-mode gain.
      - The row judges the fitted sin 4 theta term only, and the whole prediction keeps the specification's row.
-     - testmode_compression and testmode_prediction (states, @CI@).
+     - testmode_compression and testmode_prediction (states, CI run of edfa1c2).
    * - R48
      - serious
      - A row holding the realised r(c) to 0.2 % of the ideal law fails with a perfect layout.
@@ -285,4 +285,4 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - The flow timed the sequencer at ss_100C_1v60, faster than slow_cold at -40 C.
      - The flow bench times the sequencer and the decoder at ss_n40C_1v60 as well.
-     - sequencer_cold_setup_slack 0.619 ns (flow, @CI@).
+     - sequencer_cold_setup_slack 0.619 ns (flow, CI run of edfa1c2).

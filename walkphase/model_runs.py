@@ -180,7 +180,9 @@ def adder_deck(corner, name, path, code):
     lines += [
         bench.lo_source(),
         divider_seed(corner),
-        ".options method=gear klu",
+        # klu stopped one of these runs at fast_hot at its first steps (timestep too
+        # small), which the default solver runs
+        ".options method=gear",
         ".control",
         "set num_threads=1",
         f"save {saved}",

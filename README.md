@@ -11,7 +11,7 @@ walkphase is a 6-bit vector-sum phase modulator IP on SKY130 for the 2.4 GHz tra
 
 Every CML tail follows one master reference, a low-Vt Vgs/R loop on a high_po resistor, so each tail current times its high_po load stays within about 10 % over the corners and every swing with it. The weighting mirrors are built of identical 0.75 um fingers, and a complement of the reference sum is returned to the adder loads, so the adder's output common mode holds within 10 mV over the states. The LO buffer has one tail, whose gate stays on the reference in both modes, and tm steers its current by two drain switches to the LO pair or to the test pair, so the test clock is established within 5 ns of either edge of tm. In test mode a tm-gated, resistor-loaded predriver drives the test pair, so each edge of step advances the divider by one state with a clock as symmetric as the LO's. The divider's outputs carry a designed pole, four MIMs crossed over its output pairs beside the wiring, because the edge it shapes sets how much of the divider's third and fifth harmonics the adder and driver turn into phase error.
 
-The code decoder (rtl/decoder.sv) is logic. It takes the code and pd and gives the 28 DAC controls and the common-mode complement's three selects, and ref_weighting takes each DAC's weighting branch selects from the other DAC's dump controls, which carry the same bits. It goes through the stock OpenROAD flow on sky130hd as a design of its own, without port buffers and held to 91 cells of drive 1 and 2 (384 transistors), because every bench simulates its extraction. Six leaves are drawn in Magic Tcl, the decoder's layout is the flow's GDS, and every bench simulates all seven from their layouts.
+The code decoder (rtl/decoder.sv) is logic. It takes the code and pd and gives the 28 DAC controls and the common-mode complement's three selects, and ref_weighting takes each DAC's weighting branch selects from the other DAC's dump controls, which carry the same bits. It goes through the stock OpenROAD flow on sky130hd as a design of its own, without port buffers and held to 91 cells of drive 1 and 2 (384 transistors), because every bench simulates its extraction. Six leaves are drawn in Magic Tcl and the decoder's layout is the flow's GDS. Every bench simulates six of the seven from their layouts. ref_weighting passes DRC, LVS and its own row drawn, but the benches still simulate its schematic, because with its extraction the settling bench refused a code step that was still moving 10 ns after it (listed in signoff/pending).
 
 The test-mode sequencer (rtl/sequencer.sv) sits between the pins and the blocks. With tm low, or pd high, it passes the code pins through and holds step low. With tm high each rising tck edge toggles step, which advances the divider by one quadrature state, and every fourth also advances the code, from code 0 upwards. The clear is released through two tck flops, so the first step comes on the third rising tck edge after tm rises. In ngspice the sequencer runs as its RTL in Icarus through a d_cosim instance, and it goes through the stock OpenROAD flow on sky130hd as a block of 66 cells. The datasheet (doc/datasheet.md) describes the IP for its user.
 

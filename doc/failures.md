@@ -154,3 +154,7 @@ The half-and-twice run of the outputs' capacitance (the extracted wiring and the
 ## Restart of the master reference from power-down, drawn
 
 The first CI run with ref_weighting drawn (on 363dee5) missed power_down_restart: after the 30 ns power-down of the sequence bench the divider read 0 V on I and Q for every edge up to 180 ns after the release at slow_cold, in the nominal run and in all 20 mismatch samples, and one edge was missed at tt. The test clock's return after the fall of tm took 21.7 ns at slow_cold against 1.3 ns before. bias_start showed why: the start node, now 68 fF of drawn wiring, charged through the start-up pull-up M199 (W/L 0.42/20, about 0.6 uA at slow_cold) at about 4.5 V/us, so the reference started 200 to 250 ns after the fall of pd. M199 is now W/L 0.42/4. The reference then started within 75 ns of the release at slow_cold, the restart missed no edge at tt and slow_cold, and the test clock returned in 1.33 ns (signoff sim, bias_start and sequence, on the tree of 363dee5 with the change).
+
+## ref_weighting's extraction in the benches
+
+The CI run of edfa1c2, with ref_weighting simulated from its merged extraction in every bench, failed twice. The settling bench refused the step from code 32 to 7 at every corner, whose phase still moved by 0.36 deg at tt over the last 5 ns of its 15 ns segment. The same bench with ref_weighting's schematic and the decoder extracted gave 0.026 deg at tt (signoff sim, settling, on the tree of edfa1c2). The extraction carries 876 fF of wiring on weight_bias, the gate node of every weighting branch, and which parasitic slows the step was not found, so the main configuration simulates ref_weighting's schematic again and the item is listed. The states bench at fast_hot also stopped in one of the model's adder runs (adder3) at 94 fs with "timestep too small", blamed on node code4, which is a static pin behind 100 ohm. The same deck ran with ngspice's default solver and with gmin 1e-15, so the model's adder runs no longer use KLU.
