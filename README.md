@@ -43,7 +43,7 @@ Every drawn cell passes DRC and LVS in its own configuration (signoff/CELL.toml)
 
 ## Results
 
-The table below is still the CI run of e87ecd1, before the decoder became logic. The work after it was run whole in CI twice, on a clean clone with an empty HOME, and neither run covers the final tree. The run of 363dee5 was stopped after its restart row missed, which the start-up pull-up's change mended. The run of edfa1c2 exited 1 after 50.9 minutes on 8 cores and 344 CPU-minutes in all (`/usr/bin/time`), on two items: the settling bench refused a step with ref_weighting's extraction in the circuit, and one of the model's adder runs at fast_hot stopped at its first steps. Every cell configuration ended SIGNOFF PASS in it, and its other figures are these: RMS phase error 0.15 and 0.17 deg at tt and slow_cold, the test-mode prediction 0.39 and 0.97 deg and its sin 4 theta term 0.232 and 0.853 deg, the quadrature skew with mismatch 0.548, 0.731 and 0.650 deg, phase DNL 0.068, 0.121 and 0.084 LSB, the weighting law 0.045, 0.034 and 0.103 deg, and power 43.2 mW at tt. The final tree simulates ref_weighting's schematic and runs the model's adder transients without KLU, and those two changes were checked by single benches (signoff sim: settling at the three corners, with 0.026 deg at tt; states at fast_hot, with 0.229 deg of RMS phase error and a sin 4 theta term of 0.050 deg; sequence at slow_cold, with no missed restart; and dnl with 20 samples at slow_cold, with a quadrature skew of 0.541 deg and a DNL of 0.144 LSB at worst). The budget of 150 CPU-minutes is not met: one states run at tt took 727 s of ngspice time before the decoder and ref_weighting's extraction joined the benches and 1,315 s after, and no run held to two cores was made.
+The table below is still the CI run of e87ecd1, before the decoder became logic. The work after it was run whole in CI twice, on a clean clone with an empty HOME, and neither run covers the final tree. The run of 363dee5 was stopped after its restart row missed, which the start-up pull-up's change mended. The run of edfa1c2 exited 1 after 50.9 minutes on 8 cores and 344 CPU-minutes in all (`/usr/bin/time`), on two items: the settling bench refused a step with ref_weighting's extraction in the circuit, and one of the model's adder runs at fast_hot stopped at its first steps. Every cell configuration ended SIGNOFF PASS in it, and its other figures are these: RMS phase error 0.15 and 0.17 deg at tt and slow_cold, the test-mode prediction 0.39 and 0.97 deg and its sin 4 theta term 0.232 and 0.853 deg, the quadrature skew with mismatch 0.548, 0.731 and 0.650 deg, phase DNL 0.068, 0.121 and 0.084 LSB, the weighting law 0.045, 0.034 and 0.103 deg, and power 43.2 mW at tt. The final tree simulates ref_weighting's schematic and runs the model's adder transients without KLU, and those two changes were checked by single benches (signoff sim: settling at the three corners, with 0.026 deg at tt; states at fast_hot, with 0.229 deg of RMS phase error and a sin 4 theta term of 0.050 deg; sequence at slow_cold, with no missed restart; and dnl with 20 samples at each corner, with a quadrature skew of 0.416, 0.541 and 0.384 deg and a DNL of 0.115, 0.144 and 0.124 LSB at worst at tt, slow_cold and fast_hot). The budget of 150 CPU-minutes is not met: one states run at tt took 727 s of ngspice time before the decoder and ref_weighting's extraction joined the benches and 1,315 s after, and no run held to two cores was made.
 
 The table is the CI run of `bash .ci/run` on a clean clone of commit e87ecd1 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/ and exited 0 after 28.8 minutes. Five of the six leaves were simulated from their merged extractions (Magic, capacitance only): the LO buffer, the divider, the DAC, the adder and the output driver. ref_weighting was simulated from its schematic with junction areas, the nets between blocks kept their estimated loads, and the sequencer ran as its RTL in Icarus, so signoff still labels every row of the main configuration "met on the schematic". The five cell configurations ended SIGNOFF PASS (DRC, LVS and each cell's own row). The main configuration ended SIGNOFF OPEN: it met every row of the specification and every row of the project's own but quadrature_skew_mismatch, which is listed in signoff/pending, and its four planted faults were caught. The LO buffer's two power-down rows with the LO running come from `signoff run signoff/lo_buffer.toml` (SIGNOFF PASS) after the change that follows that run, which tightened their deck's tolerances because the first reading at tt and slow_cold was -0.06 uA, the mean of the LO's displacement currents of about 1 mA. Rows without mismatch unless the row says so.
 
