@@ -24,10 +24,13 @@ class ReadError(Exception):
     pass
 
 
+# each DAC's switch controls, as the decoder names them with the DAC's letter before
+CONTROLS = ["ph", "nh", "p0", "n0", "d0", "p1", "n1", "d1", "p2", "n2", "d2", "p3", "n3", "d3"]
+
+
 def blocks(dac_tails, vdd):
     """The six blocks wired as in the top level, with the DAC outputs as dac_tails connects them."""
-    controls = " ".join(f"{{0}}_{name}" for name in ["ph", "nh", "p0", "n0", "d0", "p1", "n1", "d1",
-                                                        "p2", "n2", "d2", "p3", "n3", "d3"])
+    controls = " ".join(f"{{0}}_{name}" for name in CONTROLS)
     lines = [
         f"xdec code5 code4 code3 code2 code1 code0 pd {controls.format('i')} {controls.format('q')}"
         " fold2_n fold1_n fold0_n vdd 0 decoder",
@@ -43,8 +46,7 @@ def blocks(dac_tails, vdd):
     ]
     wires = [("clk_p", 15), ("clk_n", 15), ("i_p", 20), ("i_n", 20), ("q_p", 20), ("q_n", 20),
              ("sum_p", 15), ("sum_n", 15), ("ref_i", 30), ("ref_q", 30), ("dump", 40)]
-    wires += [(f"{path}_{name}", 10) for path in "iq" for name in ["ph", "nh", "p0", "n0", "d0", "p1", "n1", "d1",
-                                                                     "p2", "n2", "d2", "p3", "n3", "d3"]]
+    wires += [(f"{path}_{name}", 10) for path in "iq" for name in CONTROLS]
     wires += [(f"fold{bit}_n", 10) for bit in range(3)]
     lines += [f"cw_{node} {node} 0 {value}f" for node, value in wires]
     lines += dac_tails
