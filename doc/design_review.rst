@@ -245,7 +245,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - The test-mode prediction error at slow_cold (0.96 deg) is almost all one term, -0.84 sin 4 theta over the states, which compression of the frozen DC levels gives.
      - states prints the fitted sin 4 theta term as dc_prediction_sin4_deg with the row testmode_compression (at most 0.1 deg). The term was split into the shunt switch's compression, the driver's and the RF phase error's own sin 4 theta part, which DC readings cannot see and which is +0.13 deg at slow_cold. A wider switch with half the shunt resistance loaded the adder's outputs and was taken back.
-     - Open. @SIN4@ (states, CI run of edfa1c2), listed in signoff/pending with one recorded attempt.
+     - Open. 0.232 and 0.853 deg at tt and slow_cold (states, CI run of edfa1c2, extracted layouts) and 0.050 deg at fast_hot (signoff sim, states, fast_hot, on 59c6332, ref_weighting from its schematic), listed in signoff/pending with one recorded attempt.
    * - R43
      - serious
      - The fall of the RMS phase error from 0.49 to 0.14 deg at tt came mostly from the extracted divider, through a parasitic that nobody chose.
