@@ -265,7 +265,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - Port buffers and timing repair would take the decoder far past the transistor decoder it replaces, and every bench with it.
      - DONT_BUFFER_PORTS, cells of drive 1 and 2 only and no repair after placement: 91 cells and 384 transistors, with the row decoder_transistors (at most 400). The 1 ns budget is missed by 1.13 ns and listed.
-     - One states run at tt took 727 s of ngspice time before the decoder and ref_weighting's extraction joined the benches and 1,315 s after (signoff sim, states, tt, two workers each, run side by side on 436c7f0 and c28b414). @R46@
+     - One states run at tt took 727 s of ngspice time before the decoder and ref_weighting's extraction joined the benches and 1,315 s after (signoff sim, states, tt, two workers each, run side by side on 436c7f0 and c28b414). The CI run of edfa1c2 took 344 CPU-minutes, over the 150 budget, and no run held to two cores was made.
    * - R47
      - serious
      - A 0.3 deg row on the whole test-mode prediction fails at fast_hot whatever the test-mode gain.
