@@ -1,5 +1,5 @@
-# reference weighting: each dac's weighting fingers as a point-symmetric array over its branch switches,
-# the common-mode complement, then the master reference and its bias copies, every row over its own channel
+# reference weighting: each dac's weighting fingers as a point-symmetric array over its branch switches
+# and their steering, the common-mode complement, then the master reference and its bias copies, every row over its own channel
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
@@ -287,12 +287,30 @@ proc switch_row {dac select row_top} {
     return [expr {[draw_row $items pmos $row_top] - 1.0}]
 }
 
-# i array and its switches, then q
+# the off diode and each branch's steering nmos, the pairs' two in series
+proc steer_row {dac select row_top} {
+    set off ref_${dac}_off
+    set items [list [list "" $::nmos 16 1 4 $off $off vss]]
+    foreach {bit w} {0 1  1 1  2 1  3 2} {
+        lappend items [list "" $::nmos $w 0.15 1 ${select}$bit ref_${dac}_bit$bit $off]
+    }
+    foreach {pair w} {01 1  02 1  03 1  12 1  13 1  23 2} {
+        lassign [split $pair ""] first second
+        set middle ref_${dac}_pair${pair}_off
+        lappend items [list "" $::nmos $w 0.15 1 ${select}$first ref_${dac}_pair$pair $middle]
+        lappend items [list "" $::nmos $w 0.15 1 ${select}$second $middle $off]
+    }
+    return [expr {[draw_row $items nmos $row_top] - 1.0}]
+}
+
+# i array, its switches and steering, then q
 set y 0.0
 set y [weighting_array [branches i] 5 $y]
 set y [switch_row i ci $y]
+set y [steer_row i ci $y]
 set y [weighting_array [branches q] 5 $y]
 set y [switch_row q cq $y]
+set y [steer_row q cq $y]
 
 # common-mode complement, its fingers in one row and its switches under them
 set y [weighting_array {
@@ -309,6 +327,14 @@ foreach {gate drain source} {
     lappend items [list "" $pmos 2 0.15 1 $gate $drain $source]
 }
 set y [expr {[draw_row $items pmos $y] - 1.0}]
+set items [list [list "" $nmos 16 1 4 cm_off cm_off vss]]
+foreach {gate drain} {
+    fold0_n cm_bit0  fold1_n cm_bit1  fold2_n cm_bit2  fold0_n cm_pair01  fold1_n cm_pair01
+    fold0_n cm_pair02  fold2_n cm_pair02  fold1_n cm_pair12  fold2_n cm_pair12
+} {
+    lappend items [list "" $nmos 1 0.15 1 $gate $drain cm_off]
+}
+set y [expr {[draw_row $items nmos $y] - 1.0}]
 
 # master reference pmos, the core mirror split A B B A, its bias copies and the power-down pull-ups
 set items [list \
