@@ -22,7 +22,7 @@ export PLACE_DENSITY = 0.5
 export IO_CONSTRAINTS = $(DESIGN_DIR)/pins.tcl
 
 # every bench simulates these cells, so the decode is mapped for area to
-# two-input NAND gates and inverters of drive 1 and 2. A NOR2 of drive 2 cannot
+# two-input NAND gates, XOR gates and inverters of drive 1 and 2. A NOR2 of drive 2 cannot
 # drive a dump control (63 fF at most at ss_n40C_1v60 against 87 fF), and the
 # resizer would buffer it.
 export ABC_AREA = 1
@@ -31,8 +31,10 @@ export DONT_USE_CELLS += $(foreach size,3 4 6 8 12 16,sky130_fd_sc_hd__*_$(size)
 export DONT_USE_CELLS += sky130_fd_sc_hd__xor2_2 sky130_fd_sc_hd__xnor2_2
 export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/pre_floorplan.tcl
 
-# timing repair ends with the floorplan's resizing: timing-driven placement,
-# the clock tree step and global routing would add buffers
+# the pre-floorplan hook sizes the drivers, and no step repairs timing after it:
+# the floorplan's repair upsizes every gate on a failing path, and timing-driven
+# placement, the clock tree step and global routing would add buffers
+export REMOVE_ABC_BUFFERS = 1
 export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
