@@ -22,9 +22,9 @@ export PLACE_DENSITY = 0.5
 export IO_CONSTRAINTS = $(DESIGN_DIR)/pins.tcl
 
 # every bench simulates these cells, so the decode is mapped for area to
-# two-input NAND gates, XOR gates and inverters of drive 1 and 2. A NOR2 of drive 2 cannot
-# drive a dump control (63 fF at most at ss_n40C_1v60 against 87 fF), and the
-# resizer would buffer it.
+# two-input NAND gates, XOR gates and inverters of drive 1 and 2. A NOR2 of
+# drive 2 cannot drive a dump control (63 fF at most at ss_n40C_1v60 against
+# 87 fF), and the resizer would buffer it.
 export ABC_AREA = 1
 export DONT_USE_CELLS += $(foreach cell,nor2 or3 or4 nor3 nor4 nand3 nand4 and3 and4 a2 a3 a4 o2 o3 o4 mux maj3 xor3 xnor3,sky130_fd_sc_hd__$(cell)*)
 export DONT_USE_CELLS += $(foreach size,3 4 6 8 12 16,sky130_fd_sc_hd__*_$(size))
