@@ -15,11 +15,7 @@ LO_CYCLES = 12
 LO_STOP = LO_START + LO_CYCLES / CARRIER
 LO_STEP = 20e-12
 
-EDGE = 200e-12
-HOLD = 30e-9
-MAX_STEP = 20e-9
 READINGS = 4 * figures.STATES
-FROZEN_STOP = READINGS * HOLD
 DIVIDER_LIMIT = 0.1
 SEED_SWING = 1.0
 LO_REST_LIMIT = 1e-3
@@ -39,26 +35,9 @@ SIGNALS = ["v(lo_p)", "v(lo_n)", "v(out_p)", "v(out_n)",
            "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.q_p)", "v(xdut.q_n)"]
 
 
-def read_times():
-    return HOLD * np.arange(1, READINGS + 1) - 10e-12
-
-
-def slot_wave(levels):
-    wave = [(0.0, levels[0])]
-    for slot in range(1, len(levels)):
-        if levels[slot] != levels[slot - 1]:
-            start = slot * HOLD
-            wave += [(start, levels[slot - 1]), (start + EDGE, levels[slot])]
-    return wave
-
-
-def code_wave(pin):
-    return slot_wave([bench.code_levels(slot % figures.STATES)[pin] for slot in range(READINGS)])
-
-
 def step_wave():
     # one step edge after the last code of each state walks the divider to the next
-    return slot_wave([(slot // figures.STATES) % 2 for slot in range(READINGS)])
+    return bench.slot_wave([(slot // figures.STATES) % 2 for slot in range(READINGS)])
 
 
 def mismatch(label):
@@ -79,7 +58,7 @@ def deck(corner):
         ".param lo_delay=0",
         bench.supply_and_load(vdd),
         *lo,
-        *[bench.cmos_source(pin, 0, vdd, code_wave(pin)) for pin in bench.CODE_PINS],
+        *bench.frozen_code_sources([slot % figures.STATES for slot in range(READINGS)], vdd),
         bench.cmos_source("tm", 0, vdd),
         # step is ignored with tm low, so its test-mode wave can run from the start
         bench.cmos_source("step", 0, vdd, step_wave()),
@@ -102,12 +81,10 @@ def deck(corner):
         # whether some slow_cold samples stepped
     ]
 
-    # the circuit is static between code edges, so the time step grows to
-    # MAX_STEP. 30 ns holds gave the same figure as 120 ns holds within 0.001 LSB.
     lines += [
         f"alter vtm dc={vdd}",
         f"save {saved}",
-        f"tran {MAX_STEP:.3e} {FROZEN_STOP + HOLD / 2:.4e} 0 {MAX_STEP:.3e}",
+        bench.frozen_tran(READINGS),
         "write frozen.raw " + saved,
         "rusage totiter tranpoints",
         "quit",
@@ -136,7 +113,7 @@ def frozen_levels(folder):
     """Output levels as a 64 x 4 array of codes and the states visited from FIRST_STATE, each reading checked."""
     data = read_raw(folder / "frozen.raw")
     time = data["time"]
-    times = read_times()
+    times = bench.frozen_read_times(READINGS)
     if time[-1] < times[-1]:
         raise bench.SimulationError(f"the frozen run stops at {time[-1]:.4e} s")
     # a step edge kicks the pins through the clock pairs, so only the readings are held to rest

@@ -96,58 +96,64 @@ def read_state(corner, folder, code):
     return amplitude, phase, power, adder_common
 
 
+FROZEN_SIGNALS = ["v(out_p)", "v(out_n)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.q_p)", "v(xdut.q_n)"]
+
+
 def frozen_deck(corner, state):
+    saved = " ".join(FROZEN_SIGNALS)
+    lo = bench.lo_source().splitlines()
+    codes = list(range(figures.STATES))
     lines = [
         f"walkphase frozen state {state}",
         corner.includes(),
         bench.supply_and_load(corner.vdd),
-        bench.lo_source(),
-        *[bench.cmos_source(pin, 0, corner.vdd) for pin in bench.CODE_PINS],
+        # a delay beyond the run holds the LO pins at their mean
+        lo[0] + " td=1",
+        lo[1] + " td=1",
+        *lo[2:],
+        *bench.frozen_code_sources(codes, corner.vdd),
         bench.cmos_source("tm", 1, corner.vdd),
         bench.cmos_source("step", STEP_LEVEL[state], corner.vdd),
-        bench.divider_nodeset(state, corner.vdd).replace(".nodeset", ".ic"),
-        ".options klu",
+        # an operating point from .nodeset can land on the balanced latch, so the
+        # run starts from a seed well beyond the latch's own swing, held by .ic
+        bench.divider_nodeset(state, corner.vdd, swing=1.0, margin=0).replace(".nodeset", ".ic"),
+        ".options method=gear klu",
         ".control",
         "set num_threads=1",
+        f"save {saved}",
+        bench.frozen_tran(len(codes)),
+        f"write frozen{state}.raw {saved}",
+        "rusage totiter tranpoints",
+        "quit",
+        ".endc",
+        ".end",
+        "",
     ]
-    for code in range(figures.STATES):
-        for pin, level in bench.code_levels(code).items():
-            lines.append(f"alter v{pin} dc={corner.vdd * level}")
-        # an operating point from .nodeset can land on the balanced latch, so each
-        # code starts from the seeded state held by .ic and settles for 2 ns
-        lines += [
-            "tran 40p 2n",
-            "let last = length(time) - 1",
-            "let out = v(out_p)[last] - v(out_n)[last]",
-            "let cm = (v(out_p)[last] + v(out_n)[last]) / 2",
-            "let ii = v(xdut.i_p)[last] - v(xdut.i_n)[last]",
-            "let qq = v(xdut.q_p)[last] - v(xdut.q_n)[last]",
-            f"echo frozen {code} $&out $&cm $&ii $&qq",
-            "destroy all",
-        ]
-    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def measure_frozen(corner, folder, state):
-    log = bench.run(frozen_deck(corner, state), folder, f"frozen{state}")
-    levels = {}
+    bench.run(frozen_deck(corner, state), folder, f"frozen{state}")
+    data = read_raw(folder / f"frozen{state}.raw")
+    time = data["time"]
+    times = bench.frozen_read_times(figures.STATES)
+    if time[-1] < times[-1]:
+        raise bench.SimulationError(f"frozen state {state}: the run stops at {time[-1]:.4e} s")
+
+    def sample(name):
+        return np.interp(times, time, data[f"v({name})"])
+
+    out_p, out_n = sample("out_p"), sample("out_n")
+    i_level = sample("xdut.i_p") - sample("xdut.i_n")
+    q_level = sample("xdut.q_p") - sample("xdut.q_n")
     expected = dcsolve.QUADRATURE[state]
-    for line in log.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "frozen":
-            continue
-        if len(fields) != 6:
-            raise bench.SimulationError(f"frozen state {state}: unreadable line '{line}'")
-        code = int(fields[1])
-        out, common, i_level, q_level = (float(value) for value in fields[2:])
-        if np.sign(i_level) != expected[0] or np.sign(q_level) != expected[1] or \
-                min(abs(i_level), abs(q_level)) < 0.1:
+    levels = {}
+    for code in range(figures.STATES):
+        if np.sign(i_level[code]) != expected[0] or np.sign(q_level[code]) != expected[1] or \
+                min(abs(i_level[code]), abs(q_level[code])) < 0.1:
             raise bench.SimulationError(
-                f"frozen state {state}, code {code}: divider at I {i_level:.3f} V, Q {q_level:.3f} V")
-        levels[code] = (out, common)
-    if sorted(levels) != list(range(figures.STATES)):
-        raise bench.SimulationError(f"frozen state {state}: {len(levels)} of 64 operating points read")
+                f"frozen state {state}, code {code}: divider at I {i_level[code]:.3f} V, Q {q_level[code]:.3f} V")
+        levels[code] = (out_p[code] - out_n[code], (out_p[code] + out_n[code]) / 2)
     return levels
 
 
@@ -187,7 +193,7 @@ def main():
           f"the weights), {left:.3f} deg left between the two half turns")
     worst, worst_error = figures.worst_state(phases)
     print(f"# worst state {worst} at {worst_error:.3f} deg")
-    print(f"# operating points checked in their divider state: {4 * len(codes)}")
+    print(f"# frozen readings checked in their divider state: {4 * len(codes)}")
 
     print(f"monotonic_steps = {figures.monotonic_steps(phases)}")
     print(f"rms_phase_error_deg = {figures.rms_phase_error(phases):.4f}")

@@ -4,6 +4,8 @@ import resource
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from walkphase.carrier import LO_FREQUENCY
 from walkphase.dcsolve import QUADRATURE
 
@@ -78,6 +80,39 @@ def cmos_source(pin, level, vdd, wave=None):
 
 def code_levels(code):
     return {pin: (code >> (5 - index)) & 1 for index, pin in enumerate(CODE_PINS)}
+
+
+# frozen readings: the circuit is static between code edges, so the time step
+# grows to FROZEN_MAX_STEP. 30 ns holds gave the same phase DNL as 120 ns holds
+# within 0.001 LSB.
+FROZEN_HOLD = 30e-9
+FROZEN_EDGE = 200e-12
+FROZEN_MAX_STEP = 20e-9
+
+
+def slot_wave(levels):
+    """PWL points of a pin that holds levels[k] through slot k of FROZEN_HOLD."""
+    wave = [(0.0, levels[0])]
+    for slot in range(1, len(levels)):
+        if levels[slot] != levels[slot - 1]:
+            start = slot * FROZEN_HOLD
+            wave += [(start, levels[slot - 1]), (start + FROZEN_EDGE, levels[slot])]
+    return wave
+
+
+def frozen_code_sources(codes, vdd):
+    """Code pins that hold codes[k] through slot k."""
+    return [cmos_source(pin, 0, vdd, slot_wave([code_levels(code)[pin] for code in codes]))
+            for pin in CODE_PINS]
+
+
+def frozen_read_times(slots):
+    """Just before the end of each slot."""
+    return FROZEN_HOLD * np.arange(1, slots + 1) - 10e-12
+
+
+def frozen_tran(slots):
+    return f"tran {FROZEN_MAX_STEP:.3e} {slots * FROZEN_HOLD + FROZEN_HOLD / 2:.4e} 0 {FROZEN_MAX_STEP:.3e}"
 
 
 def supply_lines(vdd):
