@@ -287,18 +287,18 @@ proc switch_row {dac select row_top} {
     return [expr {[draw_row $items pmos $row_top] - 1.0}]
 }
 
-# the off diode and each branch's steering nmos, the pairs' two in series
+# the off diode and each branch's steering nmos, the pairs' two in series, all low-vt
 proc steer_row {dac select row_top} {
     set off ref_${dac}_off
-    set items [list [list "" $::nmos 16 1 4 $off $off vss]]
+    set items [list [list "" $::nlvt 16 1 4 $off $off vss]]
     foreach {bit w} {0 1  1 1  2 1  3 2} {
-        lappend items [list "" $::nmos $w 0.15 1 ${select}$bit ref_${dac}_bit$bit $off]
+        lappend items [list "" $::nlvt $w 0.15 1 ${select}$bit ref_${dac}_bit$bit $off]
     }
     foreach {pair w} {01 1  02 1  03 1  12 1  13 1  23 2} {
         lassign [split $pair ""] first second
         set middle ref_${dac}_pair${pair}_off
-        lappend items [list "" $::nmos $w 0.15 1 ${select}$first ref_${dac}_pair$pair $middle]
-        lappend items [list "" $::nmos $w 0.15 1 ${select}$second $middle $off]
+        lappend items [list "" $::nlvt $w 0.15 1 ${select}$first ref_${dac}_pair$pair $middle]
+        lappend items [list "" $::nlvt $w 0.15 1 ${select}$second $middle $off]
     }
     return [expr {[draw_row $items nmos $row_top] - 1.0}]
 }
@@ -327,12 +327,12 @@ foreach {gate drain source} {
     lappend items [list "" $pmos 2 0.15 1 $gate $drain $source]
 }
 set y [expr {[draw_row $items pmos $y] - 1.0}]
-set items [list [list "" $nmos 16 1 4 cm_off cm_off vss]]
+set items [list [list "" $nlvt 16 1 4 cm_off cm_off vss]]
 foreach {gate drain} {
     fold0_n cm_bit0  fold1_n cm_bit1  fold2_n cm_bit2  fold0_n cm_pair01  fold1_n cm_pair01
     fold0_n cm_pair02  fold2_n cm_pair02  fold1_n cm_pair12  fold2_n cm_pair12
 } {
-    lappend items [list "" $nmos 1 0.15 1 $gate $drain cm_off]
+    lappend items [list "" $nlvt 1 0.15 1 $gate $drain cm_off]
 }
 set y [expr {[draw_row $items nmos $y] - 1.0}]
 
