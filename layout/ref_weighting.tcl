@@ -287,18 +287,27 @@ proc switch_row {dac select row_top} {
     return [expr {[draw_row $items pmos $row_top] - 1.0}]
 }
 
-# the off diode and each branch's steering nmos, the pairs' two in series, all low-vt
-proc steer_row {dac select row_top} {
+# each branch's steering pmos beside its select inverters, the pairs' two in series, then the off
+# diode and the inverters' nmos
+proc steer_rows {dac select row_top} {
     set off ref_${dac}_off
-    set items [list [list "" $::nlvt 16 1 4 $off $off vss]]
-    foreach {bit w} {0 1  1 1  2 1  3 2} {
-        lappend items [list "" $::nlvt $w 0.15 1 ${select}$bit ref_${dac}_bit$bit $off]
+    set items {}
+    foreach bit {0 1 2 3} {
+        lappend items [list "" $::pmos 2 0.15 1 ${select}${bit}_b ref_${dac}_bit$bit $off]
     }
-    foreach {pair w} {01 1  02 1  03 1  12 1  13 1  23 2} {
+    foreach pair {01 02 03 12 13 23} {
         lassign [split $pair ""] first second
         set middle ref_${dac}_pair${pair}_off
-        lappend items [list "" $::nlvt $w 0.15 1 ${select}$first ref_${dac}_pair$pair $middle]
-        lappend items [list "" $::nlvt $w 0.15 1 ${select}$second $middle $off]
+        lappend items [list "" $::pmos 2 0.15 1 ${select}${first}_b ref_${dac}_pair$pair $middle]
+        lappend items [list "" $::pmos 2 0.15 1 ${select}${second}_b $middle $off]
+    }
+    foreach bit {0 1 2 3} {
+        lappend items [list "" $::pmos 0.84 0.15 1 ${select}$bit ${select}${bit}_b vdd]
+    }
+    set row_top [expr {[draw_row $items pmos $row_top] - 1.0}]
+    set items [list [list "" $::nmos 4 1 1 $off $off vss]]
+    foreach bit {0 1 2 3} {
+        lappend items [list "" $::nmos 0.42 0.15 1 ${select}$bit ${select}${bit}_b vss]
     }
     return [expr {[draw_row $items nmos $row_top] - 1.0}]
 }
@@ -307,10 +316,10 @@ proc steer_row {dac select row_top} {
 set y 0.0
 set y [weighting_array [branches i] 5 $y]
 set y [switch_row i ci $y]
-set y [steer_row i ci $y]
+set y [steer_rows i ci $y]
 set y [weighting_array [branches q] 5 $y]
 set y [switch_row q cq $y]
-set y [steer_row q cq $y]
+set y [steer_rows q cq $y]
 
 # common-mode complement, its fingers in one row and its switches under them
 set y [weighting_array {
@@ -327,12 +336,20 @@ foreach {gate drain source} {
     lappend items [list "" $pmos 2 0.15 1 $gate $drain $source]
 }
 set y [expr {[draw_row $items pmos $y] - 1.0}]
-set items [list [list "" $nlvt 16 1 4 cm_off cm_off vss]]
+set items {}
 foreach {gate drain} {
-    fold0_n cm_bit0  fold1_n cm_bit1  fold2_n cm_bit2  fold0_n cm_pair01  fold1_n cm_pair01
-    fold0_n cm_pair02  fold2_n cm_pair02  fold1_n cm_pair12  fold2_n cm_pair12
+    fold0 cm_bit0  fold1 cm_bit1  fold2 cm_bit2  fold0 cm_pair01  fold1 cm_pair01
+    fold0 cm_pair02  fold2 cm_pair02  fold1 cm_pair12  fold2 cm_pair12
 } {
-    lappend items [list "" $nlvt 1 0.15 1 $gate $drain cm_off]
+    lappend items [list "" $pmos 2 0.15 1 $gate $drain cm_off]
+}
+foreach bit {0 1 2} {
+    lappend items [list "" $pmos 0.84 0.15 1 fold${bit}_n fold$bit vdd]
+}
+set y [expr {[draw_row $items pmos $y] - 1.0}]
+set items [list [list "" $nmos 4 1 1 cm_off cm_off vss]]
+foreach bit {0 1 2} {
+    lappend items [list "" $nmos 0.42 0.15 1 fold${bit}_n fold$bit vss]
 }
 set y [expr {[draw_row $items nmos $y] - 1.0}]
 
