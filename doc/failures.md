@@ -159,4 +159,4 @@ The first CI run with ref_weighting drawn (on 363dee5) missed power_down_restart
 
 The CI run of edfa1c2, with ref_weighting simulated from its merged extraction in every bench, failed twice. The settling bench refused the step from code 32 to 7 at every corner, whose phase still moved by 0.36 deg at tt over the last 5 ns of its 15 ns segment. The same bench with ref_weighting's schematic and the decoder extracted gave 0.026 deg at tt (signoff sim, settling, on the tree of edfa1c2). The extraction carries 876 fF of wiring on weight_bias, the gate node of every weighting branch, and which parasitic slows the step was not found, so the main configuration simulates ref_weighting's schematic again and the item is listed. The states bench at fast_hot also stopped in one of the model's adder runs (adder3) at 94 fs with "timestep too small", blamed on node code4, which is a static pin behind 100 ohm. The same deck ran with ngspice's default solver and with gmin 1e-15, so the model's adder runs no longer use KLU.
 
-The settling deck of the refused run was then run to 110 ns outside signoff (tt, with the start-up file that signoff writes) with ref_weighting's internal nodes saved, once with its extraction and once with its schematic. A branch that its select turns off is left with a floating drain, which the branch's own mirror current (1.9 to 44 uA) charges up to vdd. On the schematic that drain holds a few fF and reaches vdd within 3 ns. In the drawn array each branch drain runs on a channel track beside the others and carries 19 to 69 fF, most of it coupling to the neighbouring branch drains, so it was still rising 15 ns after the step, and weight_bias, which sets every branch, moved with it. With weight_bias's coupling capacitance removed from a copy of the extraction the phase still drifted by 0.7 deg over the same 10 ns, so the wiring on weight_bias was not the cause. Pulling each off branch to vss through an NMOS moved the fault to the turn-on, when the drain had to climb back from 0 V through the switch from the DAC's reference node, and the phase drifted by 6 deg. Steering each off branch by an NMOS into a diode of its own (W/L 16/1, 0.1 to 0.4 V under the reference) settled at tt, but the settling bench still refused a step at slow_cold (0.35 deg of movement over the last 5 ns, signoff sim, settling, slow_cold). There the NMOS, with its gate at 1.62 V and its source on a diode near 0.7 V, barely conducted, so the off drains rose to 1.59 V again, and with low-Vt steering the refusal moved to the turn-on: an on branch drain sits at its reference plus the switch's drop, 1.05 V at slow_cold, so a drain held at 0.7 V had to climb 0.35 V on its own 2 uA before the switch carried any current, which took 15 ns with the array's wiring. Each off branch is now steered through a PMOS of the switch's size, gated by a local inverter of its select, into a regular-Vt diode (W/L 4/1, one for each DAC and one for the common-mode complement), so an off drain sits within a few tens of mV of its on level. In a copy of the extraction at slow_cold this settled like the schematic (outside signoff, with the start-up file that signoff writes). The block passes its own configuration with the steering drawn (DRC, LVS and r(c)), and the main configuration simulates its merged extraction again. The settling bench then gave 0.032, 0.060 and 0.125 deg at tt, slow_cold and fast_hot, with every segment settled (signoff sim, settling, on 6c0c6b5 with the main configuration's ref_weighting key).
+The settling deck of the refused run was then run to 110 ns outside signoff (tt, with the start-up file that signoff writes) with ref_weighting's internal nodes saved, once with its extraction and once with its schematic. A branch that its select turns off is left with a floating drain, which the branch's own mirror current (1.9 to 44 uA) charges up to vdd. On the schematic that drain holds a few fF and reaches vdd within 3 ns. In the drawn array each branch drain runs on a channel track beside the others and carries 19 to 69 fF, most of it coupling to the neighbouring branch drains, so it was still rising 15 ns after the step, and weight_bias, which sets every branch, moved with it. With weight_bias's coupling capacitance removed from a copy of the extraction the phase still drifted by 0.7 deg over the same 10 ns, so the wiring on weight_bias was not the cause. Pulling each off branch to vss through an NMOS moved the fault to the turn-on, when the drain had to climb back from 0 V through the switch from the DAC's reference node, and the phase drifted by 6 deg. Steering each off branch by an NMOS into a diode of its own (W/L 16/1, 0.1 to 0.4 V under the reference) settled at tt, but the settling bench still refused a step at slow_cold (0.35 deg of movement over the last 5 ns, signoff sim, settling, slow_cold). There the NMOS, with its gate at 1.62 V and its source on a diode near 0.7 V, barely conducted, so the off drains rose to 1.59 V again, and with low-Vt steering the refusal moved to the turn-on: an on branch drain sits at its reference plus the switch's drop, 1.05 V at slow_cold, so a drain held at 0.7 V had to climb 0.35 V on its own 2 uA before the switch carried any current, which took 15 ns with the array's wiring. Each off branch is now steered through a PMOS of the switch's size, gated by a local inverter of its select, into a regular-Vt diode (W/L 4/1, one for each DAC and one for the common-mode complement), so an off drain sits within a few tens of mV of its on level. In a copy of the extraction at slow_cold this settled like the schematic (outside signoff, with the start-up file that signoff writes). The block passes its own configuration with the steering drawn (DRC, LVS and r(c)), and the main configuration simulates its merged extraction again. The settling bench then gave 0.032, 0.060 and 0.125 deg at tt, slow_cold and fast_hot, with every segment settled (signoff sim, settling, on 2c6334e with the main configuration's ref_weighting key).
