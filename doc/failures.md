@@ -143,6 +143,10 @@ The RMS phase error at tt fell from 0.49 to 0.14 deg when the divider was first 
 
 The decoder's truth table was read from the transistor decoder at tt over every code with tm and pd (one operating point each, a deck outside signoff). Every output matched the table of code and phase with pd low, and tm changed none, so it is no port of the new decoder. With pd high the outputs did not fall to 0 V as expected: the high-Vt header's leakage held the decoder's supply at 1.1 V. The RTL clears every output while pd is high. The first routed decoder (stock flow, no port buffers) missed 1 ns from every input to every output at ss_n40C_1v60 by 1.67 ns, with or4_1 and nor3 cells of 0.7 to 1.4 ns and buffer trees on pd and code4. With the decode mapped to two-input gates it missed by 0.50 ns, but timing repair had brought it to 107 cells and 1,500 transistors, against 221 transistors in the decoder it replaced, which would have doubled the time of every bench. The flow's buffer removal also joined i_d0 to i_d3 with the Q branch selects and q_d0 to q_d3 with the I selects, which carry the same logic, as assign lines in the routed netlist. The branch selects were then dropped from the decoder, and ref_weighting takes them from the dump controls in the top level. The decode is now mapped for area to NAND2 gates and inverters of drive 1 and 2, with the flow's floorplan resizing held to the dont-use list (it ignored the list until the list was set in a pre-floorplan hook), no timing-driven placement (which kept 15 buffers) and no repair after placement. NOR2 cells could not drive the 87 fF of the largest dump control at ss_n40C_1v60, and XOR cells of drive 2 cost 51 transistors, so both are banned. The decoder is 91 cells and 384 transistors and misses the 1 ns by 1.13 ns (flow bench, on cf5bf3b), which is listed. The flow's GDS puts its pins on the pin layer away from the routed metal, so Magic found every port unconnected until a short script copied each pin shape onto its drawn metal.
 
+## The decoder's 1 ns budget, third attempt
+
+Synthesis shared one XOR between the two polarities of the code magnitude, with an inverter after it, even with both nets kept, and that XOR drove four inputs in 0.96 to 1.08 ns at ss_n40C_1v60. ABC's upsizing also added nand2_2 cells, which took one try to 406 transistors against the decoder_transistors row's 400. The decoder now puts one two-input NAND of a sign or power-down term and a code bit, and an inverter, before every output, and a pre-floorplan hook gives each code polarity an XOR gate of its own from the pins, sets every cell back to drive 1 and then sizes the output drivers by their loads (inv_4 on the d2 and d3 controls and on the pd inverter). It is 82 cells and 388 transistors and misses the budget by 0.673 ns, from code3 through an xnor2_1 (0.76 ns), a nand2_1 (0.39 ns) and an inv_4 into the 87 fF of i_d3 (0.52 ns), with hold met at ff_n40C_1v95 (flow bench on eee926e, three flow builds). An XOR at this corner takes 0.49 ns even at a fanout of one, and an inv_4 rising into 87 fF 0.51 ns, so every XOR, NAND and inverter path lands near 1.3 to 1.7 ns. A timing model of the kit's Liberty with estimated wire loads, outside the flow, reached -0.09 ns only with NAND minterms of about 756 transistors, so the row stays listed after its three attempts.
+
 ## ref_weighting drawn
 
 Magic's transistor generator builds the gate from half the length on the 5 nm grid, so gate lengths of 0.565 and 0.625 um came out as 0.57 and 0.63 um. Those fingers are drawn 5 nm short and the gate widened by 5 nm on the drain side. Contact squares at half-grid edges were rounded to 5 nm under size, got no cut in the GDS and left nine finger drains floating in LVS; centring them on the grid then broke via1's metal enclosure (met2.5, via.5a). Every half-grid value is now rounded up the same way. The first drawing had the diode XM206 twice and the wrong nets on one device, which LVS caught. Each weighting finger is a device of its own, and the extraction with each finger as its own device realised r(c) 0.044, 0.218 and 0.246 % RMS away from the schematic at tt, slow_cold and fast_hot, against 0.1 %, while the merged extraction gave 0.044, 0.043 and 0.048 % (signoff run signoff/ref_weighting.toml on the ref_weighting branch's daa1799). The kit's model gives 54 fingers of one device each 2.6 % more current than one device of nf 54 at fast_hot, through its narrow-width terms, which see the finger's width only when the finger is a device of its own. The schematic draws each mirror with nf, and so does every bench, so the block's row compares the merged extraction, as the main configuration simulates it. Which of the two silicon follows was not settled.
@@ -160,3 +164,7 @@ The first CI run with ref_weighting drawn (on 363dee5) missed power_down_restart
 The CI run of edfa1c2, with ref_weighting simulated from its merged extraction in every bench, failed twice. The settling bench refused the step from code 32 to 7 at every corner, whose phase still moved by 0.36 deg at tt over the last 5 ns of its 15 ns segment. The same bench with ref_weighting's schematic and the decoder extracted gave 0.026 deg at tt (signoff sim, settling, on the tree of edfa1c2). The extraction carries 876 fF of wiring on weight_bias, the gate node of every weighting branch, and which parasitic slows the step was not found, so the main configuration simulates ref_weighting's schematic again and the item is listed. The states bench at fast_hot also stopped in one of the model's adder runs (adder3) at 94 fs with "timestep too small", blamed on node code4, which is a static pin behind 100 ohm. The same deck ran with ngspice's default solver and with gmin 1e-15, so the model's adder runs no longer use KLU.
 
 The settling deck of the refused run was then run to 110 ns outside signoff (tt, with the start-up file that signoff writes) with ref_weighting's internal nodes saved, once with its extraction and once with its schematic. A branch that its select turns off is left with a floating drain, which the branch's own mirror current (1.9 to 44 uA) charges up to vdd. On the schematic that drain holds a few fF and reaches vdd within 3 ns. In the drawn array each branch drain runs on a channel track beside the others and carries 19 to 69 fF, most of it coupling to the neighbouring branch drains, so it was still rising 15 ns after the step, and weight_bias, which sets every branch, moved with it. With weight_bias's coupling capacitance removed from a copy of the extraction the phase still drifted by 0.7 deg over the same 10 ns, so the wiring on weight_bias was not the cause. Pulling each off branch to vss through an NMOS moved the fault to the turn-on, when the drain had to climb back from 0 V through the switch from the DAC's reference node, and the phase drifted by 6 deg. Steering each off branch by an NMOS into a diode of its own (W/L 16/1, 0.1 to 0.4 V under the reference) settled at tt, but the settling bench still refused a step at slow_cold (0.35 deg of movement over the last 5 ns, signoff sim, settling, slow_cold). There the NMOS, with its gate at 1.62 V and its source on a diode near 0.7 V, barely conducted, so the off drains rose to 1.59 V again, and with low-Vt steering the refusal moved to the turn-on: an on branch drain sits at its reference plus the switch's drop, 1.05 V at slow_cold, so a drain held at 0.7 V had to climb 0.35 V on its own 2 uA before the switch carried any current, which took 15 ns with the array's wiring. Each off branch is now steered through a PMOS of the switch's size, gated by a local inverter of its select, into a regular-Vt diode (W/L 4/1, one for each DAC and one for the common-mode complement), so an off drain sits within a few tens of mV of its on level. In a copy of the extraction at slow_cold this settled like the schematic (outside signoff, with the start-up file that signoff writes). The block passes its own configuration with the steering drawn (DRC, LVS and r(c)), and the main configuration simulates its merged extraction again. The settling bench then gave 0.032, 0.060 and 0.125 deg at tt, slow_cold and fast_hot, with every segment settled (signoff sim, settling, on 2c6334e with the main configuration's ref_weighting key).
+
+## Test-mode levels in the states bench
+
+In the CI run of edfa1c2 the states bench's frozen levels, one operating point and 2 ns of transient per code, took about 300 s of wall time per divider state at tt, about 40 % of the bench, because every operating point of the whole circuit needed gmin stepping. The .ic seed also holds the divider's outputs at its seed during that operating point, so the rest of the circuit was still moving 2 ns after the release. On the final netlist at slow_cold (decks outside signoff, state (+, -)) the readings of that method differed from readings after 120 ns holds by 0.27 mV RMS and 0.55 mV at most, on levels up to 167 mV, whether the LO ran or rested. The states bench now reads the levels as the dnl bench does, from one transient per divider state with the codes stepped 30 ns apart and the LO pins at rest. Its readings differ from those of 120 ns holds by 0.029 mV RMS and 0.099 mV at most, and a state takes 41 s of CPU time against 171 s. The states bench at tt then took 1,314 s of ngspice time in all (signoff sim, states, tt, on 4c7ae00).
