@@ -135,6 +135,10 @@ The LO buffer's own power-down bench first read -0.056 and -0.067 uA at tt and s
 
 The states bench prints the sin 4 theta term of the test-mode prediction error. Before any change it read -0.247, -0.844 and -0.089 deg at tt, slow_cold and fast_hot (signoff sim, states, on c2ed0fe, extracted layouts but ref_weighting). Frozen-state runs outside signoff with the adder's test-mode shunt varied, and with the adder's output read beside the driver's, split the slow_cold term three ways: -0.35 deg from the shunt's transmission gate, whose PMOS carries most of the current with its source moving with the signal, so its Ron falls as the level grows; -0.37 deg from the driver, which goes as 12 A^2 with the frozen level A in volts; and -0.13 deg from the RF side, the sin 4 theta part of the RF phase error itself (-0.02 and +0.16 deg at tt and fast_hot), which DC readings cannot see. A larger divider swing at the quads (ideal sources at 0.49 and 0.9 V) changed nothing, so the quads switch fully in the frozen states. The first attempt halved the shunt resistors (W 12 um) and made the gate four times wider (PMOS 320 um, NMOS 60 um), which brought the frozen levels from 51 to 26 % of the driver's range at slow_cold. Its switch capacitance loaded the adder's outputs in functional mode: the RMS phase error rose to 0.26, 0.37 and 0.19 deg, the smallest carrier fell to 210 mV at slow_cold, and the sin 4 theta term grew to -0.40, -0.58 and -0.33 deg, because the sin 4 theta part of the RF error follows the poles at the adder's and the divider's outputs (signoff sim, states, three corners, on the tree of c2ed0fe with the change). The change was taken back. Since the RF part is +0.13 deg at slow_cold, only a DC path that expands rather than compresses could meet 0.1 deg there, and the row is listed in signoff/pending.
 
+## Test-mode compression, second and third attempts
+
+Both attempts scale every frozen level in test mode from ref_weighting: the NMOS that feeds weight_bias (W/L 20/1) was split into 5/1 always on and 15/1 whose gate tm pulls to vss, so tm high turns off three quarters of the weighting current and every DAC reference with it. The second attempt also removed the adder's test-mode shunt and its tm inverter. The frozen level fell from 0.51 to 0.375 of the driver's range at slow_cold, and the sin 4 theta term read +0.016, -0.210 and +0.169 deg at tt, slow_cold and fast_hot, but without the shunt's switch on the adder's outputs the RMS phase error rose to 0.362 and 0.447 deg at tt and fast_hot, over the project's 0.3 deg row. The third attempt put the shunt back at a third of its conductance (its resistors W 2 instead of 6), where a DC sweep of the adder alone put the shunt's cubic term near zero. The RMS phase error came back (0.155, 0.167 and 0.227 deg), the frozen levels became nearly equal over the corners (0.158 to 0.172 of range), and the term read -0.207, -0.411 and -0.049 deg. The third attempt differs from the second by -0.20 to -0.22 deg at every corner, which goes with the shunt switch's capacitance on the RF side rather than with DC compression, so most of the term at tt and slow_cold is the RF part. Scaling the current also moves the realised law: a DC run of ref_weighting's schematic alone put r(c) at a quarter of the current 1.2 to 1.5 % RMS from r(c) at full current, about -0.045 deg of the term at slow_cold, so the test mode would read a law that the functional mode does not use. All these runs were signoff sim of states, sequence and settling with every leaf from its layout, on the branch commits 49d64b9 and d5eddff, whose ref_weighting did not yet have the off-branch steering, so their settling refused the step from code 7 to 8 as the CI run of edfa1c2 did. Neither attempt was taken: the second breaks the 0.3 deg row, and the third leaves the row missed at slow_cold by four times its limit while it cuts the levels that the tester reads to a third and reads a law shifted from the functional one. The row stays listed.
+
 ## The divider's output pole
 
 The RMS phase error at tt fell from 0.49 to 0.14 deg when the divider was first simulated from its layout (R43). States runs at tt with the extracted divider's capacitors removed by groups (each moved between vdd and vss in a private copy, because signoff refuses an extraction with less than half of Magic's capacitance) gave 0.403 deg with all 681 fF removed and 0.415 deg with only the 275 fF on the four outputs removed, while the clock lines, tails and latch nodes together left it at 0.13 to 0.15 deg (signoff sim, states, tt, on a5ad676). The outputs' capacitance forms a pole with the 300 ohm loads that softens the edges switching the adder's quads, and about half of it was the coupling across each output pair (29 fF). The pole is now set in part by four drawn MIMs of 2 by 2 um, crossed over each pair (about 19 of the 40 fF across each pair), and the output tracks are 1.2 um apart. The first placement of the MIMs failed DRC (capm.11 in Magic, capm.2b_a in KLayout) until their taps were moved 1.8 um clear of the plates. A MIM resized in the schematic alone failed LVS, so the recorded run takes the kit's low and high MIM values as an ideal capacitor beside each drawn MIM. With the outputs' capacitance at twice its value the RMS phase error at tt is 0.399 deg, over the 0.3 deg goal (make divider-waveform, tt, on f606f77).
