@@ -11,7 +11,7 @@ walkphase is a 6-bit vector-sum phase modulator IP on SKY130 for the 2.4 GHz tra
 
 Every CML tail follows one master reference, a low-Vt Vgs/R loop on a high_po resistor, so each tail current times its high_po load stays within about 10 % over the corners and every swing with it. The weighting mirrors are built of identical 0.75 um fingers, and a complement of the reference sum is returned to the adder loads, so the adder's output common mode holds within 10 mV over the states. The LO buffer has one tail, whose gate stays on the reference in both modes, and tm steers its current by two drain switches to the LO pair or to the test pair, so the test clock is established within 5 ns of either edge of tm. In test mode a tm-gated, resistor-loaded predriver drives the test pair, so each edge of step advances the divider by one state with a clock as symmetric as the LO's. The divider's outputs carry a designed pole, four MIMs crossed over its output pairs beside the wiring, because the edge it shapes sets how much of the divider's third and fifth harmonics the adder and driver turn into phase error.
 
-The code decoder (rtl/decoder.sv) is logic. It takes the code and pd and gives the 28 DAC controls and the common-mode complement's three selects, and ref_weighting takes each DAC's weighting branch selects from the other DAC's dump controls, which carry the same bits. It goes through the stock OpenROAD flow on sky130hd as a design of its own, without port buffers and held to 91 cells of drive 1 and 2 (384 transistors), because every bench simulates its extraction. Six leaves are drawn in Magic Tcl and the decoder's layout is the flow's GDS. Every bench simulates six of the seven from their layouts. ref_weighting passes DRC, LVS and its own row drawn, but the benches still simulate its schematic, because with its extraction the settling bench refused a code step that was still moving 10 ns after it (listed in signoff/pending).
+The code decoder (rtl/decoder.sv) is logic. It takes the code and pd and gives the 28 DAC controls and the common-mode complement's three selects, and ref_weighting takes each DAC's weighting branch selects from the other DAC's dump controls, which carry the same bits. It goes through the stock OpenROAD flow on sky130hd as a design of its own, without port buffers and held to 82 cells (388 transistors), each output an inverter after one NAND, with drive 4 only on the five heaviest outputs, because every bench simulates its extraction. Six leaves are drawn in Magic Tcl and the decoder's layout is the flow's GDS, and every bench simulates all seven from their layouts. In ref_weighting a branch that its select turns off hands its current through a PMOS like its switch, gated by a local inverter of the select, into a diode near its reference, so a branch drain stays near its on level and a code step settles as on the schematic.
 
 The test-mode sequencer (rtl/sequencer.sv) sits between the pins and the blocks. With tm low, or pd high, it passes the code pins through and holds step low. With tm high each rising tck edge toggles step, which advances the divider by one quadrature state, and every fourth also advances the code, from code 0 upwards. The clear is released through two tck flops, so the first step comes on the third rising tck edge after tm rises. In ngspice the sequencer runs as its RTL in Icarus through a d_cosim instance, and it goes through the stock OpenROAD flow on sky130hd as a block of 66 cells. The datasheet (doc/datasheet.md) describes the IP for its user.
 
@@ -24,8 +24,8 @@ The pin pd powers the IP down. It holds the master reference in its zero-current
 | dac | 3 by 13 point-symmetric unit array (eight reference units, 31 half-LSB units) in a ring of dummies, with the steering switches below | 6,163 um² |
 | adder | each Gilbert quad as a mirrored row of split switches, A1 B2 B1 A2, A2 B1 B2 A1, around a common centroid | 6,589 um² |
 | output_driver | the tails in twelve pieces about one centre over three rows (A B B A, B A A B, A B B A), the pair in eight pieces A B B A A B B A, the degeneration resistor under the pair between mirrored source trunks, and metal sized for the DC current | 8,713 um² |
-| ref_weighting | each DAC's weighting fingers, all 0.75 um wide and each a device of its own, as one point-symmetric array with dummies, over its branch switches; the common-mode complement beside them; the master reference split A B B A beside its high_po resistor between dummies, and the power-down switches at the foot of each path | 47,743 um² |
-| decoder | the stock OpenROAD flow's placement and routing of 91 hd cells on a 60 by 60 um die, with each pin copied onto its drawn metal | 3,600 um² |
+| ref_weighting | each DAC's weighting fingers, all 0.75 um wide and each a device of its own, as one point-symmetric array with dummies, over its branch switches and their steering; the common-mode complement beside them; the master reference split A B B A beside its high_po resistor between dummies, and the power-down switches at the foot of each path | 77,180 um² |
+| decoder | the stock OpenROAD flow's placement and routing of 82 hd cells on a 60 by 60 um die, with each pin copied onto its drawn metal | 3,600 um² |
 
 Every drawn cell passes DRC and LVS in its own configuration (signoff/CELL.toml), with one row on that cell alone. Magic writes every finger as a device of its own, which more than doubles the transistors of the top level, so walkphase/merge.py folds the fingers of each schematic device back into one device with their total width, finger count, areas and perimeters, keeps separate schematic devices (the DAC's units) and the dummies as drawn, and keeps every parasitic capacitor. signoff checks the merged netlist against the schematic and Magic's capacitance, and every bench of the main configuration simulates it. One state at tt took 16.1 s of ngspice time merged against 41.2 s unmerged, with the same phase within 0.004 deg (runs outside signoff on 8f592a3). An m-merge would give a device of four fingers the offset of one finger, which is why the merge writes nf instead.
 

@@ -149,15 +149,15 @@ The timing comes from the kit's OpenROAD flow with a 5 % derate at its slow and 
 
 ## Decoder
 
-The code decoder is logic placed and routed by the kit's OpenROAD flow as a block of its own: 91 cells of the high-density library, all of drive 1 or 2 (384 transistors, 369 um² of cells on a 60 by 60 um die), with no buffer on its ports. It takes code5 to code0 and pd, and gives the 28 DAC controls and the common-mode complement's three selects, fold2_n to fold0_n (bit k of the magnitude xor bit 3, inverted). Each DAC's weighting branch selects are the other DAC's dump controls, which carry the same bits, so ref_weighting takes them from those nets. tm reaches no output. With pd high every output is low.
+The code decoder is logic placed and routed by the kit's OpenROAD flow as a block of its own: 82 cells of the high-density library, of drive 1 and 2 but for inv_4 on the five heaviest outputs (388 transistors, 375 um² of cells on a 60 by 60 um die), with no buffer on its ports. It takes code5 to code0 and pd, and gives the 28 DAC controls and the common-mode complement's three selects, fold2_n to fold0_n (bit k of the magnitude xor bit 3, inverted). Each DAC's weighting branch selects are the other DAC's dump controls, which carry the same bits, so ref_weighting takes them from those nets. tm reaches no output. With pd high every output is low.
 
 | Timing, 5 % derate | Value |
 | --- | --- |
-| every input to every output, ss_n40C_1v60 | 2.13 ns, 1.13 ns over its 1 ns budget |
+| every input to every output, ss_n40C_1v60 | 1.67 ns, 0.67 ns over its 1 ns budget |
 | hold slack, ff_n40C_1v95 | 0.142 ns |
 | routing, antenna, slew, capacitance and fanout violations | 0 |
 
-The worst path runs from code4 through an xnor2_1, a nand2_1 and an inv_2 into the 87 fF of i_d3, the largest dump control with the branch switches it also drives. The settling row is simulated from the code pins with the decoder's extraction in the circuit, so the decoder's delay at each corner is inside its 8 ns. The timing comes from the flow bench (CI run of edfa1c2).
+The worst path runs from code3 through an xnor2_1, a nand2_1 and an inv_4 into the 87 fF of i_d3, the largest dump control with the branch switches it also drives. The settling row is simulated from the code pins with the decoder's extraction in the circuit, so the decoder's delay at each corner is inside its 8 ns. The timing comes from the flow bench (CI run of edfa1c2).
 
 ## Noise
 
