@@ -56,7 +56,7 @@ layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/layout/divider.gds -rd png=doc/divider_layout.png -rd width=1600 -rd height=504
 	klayout -zz -r layout/png.py -rd gds=build/layout/lo_buffer.gds -rd png=doc/lo_buffer_layout.png -rd width=1640 -rd height=800
 	klayout -zz -r layout/png.py -rd gds=build/layout/output_driver.gds -rd png=doc/output_driver_layout.png -rd width=1600 -rd height=830
-	klayout -zz -r layout/png.py -rd gds=build/layout/ref_weighting.gds -rd png=doc/ref_weighting_layout.png -rd width=1000 -rd height=1600
+	klayout -zz -r layout/png.py -rd gds=build/layout/ref_weighting.gds -rd png=doc/ref_weighting_layout.png -rd width=820 -rd height=1600
 
 # an empty HOME has no .xschem, without which xschem can exit 1 with no netlist
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
