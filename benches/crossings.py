@@ -23,10 +23,11 @@ PROCESS = {
     "ff_high_rc": ("ff", 1.98, 105, "high", "high"),
 }
 DUTY = {"duty_48": 0.48, "duty_52": 0.52}
-DECKS = ["bias_start", "steps"]
+# each deck with the arguments of its post script
+DECKS = {"bias_start": [], "steps": ["direct"]}
 
 
-def run_deck(corner, name):
+def run_deck(corner, name, arguments):
     """A bench deck outside signoff: the kit's models and the built leaves go in after its title."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -35,7 +36,7 @@ def run_deck(corner, name):
     text = text.replace("$ROOT", str(ROOT)).replace(".param vdd=1.8", "")
     bench.run(text, folder, name)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(corner.vdd))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}.py")], cwd=ROOT,
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}.py"), *arguments], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     if result.returncode != 0:
         return f"{name} failed: {result.stderr.strip()}"
@@ -73,8 +74,8 @@ def main():
     if sweep == "process":
         for name, (process, vdd, temp, res, cap) in PROCESS.items():
             corner = KitCorner(folder / name, name, process, vdd, temp, res, cap)
-            for deck in DECKS:
-                print(f"{name}: {run_deck(corner, deck)}", flush=True)
+            for deck, arguments in DECKS.items():
+                print(f"{name}: {run_deck(corner, deck, arguments)}", flush=True)
             print(f"{name}: {run_states(corner, codes, workers, {})}", flush=True)
     else:
         for name, duty in DUTY.items():
