@@ -130,14 +130,19 @@ clean:
 	rm -rf build
 
 # the divider's output waveform, outside CI: states at each corner of WAVEFORM_CORNERS with the outputs'
-# wiring and load at half and twice their value and the output MIMs at the kit's low and high
-# values, and the capacitor groups of the extracted divider removed one at a time at tt
+# wiring and load at half and twice their value and the output MIMs (and any resistor in series with
+# them) at the kit's low and high values, and the capacitor groups of the extracted divider removed
+# one at a time at tt. WAVEFORM_ONLY picks variants, and WAVEFORM_SERIES ("MIM_SIDE RES_WIDTH
+# RES_LENGTH", um) tries a high_po resistor in series with each MIM before it is drawn.
 .PHONY: divider-waveform divider-waveform-groups
 WAVEFORM_CORNERS ?= tt
+WAVEFORM_ONLY ?=
+WAVEFORM_SERIES ?=
 WAVEFORM_LOG = build/divider_waveform/recorded_$(subst $(eval) ,_,$(strip $(WAVEFORM_CORNERS))).log
 divider-waveform: venv netlists layout merged
 	@mkdir -p build/divider_waveform
 	$(PYTHON) benches/divider_waveform.py recorded build/divider_waveform/recorded --corners $(WAVEFORM_CORNERS) \
+	  $(if $(WAVEFORM_ONLY),--only $(WAVEFORM_ONLY)) $(if $(WAVEFORM_SERIES),--series $(WAVEFORM_SERIES)) \
 	  > $(WAVEFORM_LOG); status=$$?; cat $(WAVEFORM_LOG); exit $$status
 
 divider-waveform-groups: venv netlists layout merged

@@ -16,7 +16,7 @@ from walkphase import bench, dcsolve, figures  # noqa: E402
 
 OUTPUTS = {"i_p", "i_n", "q_p", "q_n"}
 TOP_LOADS = re.compile(r"^(cw_[iq]_[pn])\s+(\S+)\s+(\S+)\s+(\S+)f\s*$", re.I)
-CELLS = '["lo_buffer", "divider", "dac", "ref_weighting", "adder", "output_driver"]'
+CELLS = '["lo_buffer", "divider", "dac", "ref_weighting", "adder", "output_driver", "decoder"]'
 
 # the divider's capacitors removed by groups, to find what shapes its waveform
 GROUPS = {
@@ -39,6 +39,8 @@ RECORDED = {
     "outputs_twice": {"output_scale": 2.0},
     "mim_low": {"mim": "low"},
     "mim_high": {"mim": "high"},
+    "resistor_low": {"resistor": "low"},
+    "resistor_high": {"resistor": "high"},
 }
 
 # the kit's MIM per um^2 and per um of edge (fF) in its cap corners, and the cap
@@ -50,6 +52,20 @@ CAP_CORNER = {"tt": "typical", "slow_cold": "high", "fast_hot": "low"}
 def mim_value(width, length, corner):
     area, edge = MIM[corner]
     return area * width * length + edge * 2 * (width + length)
+
+
+# the kit's high_po head and sheet resistance (ohm) and its spread in the res corners
+HIGH_PO = (345.8312, 317.3885)
+RES_SPREAD = {"low": -0.125, "typical": 0.0, "high": 0.125}
+RES_CORNER = {"tt": "typical", "slow_cold": "high", "fast_hot": "low"}
+
+
+def high_po_value(width, length, corner):
+    head, sheet = HIGH_PO
+    effective = width - 0.001
+    return (head / (effective + 0.1558) + sheet * (length + 0.247) / effective) * (1 + RES_SPREAD[corner])
+
+
 RECORDED_CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 
@@ -95,11 +111,23 @@ def measure(top):
 # private copies: the divider's merged netlist and the top level, each changed as asked.
 # signoff refuses a netlist with under half of Magic's capacitance, so a removed
 # capacitor is parked between vdd and vss, which the benches hold from an ideal source.
-def write_divider(source, target, drop=(), output_scale=1.0, mim=None, corner="tt"):
+def write_divider(source, target, drop=(), output_scale=1.0, mim=None, resistor=None, corner="tt", series=None):
     kept = removed = 0.0
     lines = []
     for line in source.read_text().splitlines():
         fields = line.split()
+        if series and "cap_mim" in line:
+            # a candidate tried before it is drawn: each MIM resized, behind a high_po resistor
+            mim_side, res_width, res_length = series
+            middle = f"{fields[0]}_series"
+            added = f"{fields[0]}_r {fields[1]} {middle} vss sky130_fd_pr__res_high_po w={res_width} l={res_length}"
+            lines.extend(pole_resistor(added, resistor, corner))
+            line = f"{fields[0]} {middle} {fields[2]} sky130_fd_pr__cap_mim_m3_1 l={mim_side} w={mim_side}"
+            fields = line.split()
+        elif resistor and "res_high_po" in line and "vdd" not in fields[1:3]:
+            *head, line = pole_resistor(line, resistor, corner)
+            lines.extend(head)
+            fields = line.split()
         if fields and fields[0][0] in "cC" and len(fields) >= 4:
             value = float(fields[3])
             nets = set(fields[1:3])
@@ -125,6 +153,19 @@ def write_divider(source, target, drop=(), output_scale=1.0, mim=None, corner="t
     return kept, removed
 
 
+# the pole's resistor at the kit's extreme, as an ideal resistor in series with it
+def pole_resistor(line, resistor, corner):
+    fields = line.split()
+    if not resistor or resistor == RES_CORNER[corner]:
+        return [line]
+    sizes = dict(field.lower().split("=") for field in fields[5:])
+    width, length = float(sizes["w"]), float(sizes["l"])
+    change = high_po_value(width, length, resistor) - high_po_value(width, length, RES_CORNER[corner])
+    inner = f"{fields[0]}_{resistor}"
+    return [f"{fields[0]} {fields[1]} {inner} {' '.join(fields[3:])}",
+            f"R{fields[0]}_{resistor} {inner} {fields[2]} {change:.4g}"]
+
+
 def write_top(target, output_scale=1.0):
     lines = []
     for line in (ROOT / "spice" / "walkphase.spice").read_text().splitlines():
@@ -138,9 +179,27 @@ def write_top(target, output_scale=1.0):
     target.write_text("\n".join(lines) + "\n")
 
 
-def write_config(target, divider, top):
+# the schematic of a candidate not yet drawn, so that signoff's match still holds
+def write_schematic(target, series):
+    mim_side, res_width, res_length = series
+    lines = []
+    for line in (ROOT / "build" / "xschem" / "divider.spice").read_text().splitlines():
+        fields = line.split()
+        if "cap_mim" in line:
+            middle = f"{fields[0]}_series"
+            lines.append(f"{fields[0]}_r {fields[1]} {middle} vss sky130_fd_pr__res_high_po "
+                         f"W={res_width:g} L={res_length:g} mult=1 m=1")
+            line = f"{fields[0]} {middle} {fields[2]} sky130_fd_pr__cap_mim_m3_1 W={mim_side:g} L={mim_side:g} MF=1 m=1"
+        lines.append(line)
+    target.write_text("\n".join(lines) + "\n")
+
+
+def write_config(target, divider, top, schematic=None):
     text = (ROOT / "signoff" / "walkphase.toml").read_text()
-    text = text.replace('extracted = "build/merged/divider.spice"', f'extracted = "{divider}"', 1)
+    extracted = f'extracted = "{divider}"'
+    if schematic:
+        extracted += f'\nschematic = "{schematic}"'
+    text = text.replace('extracted = "build/merged/divider.spice"', extracted, 1)
     if f'"{divider}"' not in text:
         raise SystemExit("walkphase.toml: the divider's extracted netlist was not found")
     text += f"""
@@ -148,19 +207,26 @@ def write_config(target, divider, top):
 name = "divider_waveform"
 command = "python3 benches/divider_waveform.py measure {top}"
 cell = {CELLS}
+minutes = 180
 """
     target.write_text(text)
 
 
-def run_variant(folder, corner, **changes):
+def run_variant(folder, corner, series=None, **changes):
     folder = folder / corner
     folder.mkdir(parents=True, exist_ok=True)
     divider = folder / "divider.spice"
     top = folder / "walkphase.spice"
     config = folder / "walkphase.toml"
-    kept, removed = write_divider(ROOT / "build" / "merged" / "divider.spice", divider, corner=corner, **changes)
+    kept, removed = write_divider(ROOT / "build" / "merged" / "divider.spice", divider, corner=corner,
+                                  series=series, **changes)
     write_top(top, changes.get("output_scale", 1.0))
-    write_config(config, divider.relative_to(ROOT), top)
+    schematic = None
+    if series:
+        schematic = folder / "divider_schematic.spice"
+        write_schematic(schematic, series)
+        schematic = schematic.relative_to(ROOT)
+    write_config(config, divider.relative_to(ROOT), top, schematic)
     run = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "divider_waveform",
                           "--corner", corner, "--out", str((folder / "run").relative_to(ROOT))],
                          cwd=ROOT, capture_output=True, text=True)
@@ -191,6 +257,7 @@ def main():
     parser.add_argument("target", nargs="?")
     parser.add_argument("--only", nargs="*")
     parser.add_argument("--corners", nargs="*", default=RECORDED_CORNERS)
+    parser.add_argument("--series", nargs=3, type=float, metavar=("MIM_SIDE", "RES_WIDTH", "RES_LENGTH"))
     args = parser.parse_args()
 
     if args.mode == "measure":
@@ -207,11 +274,16 @@ def main():
             passed &= report(name, "tt", *run_variant(out / name, "tt", drop=sorted(nets)))
         sys.exit(0 if passed else 1)
 
+    drawn = ROOT / "build" / "merged" / "divider.spice"
+    pole_resistors = args.series or any(
+        "res_high_po" in line and "vdd" not in line.split()[1:3] for line in drawn.read_text().splitlines())
     for corner in args.corners:
         for name, changes in RECORDED.items():
             if args.only and name not in args.only:
                 continue
-            passed &= report(name, corner, *run_variant(out / name, corner, **changes))
+            if "resistor" in changes and not pole_resistors:
+                continue
+            passed &= report(name, corner, *run_variant(out / name, corner, series=args.series, **changes))
     sys.exit(0 if passed else 1)
 
 
