@@ -20,7 +20,7 @@ The pin pd powers the IP down. It holds the master reference in its zero-current
 | Drawn cell | Layout | Area |
 | --- | --- | --- |
 | lo_buffer | the termination as one matched pair with the centre tap between its halves, the LO pair and the test pair each split A B B A over its steering switch, the split tail and the matched loads mirrored about the centre, and the test-mode logic in a row of its own | 24,382 um² |
-| divider | the two latches as mirror images about the clock tracks, each a row of a common-centroid tail, symmetric loads and A B B A track, clock and hold pairs between dummies, with a vss shield on the axis, outputs of equal length, and clock tracks of equal length that end at the last clock device, 2 um apart | 7,743 um² |
+| divider | the two latches as mirror images about the clock tracks, each a row of a common-centroid tail, symmetric loads and A B B A track, clock and hold pairs between dummies, with a vss shield on the axis, outputs of equal length, and clock tracks of equal length that end at the last clock device, 2 um apart | 8,911 um² |
 | dac | 3 by 13 point-symmetric unit array (eight reference units, 31 half-LSB units) in a ring of dummies, with the steering switches below | 6,163 um² |
 | adder | each Gilbert quad as a mirrored row of split switches, A1 B2 B1 A2, A2 B1 B2 A1, around a common centroid | 6,589 um² |
 | output_driver | the tails in twelve pieces about one centre over three rows (A B B A, B A A B, A B B A), the pair in eight pieces A B B A A B B A, the degeneration resistor under the pair between mirrored source trunks, and metal sized for the DC current | 8,713 um² |

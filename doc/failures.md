@@ -157,7 +157,7 @@ Magic's transistor generator builds the gate from half the length on the 5 nm gr
 
 ## The divider's output pole, sized
 
-The half-and-twice run of the outputs' capacitance (the extracted wiring and the estimated loads scaled, the MIMs held, as a routing change would move them) missed 0.3 deg on the circuit with the first MIMs at slow_cold twice (0.564 deg) and fast_hot half (0.313 deg), and its slow_cold nominal had risen from 0.17 to 0.249 deg (make divider-waveform, on 42ae659). The best pole is lower at slow_cold and higher at fast_hot than at tt, and the MIMs follow the capacitance corner, high at slow_cold and low at fast_hot, which is the wrong way at both. A quadratic fit of the error against the scaled capacitance at each corner puts every corner within 0.3 deg only if the wiring and the estimated loads fall to 0.3 to 0.4 of their present share of the pole. The first attempt cut the outputs' wiring by a quarter (the tail beyond the right load, each pair's tracks ending at its last landing, risers from track to track, 276.7 to 200.3 fF on the outputs) and held tt at 0.148, 0.244 and 0.263 deg, but gave 0.425 deg at slow_cold twice and 0.354 deg at fast_hot half (on 46f2523). Its q tracks were first 3.2 um longer than its i tracks, which raised the divider's own skew to 0.13 deg until every output track started beyond the farthest riser (0.03 deg). The second attempt lowered the loads to about 190 ohm on a 3.2 mA tail so that MIMs of 4 by 4 um would carry the pole. At fast_hot the hold latch lost its loop gain and the divider neither held a frozen state nor divided (on 49027b1), so it was taken back. The first attempt is kept, and no size was found that meets the run at every corner. A pole that tracks the corners, set by a resistor rather than a fixed capacitor, was not tried.
+The half-and-twice run of the outputs' capacitance (the extracted wiring and the estimated loads scaled, the MIMs held, as a routing change would move them) missed 0.3 deg on the circuit with the first MIMs at slow_cold twice (0.564 deg) and fast_hot half (0.313 deg), and its slow_cold nominal had risen from 0.17 to 0.249 deg (make divider-waveform, on 42ae659). The best pole is lower at slow_cold and higher at fast_hot than at tt, and the MIMs follow the capacitance corner, high at slow_cold and low at fast_hot, which is the wrong way at both. A quadratic fit of the error against the scaled capacitance at each corner puts every corner within 0.3 deg only if the wiring and the estimated loads fall to 0.3 to 0.4 of their present share of the pole. The first attempt cut the outputs' wiring by a quarter (the tail beyond the right load, each pair's tracks ending at its last landing, risers from track to track, 276.7 to 200.3 fF on the outputs) and held tt at 0.148, 0.244 and 0.263 deg, but gave 0.425 deg at slow_cold twice and 0.354 deg at fast_hot half (on 46f2523). Its q tracks were first 3.2 um longer than its i tracks, which raised the divider's own skew to 0.13 deg until every output track started beyond the farthest riser (0.03 deg). The second attempt lowered the loads to about 190 ohm on a 3.2 mA tail so that MIMs of 4 by 4 um would carry the pole. At fast_hot the hold latch lost its loop gain and the divider neither held a frozen state nor divided (on 49027b1), so it was taken back. The first attempt is kept, and no size was found that meets the run at every corner. A pole that tracks the corners, set by a resistor rather than a fixed capacitor, was not tried. The third attempt put a high_po resistor in series with each MIM, so that the resistance, high at slow_cold and low at fast_hot, would hide the MIM where less filtering is wanted and show it where more is wanted (a resistor in the signal path would move the pole the wrong way). It was tried in private copies of the extracted divider and of its schematic before drawing, with the MIM at 3 by 3 um. With 2.0 kohm the run gave 0.553 deg at slow_cold twice and 0.214 deg at fast_hot half, and with 6.0 kohm 0.436 and 0.252 deg, with tt nominal up from 0.148 to 0.184 deg (make divider-waveform's single conditions, on c2aa556 with the bench of d218f9e). The res corner is +-12.5 %, which the temperature coefficient cuts to about +8.5 % at slow_cold and -9 % at fast_hot, so a resistor of this kind moves the pole by far less than the 50 fF of effective output capacitance between slow_cold and fast_hot needs, while about 130 fF of wiring and devices on each output does not track at all. Neither candidate was drawn, and the divider is unchanged. The same runs found that the recorded bench had left the decoder out of its cells since the decoder became logic, so every run stopped on an unknown subcircuit; it now lists the decoder.
 
 ## Restart of the master reference from power-down, drawn
 
