@@ -111,18 +111,18 @@ Each was caught in the CI run of 8f592a3. With weighting_bit2_sized_as_bit3 appl
 
 ### Crossings
 
-The crossings of the corners ran outside CI on the circuit of commit c3c6632, before the LO buffer, the divider and the driver were changed or drawn, before the sequencer was added, with the DAC and the adder extracted as in CI (`make crossings-process`, `make crossings-duty`, `make check-lo-lock`). They were not run again on the final circuit, whose blocks are unchanged since that commit. Each process crossing runs bias_start, steps and all 64 states of the states bench without its frozen-state solve. Every crossing met every row that it ran, and none was mended.
+The crossings of the corners ran outside CI on the circuit of commit a24d948, with all seven leaves simulated from their layouts as in CI (`make crossings`, which runs crossings-process, crossings-duty and check-lo-lock, each states run in three workers). Each process crossing runs bias_start, the steps deck and all 64 states of the states bench without its frozen-state solve. Every crossing met every row that it ran, and none was mended. The crossings of c3c6632, before the LO buffer, the divider and the driver were changed or drawn, are replaced by these.
 
 | Crossing | bias_start | Steps missed | RMS phase error | Amplitude spread | Smallest carrier | Power |
 | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold (ss, 1.62 V, -40 C, high res and cap) | 1.000 | 0 | 0.379 deg | 0.244 dB | 271.6 mV | 31.9 mW |
-| ff, 1.62 V, 105 C, low res and cap | 1.000 | 0 | 0.405 deg | 0.197 dB | 262.4 mV | 38.2 mW |
-| ss, 1.62 V, -40 C, low res and cap | 1.000 | 0 | 0.448 deg | 0.249 dB | 310.3 mV | 41.1 mW |
-| ff, 1.98 V, 105 C, high res and cap | 1.000 | 0 | 0.503 deg | 0.296 dB | 249.0 mV | 39.0 mW |
-| tt, LO duty cycle 48 % | | | 1.249 deg | 0.573 dB | 294.1 mV | 42.0 mW |
-| tt, LO duty cycle 52 % | | | 1.254 deg | 0.569 dB | 294.2 mV | 42.0 mW |
+| slow_cold (ss, 1.62 V, -40 C, high res and cap) | 1.000 | 0 | 0.172 deg | 0.168 dB | 265.7 mV | 32.9 mW |
+| ff, 1.62 V, 105 C, low res and cap | 1.000 | 0 | 0.182 deg | 0.161 dB | 257.3 mV | 39.4 mW |
+| ss, 1.62 V, -40 C, low res and cap | 1.000 | 0 | 0.155 deg | 0.167 dB | 304.2 mV | 42.4 mW |
+| ff, 1.98 V, 105 C, high res and cap | 1.000 | 0 | 0.188 deg | 0.212 dB | 244.7 mV | 40.3 mW |
+| tt, LO duty cycle 48 % | | | 1.155 deg | 0.497 dB | 288.3 mV | 43.4 mW |
+| tt, LO duty cycle 52 % | | | 1.110 deg | 0.475 dB | 288.7 mV | 43.4 mW |
 
-A duty error of 2 % skews the quadrature, which raises the RMS phase error from about 0.45 deg to 1.25 deg, inside the specification's 3.0 deg and its 1.5 deg stretch. At slow_cold the divider still divides with an LO of 150 mV peak differential at the pins (state 5 gave 261 mV of carrier), and the states bench refuses 100 mV, where the divider periods spread from 0.39 to 0.55 LO periods. `make check-lo-pulse` refused a pulse LO source at tt, whose pins' mean differential was -18.9 mV over the fit window.
+A duty error of 2 % skews the quadrature, which raises the RMS phase error from 0.15 deg to about 1.1 deg, inside the specification's 3.0 deg and its 1.5 deg stretch. At slow_cold the divider divides with every LO amplitude from 0.5 V down to 100 mV peak differential at the pins, and state 5 gave 268.2, 264.6, 261.1 and 253.7 mV of carrier at 0.5 V, 200 mV, 150 mV and 100 mV, its phase moving from 348.8 to 357.5 deg, a shift that every state shares. At 50 mV the states bench refused the run, with divider periods of 0.83 to 0.94 LO periods. The datasheet's LO amplitude (0.15 to 0.5 V) and duty cycle (48 to 52 %) come from these runs.
 
 ### Simulation cost
 

@@ -39,7 +39,7 @@ The sequencer passes the code pins through in functional mode and owns the code 
 | Code rate | | | 100 | MS/s |
 | Output load per side, to vdd | | 50 ohm and 0.3 pF | | |
 
-Every characteristic below was simulated with a 0.5 V LO of 50 % duty cycle, 50 ps edges and 50 ohm per side, through 20 pF coupling capacitors. The limits of LO amplitude and duty cycle come from runs outside CI on commit c3c6632, with the DAC and the adder extracted. At 0.15 V the divider was shown to divide at slow_cold only (one state, 261 mV of carrier), and 0.1 V is refused there because the divider no longer divides by exactly two. At 48 % and 52 % duty cycle the RMS phase error rises to 1.25 deg at tt, because the duty error skews the quadrature. Code, tm and tck were driven through 100 ohm with 200 ps edges.
+Every characteristic below was simulated with a 0.5 V LO of 50 % duty cycle, 50 ps edges and 50 ohm per side, through 20 pF coupling capacitors. The limits of LO amplitude and duty cycle come from runs outside CI on the circuit of commit a24d948, with every leaf from its layout. At slow_cold the divider divides from 0.5 V down to 0.1 V (state 5 gave 261 mV of carrier at 0.15 V and 254 mV at 0.1 V) and stops dividing by exactly two at 50 mV, so 0.15 V leaves margin. At 48 % and 52 % duty cycle the RMS phase error rises to 1.16 and 1.11 deg at tt, because the duty error skews the quadrature. Code, tm and tck were driven through 100 ohm with 200 ps edges.
 
 ## Electrical characteristics
 
