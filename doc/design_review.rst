@@ -250,12 +250,12 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - The fall of the RMS phase error from 0.49 to 0.14 deg at tt came mostly from the extracted divider, through a parasitic that nobody chose.
      - The capacitors of the extracted divider were removed by groups: the 275 fF on its four outputs make the difference (0.415 deg without them). The output pole is now set in part by drawn MIMs crossed over each output pair.
-     - Open. make divider-waveform at the three corners, the outputs' wiring and estimated loads at half and twice with the MIMs held and the MIMs at the kit's low and high values: at most 0.3 deg at tt (0.148, 0.244 and 0.263 deg nominal, half and twice), but 0.425 deg at slow_cold twice and 0.354 deg at fast_hot half (extracted layout, on 46f2523, two recorded attempts in the record of design failures).
+     - Open. make divider-waveform at the three corners, the outputs' wiring and estimated loads at half and twice with the MIMs held and the MIMs at the kit's low and high values: at most 0.3 deg at tt (0.148, 0.244 and 0.263 deg nominal, half and twice), but 0.425 deg at slow_cold twice and 0.354 deg at fast_hot half (extracted layout, on 46f2523). Three attempts are recorded in the record of design failures, the third a high_po resistor in series with each MIM (0.436 deg at best at slow_cold twice, on c2aa556 with the bench of d218f9e).
    * - R44
      - moderate
      - The crossings and the LO conditions came from c3c6632, and the README said the blocks were unchanged since.
      - The crossings run again on the final circuit.
-     - Open. The crossings were not run again in this work, because the final circuit and its CI run took the session's time; make crossings runs them.
+     - make crossings on the circuit of a24d948, every leaf from its layout: every process crossing met every row it ran (RMS phase error 0.155 to 0.188 deg), 48 and 52 % duty gave 1.16 and 1.11 deg at tt, and the divider divided at slow_cold down to 0.1 V of LO. The README and the datasheet take their LO limits from this run.
    * - R45
      - serious
      - The routed decoder's cell-call netlist has no capacitance and no junction areas.
