@@ -244,8 +244,8 @@ The plan was reviewed before any design work, and each finding below was recompu
    * - R42
      - serious
      - The test-mode prediction error at slow_cold (0.96 deg) is almost all one term, -0.84 sin 4 theta over the states, which compression of the frozen DC levels gives.
-     - states prints the fitted sin 4 theta term as dc_prediction_sin4_deg with the row testmode_compression (at most 0.1 deg). The term was split into the shunt switch's compression, the driver's and the RF phase error's own sin 4 theta part, which DC readings cannot see and which is +0.13 deg at slow_cold. A wider switch with half the shunt resistance loaded the adder's outputs and was taken back.
-     - Open. 0.232 and 0.853 deg at tt and slow_cold (states, CI run of edfa1c2, extracted layouts) and 0.050 deg at fast_hot (signoff sim, states, fast_hot, on 59c6332, ref_weighting from its schematic), listed in signoff/pending with one recorded attempt.
+     - states prints the fitted sin 4 theta term as dc_prediction_sin4_deg with the row testmode_compression (at most 0.1 deg). The term was split into the shunt switch's compression, the driver's and the RF phase error's own sin 4 theta part, which DC readings cannot see and which is +0.13 deg at slow_cold. A wider switch with half the shunt resistance loaded the adder's outputs and was taken back, and scaling the weighting current in test mode either broke the 0.3 deg row or read a law shifted from the functional one.
+     - Open. -0.213, -0.823 and -0.025 deg at tt, slow_cold and fast_hot (states, CI run of a24d948, every leaf from its layout), listed in signoff/pending with three recorded attempts: the wider switch, test mode at a quarter of the weighting current without the shunt, and the same with the shunt at a third of its conductance, which showed that most of the term at tt and slow_cold follows the capacitance on the adder's outputs on the RF side.
    * - R43
      - serious
      - The fall of the RMS phase error from 0.49 to 0.14 deg at tt came mostly from the extracted divider, through a parasitic that nobody chose.
@@ -260,22 +260,22 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - The routed decoder's cell-call netlist has no capacitance and no junction areas.
      - Every bench simulates signoff's own extraction of the decoder's GDS (parasitics "c"), and the cell-call netlist serves LVS and the Icarus check.
-     - signoff/decoder.toml ends SIGNOFF PASS, and the main configuration lists the decoder with its layout (CI run of edfa1c2).
+     - signoff/decoder.toml ends SIGNOFF PASS, and the main configuration lists the decoder with its layout (CI run of a24d948).
    * - R46
      - serious
      - Port buffers and timing repair would take the decoder far past the transistor decoder it replaces, and every bench with it.
-     - DONT_BUFFER_PORTS, cells of drive 1 and 2 only and no repair after placement: 91 cells and 384 transistors, with the row decoder_transistors (at most 400). The 1 ns budget is missed by 1.13 ns and listed.
+     - DONT_BUFFER_PORTS, one NAND and inverter before every output, cells of drive 1 and 2 but inv_4 on the five heaviest outputs, and no repair after placement: 82 cells and 388 transistors, with the row decoder_transistors (at most 400). The 1 ns budget is missed by 0.673 ns after three recorded attempts and listed.
      - One states run at tt took 727 s of ngspice time before the decoder and ref_weighting's extraction joined the benches and 1,315 s after (signoff sim, states, tt, two workers each, run side by side on 436c7f0 and c28b414). The CI run of edfa1c2 took 344 CPU-minutes, over the 150 budget, and no run held to two cores was made.
    * - R47
      - serious
      - A 0.3 deg row on the whole test-mode prediction fails at fast_hot whatever the test-mode gain.
      - The row judges the fitted sin 4 theta term only, and the whole prediction keeps the specification's row.
-     - testmode_compression and testmode_prediction (states, CI run of edfa1c2).
+     - testmode_compression and testmode_prediction (states, CI run of a24d948).
    * - R48
      - serious
      - A row holding the realised r(c) to 0.2 % of the ideal law fails with a perfect layout.
      - ref_weighting's row compares its extracted r(c) with the same DC run on its schematic, within 0.1 % RMS.
-     - 0.044, 0.043 and 0.048 % at tt, slow_cold and fast_hot (signoff run of signoff/ref_weighting.toml, merged extraction). The extraction with every finger a device of its own gave 0.218 % at slow_cold, through the kit's narrow-width terms, which the record of design failures explains.
+     - 0.044, 0.043 and 0.048 % at tt, slow_cold and fast_hot (signoff/ref_weighting.toml in the CI run of a24d948, merged extraction, with the off-branch steering drawn). Every bench of the main configuration simulates its merged extraction. The extraction with every finger a device of its own gave 0.218 % at slow_cold, through the kit's narrow-width terms, which the record of design failures explains.
    * - R49
      - serious
      - Every fit, window and LO source was fixed at 1.6 GHz.
@@ -285,4 +285,4 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - The flow timed the sequencer at ss_100C_1v60, faster than slow_cold at -40 C.
      - The flow bench times the sequencer and the decoder at ss_n40C_1v60 as well.
-     - sequencer_cold_setup_slack 0.619 ns (flow, CI run of edfa1c2).
+     - sequencer_cold_setup_slack 0.619 ns and decoder_slack -0.673 ns (flow, CI run of a24d948).

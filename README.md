@@ -50,38 +50,47 @@ The table is the CI run of `bash .ci/run` on a clean clone of commit e87ecd1 wit
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
 | Monotonic steps | 64 | 64 | 64 | 64 | states |
-| RMS phase error, 64 states | at most 3.0 deg | 0.14 deg | 0.17 deg | 0.19 deg | states |
-| RMS phase error, 64 states, margin row | at most 0.3 deg | 0.14 deg | 0.17 deg | 0.19 deg | states |
-| Amplitude spread | at most 2.0 dB | 0.18 dB | 0.16 dB | 0.25 dB | states |
-| Smallest carrier, peak differential | at least 200 mV | 296 mV | 266 mV | 301 mV | states |
-| Test-mode DC prediction | within 1.5 deg | 0.37 deg | 0.96 deg | 0.33 deg | states |
-| Power | at most 54 mW at tt | 43.2 mW | | | states |
-| Model against transistors, RMS phase error (model) | within 0.7 deg | 0.04 deg | 0.01 deg | 0.06 deg | states |
+| RMS phase error, 64 states | at most 3.0 deg | 0.15 deg | 0.17 deg | 0.22 deg | states |
+| RMS phase error, 64 states, margin row | at most 0.3 deg | 0.15 deg | 0.17 deg | 0.22 deg | states |
+| Amplitude spread | at most 2.0 dB | 0.19 dB | 0.17 dB | 0.24 dB | states |
+| Smallest carrier, peak differential | at least 200 mV | 296 mV | 266 mV | 300 mV | states |
+| Test-mode DC prediction | within 1.5 deg | 0.38 deg | 0.96 deg | 0.37 deg | states |
+| Test-mode prediction's sin 4 theta term | at most 0.1 deg | 0.213 deg | 0.823 deg | 0.025 deg | states |
+| Power | at most 54 mW at tt | 43.4 mW | | | states |
+| Model against transistors, RMS phase error (model) | within 0.7 deg | 0.05 deg | 0.02 deg | 0.07 deg | states |
 | Model against transistors, state by state, RMS (model) | at most 0.3 deg | 0.11 deg | 0.11 deg | 0.10 deg | states |
 | Phase-only EVM, 64-QAM OFDM (model, stretch) | at most -27 dB | -30.9 dB | -30.9 dB | -30.8 dB | states |
-| Phase DNL, worst of 20 mismatch samples | at most 0.5 LSB | 0.077 LSB | 0.109 LSB | 0.091 LSB | dnl |
-| Quadrature skew, worst of 20 mismatch samples | at most 0.75 deg | 0.683 deg | 0.817 deg (missed) | 0.723 deg | dnl |
-| Settling from 8 ns after a step | at most 2.8 deg | 0.025 deg | 0.020 deg | 0.034 deg | settling |
-| Start-up after a 100 ns ramp | at most 500 ns | 100 ns | 129 ns | 49 ns | startup |
-| Carrier back after the fall of pd | at most 500 ns | 127 ns | 155 ns | 112 ns | startup |
+| Phase DNL, worst of 20 mismatch samples | at most 0.5 LSB | 0.082 LSB | 0.135 LSB | 0.073 LSB | dnl |
+| Quadrature skew, worst of 20 mismatch samples | at most 0.75 deg | 0.454 deg | 0.566 deg | 0.482 deg | dnl |
+| Settling from 8 ns after a step | at most 2.8 deg | 0.032 deg | 0.060 deg | 0.125 deg | settling |
+| Start-up after a 100 ns ramp | at most 500 ns | 87 ns | 121 ns | 48 ns | startup |
+| Carrier back after the fall of pd | at most 500 ns | 137 ns | 171 ns | 119 ns | startup |
 | Divider steps missed in test mode, stepped directly | 0 | 0 | 0 | 0 | steps |
 | Divider moves missed through the sequencer | 0 | 0 | 0, and 0 in 20 mismatch samples | 0 | sequence |
 | Step edges missed through the sequencer, 20 mismatch samples | 0 | | 0 | | sequence |
-| Test clock settled after the rise of tm | at most 30 ns | 5.0 ns | 4.7 ns | 5.4 ns | sequence |
+| Test clock settled after the rise of tm | at most 30 ns | 5.0 ns | 4.7 ns | 5.3 ns | sequence |
 | Step edges missed after a power-down with tm high, from the second step | 0 | 0 | 0, and 0 in 20 mismatch samples | 0 | sequence |
-| Clock back to functional mode after the fall of tm | at most 30 ns | 5.6 ns | 1.3 ns | 6.7 ns | sequence |
-| DC weights, RMS phase error with ideal quadrature | at most 0.31 deg | 0.044 deg | 0.035 deg | 0.101 deg | weights |
+| Clock back to functional mode after the fall of tm | at most 30 ns | 5.8 ns | 1.3 ns | 7.0 ns | sequence |
+| DC weights, RMS phase error with ideal quadrature | at most 0.31 deg | 0.044 deg | 0.034 deg | 0.086 deg | weights |
 | Master reference start from zero current | at least 0.9 | 1.000 | 1.000 | 1.000 | bias_start |
 | Master reference start from power-down | at least 0.9 | 1.000 | 1.000 | 1.000 | bias_start |
-| Supply current in power-down, tm low, 1 us in | at most 10 uA | 0.002 uA | 0.0005 uA | 0.67 uA | bias_start |
-| Supply current in power-down, tm high | at most 10 uA | 0.006 uA | 0.004 uA | 1.06 uA | bias_start |
+| Supply current in power-down, tm low, 1 us in | at most 10 uA | 0.0025 uA | 0.0007 uA | 0.6899 uA | bias_start |
+| Supply current in power-down, tm high | at most 10 uA | 0.0063 uA | 0.0046 uA | 1.0890 uA | bias_start |
 | Logic bench failures and reset-test unknowns | 0 | 0 and 0 | | | logic |
 | Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.844 and 0.156 ns | | | flow |
 | Sequencer routing, antenna, slew, capacitance and fanout violations | 0 | 0 | | | flow |
+| Sequencer setup slack at ss_n40C_1v60 | at least 0 ns | 0.619 ns | | | flow |
+| Decoder outputs against the table of code and phase, RTL and routed netlist | 0 | 0 and 0 | | | logic |
+| Decoder, every input to every output within 1 ns at ss_n40C_1v60 | at least 0 ns of slack | -0.673 ns (missed, listed) | | | flow |
+| Decoder hold slack at ff_n40C_1v95 | at least 0 ns | 0.142 ns | | | flow |
+| Decoder violations and port buffers | 0 | 0 and 0 | | | flow |
+| Decoder transistors | at most 400 | 388 | | | flow |
+| Decoder outputs against the table, extraction alone | 0 | | 0 | | decoder_table |
+| ref_weighting's r(c), extraction against schematic (drawn block alone) | at most 0.1 % RMS | 0.044 % | 0.043 % | 0.048 % | ref_factor |
 | LO buffer duty error (drawn LO buffer alone) | at most 0.1 % | 0.0106 % | 0.0103 % | 0.0091 % | lo_duty |
 | LO buffer power-down current with the LO running, tm low (drawn LO buffer alone) | -0.1 to 1 uA | -0.017 uA | -0.000 uA | 0.086 uA | lo_power_down |
 | The same with tm high | -0.1 to 1 uA | 0.049 uA | 0.071 uA | 0.45 uA | lo_power_down |
-| Divider quadrature skew (drawn divider alone) | at most 0.2 deg | 0.041 deg | 0.037 deg | 0.031 deg | divider_skew |
+| Divider quadrature skew (drawn divider alone) | at most 0.2 deg | 0.032 deg | 0.030 deg | 0.027 deg | divider_skew |
 | DAC group weight error (drawn DAC alone) | at most 1 % | 0.12 % | 0.33 % | 0.01 % | dac_dc |
 | Adder switched output (drawn adder alone) | at least 500 mV | 834 mV | 955 mV | 692 mV | adder_dc |
 | Driver gain at 800 MHz into 50 ohm (drawn driver alone) | at least 0.58 dB | | 0.99 dB | | driver_gain |

@@ -43,28 +43,29 @@ Every characteristic below was simulated with a 0.5 V LO of 50 % duty cycle, 50 
 
 ## Electrical characteristics
 
-The figures are the CI run of `bash .ci/run` on a clean clone of commit e87ecd1, which ran `signoff run` whole. The LO buffer, the divider, the DAC, the adder and the output driver were simulated from their extracted layouts (Magic, capacitance only, each schematic device's fingers merged into one device), ref_weighting from its schematic with junction areas, and the nets between blocks with estimated wire loads, with the sequencer's RTL in Icarus. Each row is without mismatch unless it says otherwise, and the two model rows come from the model with parameters from block runs at the same corner. The plots below come from the same CI run (`make plots` on its signoff folder, with matplotlib in an environment outside CI's).
+The figures are the CI run of `bash .ci/run` on a clean clone of commit a24d948, which ran `signoff run` whole. All seven leaves were simulated from their layouts: the LO buffer, the divider, the DAC, the adder, the output driver and ref_weighting from their extractions (Magic, capacitance only, each schematic device's fingers merged into one device), the decoder from signoff's own extraction of the flow's GDS, the nets between blocks with estimated wire loads, and the sequencer's RTL in Icarus. Each row is without mismatch unless it says otherwise, and the two model rows come from the model with parameters from block runs at the same corner. The plots below come from the same CI run (`make plots` on its signoff folder, with matplotlib in an environment outside CI's).
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit |
 | --- | --- | --- | --- | --- | --- |
 | Monotonic steps of the 64 states | 64 | 64 | 64 | 64 | |
-| RMS phase error over 64 states, no trim | at most 3.0 | 0.14 | 0.17 | 0.19 | deg |
-| Amplitude spread over the states | at most 2.0 | 0.18 | 0.16 | 0.25 | dB |
-| Smallest carrier, peak differential | at least 200 | 296 | 266 | 301 | mV |
-| Test-mode DC prediction, worst state | within 1.5 | 0.37 | 0.96 | 0.33 | deg |
-| Power | at most 54 at tt | 43.2 | | | mW |
-| Phase DNL, worst of 20 mismatch samples | at most 0.5 | 0.077 | 0.109 | 0.091 | LSB |
-| Quadrature skew, worst of 20 mismatch samples (project's own, missed at slow_cold) | at most 0.75 | 0.683 | 0.817 | 0.723 | deg |
-| Phase error from 8 ns after a code step | at most 2.8 | 0.025 | 0.020 | 0.034 | deg |
-| Start-up after a 100 ns supply ramp | at most 500 | 100 | 129 | 49 | ns |
-| Test clock settled after the rise of tm | | 5.0 | 4.7 | 5.4 | ns |
-| Adder output common-mode movement over the states | | 5.9 | 8.5 | 5.0 | mV |
-| RMS phase error of the model, against the transistors' (model) | within 0.7 | 0.18 | 0.16 | 0.26 | deg |
+| RMS phase error over 64 states, no trim | at most 3.0 | 0.15 | 0.17 | 0.22 | deg |
+| Amplitude spread over the states | at most 2.0 | 0.19 | 0.17 | 0.24 | dB |
+| Smallest carrier, peak differential | at least 200 | 296 | 266 | 300 | mV |
+| Test-mode DC prediction, worst state | within 1.5 | 0.38 | 0.96 | 0.37 | deg |
+| Test-mode prediction's sin 4 theta term (project's own, missed) | at most 0.1 | 0.213 | 0.823 | 0.025 | deg |
+| Power | at most 54 at tt | 43.4 | | | mW |
+| Phase DNL, worst of 20 mismatch samples | at most 0.5 | 0.082 | 0.135 | 0.073 | LSB |
+| Quadrature skew, worst of 20 mismatch samples (project's own) | at most 0.75 | 0.454 | 0.566 | 0.482 | deg |
+| Phase error from 8 ns after a code step | at most 2.8 | 0.032 | 0.060 | 0.125 | deg |
+| Start-up after a 100 ns supply ramp | at most 500 | 87 | 121 | 48 | ns |
+| Test clock settled after the rise of tm | | 5.0 | 4.7 | 5.3 | ns |
+| Adder output common-mode movement over the states | | 5.9 | 8.5 | 5.3 | mV |
+| RMS phase error of the model, against the transistors' (model) | within 0.7 | 0.20 | 0.15 | 0.29 | deg |
 | Model against transistors, state by state, RMS (project's own) | at most 0.3 | 0.11 | 0.11 | 0.10 | deg |
 | Phase-only EVM, 20 MHz 64-QAM OFDM at 100 MS/s, 6 bits (model) | at most -27 | -30.9 | -30.9 | -30.8 | dB |
 | Largest frozen test-mode level, of the driver's full swing | | 0.38 | 0.51 | 0.33 | |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 105 C, low resistance and capacitance). The process crossings (slow and cold, fast and hot at 1.62 V, and passives against transistors) met every row that they ran, with RMS phase errors of 0.38 to 0.50 deg and smallest carriers of 249 to 310 mV.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 105 C, low resistance and capacitance). The process crossings (slow and cold, fast and hot at 1.62 V, and passives against transistors, run outside CI on the circuit of a24d948) met every row that they ran, with RMS phase errors of 0.155 to 0.188 deg and smallest carriers of 245 to 304 mV.
 
 ## Code and phase
 
@@ -114,10 +115,10 @@ With pd high every current stops. The master reference is held in its zero-curre
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit |
 | --- | --- | --- | --- | --- | --- |
-| Supply current in power-down, tm low | at most 10 | 0.002 | 0.0005 | 0.67 | uA |
-| Supply current in power-down, tm high | at most 10 | 0.006 | 0.004 | 1.06 | uA |
+| Supply current in power-down, tm low | at most 10 | 0.0025 | 0.0007 | 0.69 | uA |
+| Supply current in power-down, tm high | at most 10 | 0.006 | 0.005 | 1.09 | uA |
 | LO buffer alone in power-down with the LO running, tm low and high | at most 1 | -0.017 and 0.049 | -0.000 and 0.071 | 0.086 and 0.45 | uA |
-| From the fall of pd to a carrier within 10 % and 2.8 deg of its state before | at most 500 | 127 | 155 | 112 | ns |
+| From the fall of pd to a carrier within 10 % and 2.8 deg of its state before | at most 500 | 137 | 171 | 119 | ns |
 
 The supply current is the current through vss 1 us into power-down, with a static supply and the LO at rest. It leaves out the sequencer's 66 standard cells, which the simulation runs as RTL. The kit's Liberty at ff, 100 C and 1.95 V gives them 0.93 uW of leakage, about 0.5 uA. With the LO running, the LO buffer's reading is resolved to a few tens of nA, the mean of displacement currents of about 1 mA. The release is timed from a power-down of 50 ns after start-up. After a power-down of several microseconds, with the board capacitors charged to vdd, the release took 159 ns at slow_cold against 155 ns (one run outside signoff with its start-up file). The divider may come back in either of its two states, so the carrier's phase after a release is its phase before, or that phase turned by 180 deg, as after any start-up. The figures come from the CI run of e87ecd1, on the schematic of ref_weighting and the extracted LO buffer, divider, DACs, adder and driver, and the LO buffer's own from `signoff run signoff/lo_buffer.toml` after it.
 
@@ -145,7 +146,7 @@ The clear is asserted asynchronously by tm low or pd high and released through t
 | routing DRC, antenna, slew, capacitance and fanout violations | 0 |
 | library recovery time of the cleared flops, slow corner | 0.38 ns |
 
-The timing comes from the kit's OpenROAD flow with a 5 % derate at its slow and fast corners, in the CI run of e87ecd1, with pd among its inputs. The logic bench and the reset test in Icarus passed in the same run with no failure and no unknown output.
+The timing comes from the kit's OpenROAD flow with a 5 % derate at its slow and fast corners, in the CI run of a24d948, with pd among its inputs. The logic bench and the reset test in Icarus passed in the same run with no failure and no unknown output.
 
 ## Decoder
 
@@ -157,7 +158,7 @@ The code decoder is logic placed and routed by the kit's OpenROAD flow as a bloc
 | hold slack, ff_n40C_1v95 | 0.142 ns |
 | routing, antenna, slew, capacitance and fanout violations | 0 |
 
-The worst path runs from code3 through an xnor2_1, a nand2_1 and an inv_4 into the 87 fF of i_d3, the largest dump control with the branch switches it also drives. The settling row is simulated from the code pins with the decoder's extraction in the circuit, so the decoder's delay at each corner is inside its 8 ns. The timing comes from the flow bench (CI run of edfa1c2).
+The worst path runs from code3 through an xnor2_1, a nand2_1 and an inv_4 into the 87 fF of i_d3, the largest dump control with the branch switches it also drives. The settling row is simulated from the code pins with the decoder's extraction in the circuit, so the decoder's delay at each corner is inside its 8 ns. The timing comes from the flow bench (CI run of a24d948).
 
 ## Noise
 
@@ -170,27 +171,27 @@ ngspice has no periodic noise analysis, and its devices make no noise in a trans
 
 ## Plots
 
-Each plot is written by doc/plots.py from the run folders of a `signoff run` of the main configuration, and its footnote names the run and the netlists. The plots below come from the CI run of 64e5b0c, as their footnotes say, with the LO buffer, the divider, the DAC, the adder and the output driver from their merged extractions and ref_weighting from its schematic.
+Each plot is written by doc/plots.py from the run folders of a `signoff run` of the main configuration, and its footnote names the run and the netlists. The plots below come from the CI run of a24d948, as their footnotes say, with the LO buffer, the divider, the DAC, the adder and the output driver from their merged extractions and ref_weighting from its schematic.
 
 ![phase error and amplitude](states_phase.png)
 
-Phase error of each state, with the common offset removed, and carrier amplitude, at tt, slow_cold and fast_hot (states bench, LO buffer, divider, DAC, adder and output driver extracted, ref_weighting from its schematic, CI run of 64e5b0c).
+Phase error of each state, with the common offset removed, and carrier amplitude, at tt, slow_cold and fast_hot (states bench, every leaf from its layout, CI run of a24d948).
 
 ![test-mode prediction](states_prediction.png)
 
-Phase solved from the frozen DC levels less the phase fitted to the carrier, for each state at the three corners (states bench, LO buffer, divider, DAC, adder and output driver extracted, ref_weighting from its schematic, CI run of 64e5b0c).
+Phase solved from the frozen DC levels less the phase fitted to the carrier, for each state at the three corners (states bench, every leaf from its layout, CI run of a24d948).
 
 ![phase DNL](dnl.png)
 
-Phase DNL of every step in each of 20 mismatch samples, overlaid per corner (dnl bench, LO buffer, divider, DAC, adder and output driver extracted, ref_weighting from its schematic, CI run of 64e5b0c).
+Phase DNL of every step in each of 20 mismatch samples, overlaid per corner (dnl bench, every leaf from its layout, CI run of a24d948).
 
 ![settling](settling.png)
 
-Phase less its settled value after the step that settles last in the settling chain, at the three corners, taken from one-cycle fits sliding along the segment (settling bench, LO buffer, divider, DAC, adder and output driver extracted, ref_weighting from its schematic, CI run of 64e5b0c).
+Phase less its settled value after the step that settles last in the settling chain, at the three corners, taken from one-cycle fits sliding along the segment (settling bench, every leaf from its layout, CI run of a24d948).
 
 ![start-up](startup.png)
 
-Carrier amplitude from four-cycle fits after a 100 ns supply ramp, with the time from which it stays within 10 % of its settled value (startup bench, LO buffer, divider, DAC, adder and output driver extracted, ref_weighting from its schematic, CI run of 64e5b0c).
+Carrier amplitude from four-cycle fits after a 100 ns supply ramp, with the time from which it stays within 10 % of its settled value (startup bench, every leaf from its layout, CI run of a24d948).
 
 ![DAC layout](dac_layout.png)
 
