@@ -43,9 +43,7 @@ Every drawn cell passes DRC and LVS in its own configuration (signoff/CELL.toml)
 
 ## Results
 
-The table below is still the CI run of e87ecd1, before the decoder became logic. The work after it was run whole in CI twice, on a clean clone with an empty HOME, and neither run covers the final tree. The run of 363dee5 was stopped after its restart row missed, which the start-up pull-up's change mended. The run of edfa1c2 exited 1 after 50.9 minutes on 8 cores and 344 CPU-minutes in all (`/usr/bin/time`), on two items: the settling bench refused a step with ref_weighting's extraction in the circuit, and one of the model's adder runs at fast_hot stopped at its first steps. Every cell configuration ended SIGNOFF PASS in it, and its other figures are these: RMS phase error 0.15 and 0.17 deg at tt and slow_cold, the test-mode prediction 0.39 and 0.97 deg and its sin 4 theta term 0.232 and 0.853 deg, the quadrature skew with mismatch 0.548, 0.731 and 0.650 deg, phase DNL 0.068, 0.121 and 0.084 LSB, the weighting law 0.045, 0.034 and 0.103 deg, and power 43.2 mW at tt. The final tree simulates ref_weighting's schematic and runs the model's adder transients without KLU, and those two changes were checked by single benches (signoff sim: settling at the three corners, with 0.026 deg at tt; states at fast_hot, with 0.229 deg of RMS phase error and a sin 4 theta term of 0.050 deg; sequence at slow_cold, with no missed restart; and dnl with 20 samples at each corner, with a quadrature skew of 0.416, 0.541 and 0.384 deg and a DNL of 0.115, 0.144 and 0.124 LSB at worst at tt, slow_cold and fast_hot). The budget of 150 CPU-minutes is not met: one states run at tt took 727 s of ngspice time before the decoder and ref_weighting's extraction joined the benches and 1,315 s after, and no run held to two cores was made.
-
-The table is the CI run of `bash .ci/run` on a clean clone of commit e87ecd1 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/ and exited 0 after 28.8 minutes. Five of the six leaves were simulated from their merged extractions (Magic, capacitance only): the LO buffer, the divider, the DAC, the adder and the output driver. ref_weighting was simulated from its schematic with junction areas, the nets between blocks kept their estimated loads, and the sequencer ran as its RTL in Icarus, so signoff still labels every row of the main configuration "met on the schematic". The five cell configurations ended SIGNOFF PASS (DRC, LVS and each cell's own row). The main configuration ended SIGNOFF OPEN: it met every row of the specification and every row of the project's own but quadrature_skew_mismatch, which is listed in signoff/pending, and its four planted faults were caught. The LO buffer's two power-down rows with the LO running come from `signoff run signoff/lo_buffer.toml` (SIGNOFF PASS) after the change that follows that run, which tightened their deck's tolerances because the first reading at tt and slow_cold was -0.06 uA, the mean of the LO's displacement currents of about 1 mA. Rows without mismatch unless the row says so.
+The table is the CI run of `bash .ci/run` on a clean clone of commit a24d948 with an empty HOME, which ran `signoff run` whole on each configuration in signoff/ and exited 0 after 90.1 minutes held to five of the machine's eight cores (`taskset -c 3-7`), while runs outside CI used the other three. All seven leaves were simulated from their layouts: the LO buffer, the divider, the DAC, the adder, the output driver and ref_weighting from their merged extractions (Magic, capacitance only), and the decoder from signoff's own extraction of the flow's GDS. The nets between blocks kept their estimated loads, and the sequencer ran as its RTL in Icarus. signoff labelled no row "met on the schematic". The seven cell configurations ended SIGNOFF PASS (DRC, LVS and each cell's own row), and the main configuration ended SIGNOFF OPEN: it met every row of the specification and every row of the project's own but testmode_compression and decoder_slack, which are listed in signoff/pending, and its five planted faults were caught. The LO buffer's two power-down rows with the LO running come from its own configuration in the same run. Rows are without mismatch unless the row says so.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -95,9 +93,9 @@ The table is the CI run of `bash .ci/run` on a clean clone of commit e87ecd1 wit
 | Adder switched output (drawn adder alone) | at least 500 mV | 834 mV | 955 mV | 692 mV | adder_dc |
 | Driver gain at 800 MHz into 50 ohm (drawn driver alone) | at least 0.58 dB | | 0.99 dB | | driver_gain |
 
-The specification's rows are the monotonic steps, the RMS phase error, the amplitude spread, the smallest carrier, the test-mode prediction, the power, the model's RMS agreement and EVM, the phase DNL, settling, start-up, and the logic and flow rows. The others are the project's own. The driver's limit is its schematic's gain at slow_cold (0.887 dB) less 0.3 dB. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33), the movement of the adder's output common mode over the states (5.9, 8.6 and 5.1 mV), and the phase error's pattern over the half turn in two parts: symmetric between states k and 31 - k, the harmonic turn that the driver's AM-PM gives (0.070, 0.098 and 0.115 deg RMS), and antisymmetric, within reach of the weights (0.117, 0.138 and 0.156 deg). Both parts are under the 0.3 deg goal of the design review's R34 and R38 without a change at the driver or in the weighting law: the driver's AM-PM fell to this level when the driver was first simulated from its layout, so no fix at its source was built, and the row rms_phase_error_margin holds the RMS phase error at 0.3 deg. The RMS phase error fell from 0.49, 0.38 and 0.58 deg (CI run of 5cffac7) to 0.13, 0.18 and 0.20 deg (CI run of 8f592a3) once the output driver was simulated from its layout, and were 0.14, 0.17 and 0.20 deg after the clock path change (CI run of 64e5b0c) and 0.14, 0.17 and 0.19 deg with the power-down (CI run of e87ecd1). In a states run at tt with only the driver drawn it was already 0.37 deg (signoff sim, states, tt, on e8006ad), and its cause was not studied further.
+The specification's rows are the monotonic steps, the RMS phase error, the amplitude spread, the smallest carrier, the test-mode prediction, the power, the model's RMS agreement and EVM, the phase DNL, settling, start-up, and the logic and flow rows. The others are the project's own. The driver's limit is its schematic's gain at slow_cold (0.887 dB) less 0.3 dB. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33), the movement of the adder's output common mode over the states (5.9, 8.5 and 5.3 mV), and the phase error's pattern over the half turn in two parts: symmetric between states k and 31 - k, the harmonic turn that the driver's AM-PM gives (0.094, 0.093 and 0.152 deg RMS), and antisymmetric, within reach of the weights (0.116, 0.144 and 0.163 deg). Both parts are under the 0.3 deg goal of the design review's R34 and R38 without a change at the driver or in the weighting law, and the row rms_phase_error_margin holds the RMS phase error at 0.3 deg. The RMS phase error fell from 0.49, 0.38 and 0.58 deg (CI run of 5cffac7) to 0.13, 0.18 and 0.20 deg (CI run of 8f592a3) when the LO buffer, the divider and the driver were first simulated from their layouts together. States runs at tt with one drawn block at a time back on its schematic gave 0.40 deg with the divider's schematic, 0.21 deg with the driver's and 0.14 deg with the LO buffer's, so the fall came mostly from the extracted divider: the capacitance on its four outputs forms a pole with its loads that softens the edges switching the adder's quads (record of design failures). That pole is now partly a drawn element, four MIMs crossed over the output pairs. The RMS phase error was 0.15, 0.17 and 0.22 deg in the CI run of a24d948, against 0.14, 0.17 and 0.19 deg in that of e87ecd1, before the decoder became logic and ref_weighting was drawn.
 
-The quadrature skew with mismatch missed its row on the extracted LO buffer and divider in three recorded attempts (record of design failures). The third found that the extracted clock lines slowed the clock edge, so that each offset of the LO pair and the clock pairs moved it further than on the schematic. The divider's clock tracks were shortened and spaced, the clock pairs and the LO pair widened to W 32 and the LO buffer's tail raised from 2.4 to 3.2 mA at the same swing, which costs 1.3 mW and brought the worst of 20 samples from 0.97, 1.01 and 1.12 deg (CI run of 8f592a3) to 0.757, 0.896 and 0.783 deg, one sample over the limit at each corner (CI run of 64e5b0c). After the power-down change, which added devices to the netlists, the CI run of e87ecd1 gave 0.683, 0.817 and 0.723 deg, over the limit at slow_cold only. Why the samples moved by up to 0.08 deg was not studied. The same change moved the model's state-by-state difference at slow_cold from 0.2967 to 0.3277 deg, over its 0.3 deg. The cause was the model's adder term, whose gain table missed the sharp change of phase at low tail current and whose harmonic blend took both paths near an axis as exactly the sum of each alone. With one more gain level a path and a measured axis end, the difference is about 0.11 deg at every corner (record of design failures). The skew row is listed in signoff/pending.
+The quadrature skew with mismatch first missed its row on the extracted LO buffer and divider in three recorded attempts (record of design failures). The third found that the extracted clock lines slowed the clock edge, so that each offset of the LO pair and the clock pairs moved it further than on the schematic. The divider's clock tracks were shortened and spaced, the clock pairs and the LO pair widened to W 32 and the LO buffer's tail raised from 2.4 to 3.2 mA at the same swing, which costs 1.3 mW and brought the worst of 20 samples from 0.97, 1.01 and 1.12 deg (CI run of 8f592a3) to 0.757, 0.896 and 0.783 deg, one sample over the limit at each corner (CI run of 64e5b0c). After the power-down change, which added devices to the netlists, the CI run of e87ecd1 gave 0.683, 0.817 and 0.723 deg, over the limit at slow_cold only. Why the samples moved by up to 0.08 deg was not studied. The same change moved the model's state-by-state difference at slow_cold from 0.2967 to 0.3277 deg, over its 0.3 deg. The cause was the model's adder term, whose gain table missed the sharp change of phase at low tail current and whose harmonic blend took both paths near an axis as exactly the sum of each alone. With one more gain level a path and a measured axis end, the difference is about 0.11 deg at every corner (record of design failures). In the CI run of a24d948 the skew row is met, with 0.454, 0.566 and 0.482 deg at worst of 20 samples, and which of the later changes brought it under was not studied.
 
 ### Model
 
@@ -135,21 +133,19 @@ A duty error of 2 % skews the quadrature, which raises the RMS phase error from 
 
 ### Simulation cost
 
-The CI run of e87ecd1 took 28.8 minutes of wall time on 8 cores and 192 CPU-minutes in all, builds included (from `/usr/bin/time` around `.ci/run`). The budget of 150 CPU-minutes is not met. Every ngspice run is single-threaded. CPU time of each bench, summed over its corners and samples, from ngspice's own totals, or for the command benches from the CPU time of their ngspice children:
+The CI run of a24d948 took 90.1 minutes of wall time held to five cores and 398 CPU-minutes in all, builds included (user and system time from `/usr/bin/time` around `.ci/run`), against 192 CPU-minutes for the CI run of e87ecd1 before the decoder became logic and ref_weighting was drawn. The budget of 150 CPU-minutes is not met, and it is listed in signoff/pending. signoff ran more simulations at once than the five cores held, and runs outside CI shared the machine early on, so each run's CPU time was inflated: one dnl sample at tt took 210 s in the CI run against 139 s in a run outside it on the same netlist at lighter load (signoff sim, dnl, tt, two samples). No run held to two cores was made in this work. At the benches' CPU time below, such a run would take more than two hours and would not end within CI's 120 minutes. Every ngspice run is single-threaded. CPU time of each bench, summed over its corners and samples, from ngspice's own totals, or for the command benches from the CPU time of their ngspice children:
 
-| Bench | CPU time, e87ecd1 | CPU time, 64e5b0c | Runs | Content |
+| Bench | CPU time, e87ecd1 | CPU time, a24d948 | Runs | Content |
 | --- | --- | --- | --- | --- |
-| states | 51.8 min | 65.8 min | 3 | 64 transients of 10.1 ns in eight ngspice sessions of eight codes at a 10 ps largest step, four frozen runs of 64 settles of 2 ns, and the model's block runs, in four workers a corner |
-| dnl | 64.2 min | 82.6 min | 60 | 20 ns of LO and one frozen transient, 20 samples a corner |
-| startup | 32.5 min | 21.3 min | 3 | one transient of 700 ns at a 10 ps largest step, with a power-down from 400 to 450 ns |
-| sequence | 19.2 min | 16.0 min | 23 | the whole top level through the sequencer for 603 ns with a power-down in mid-test, three corners and 20 samples at slow_cold |
-| settling | 11.2 min | 11.6 min | 3 | one transient of 200 ns at a 10 ps largest step |
-| steps | 1.5 min | 1.5 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
-| weights, bias_start | 2.1 min | 1.1 min | 6 | 64 operating points of the six blocks, and short transients from the zero-current state and through 2.1 us of power-down |
+| dnl | 64.2 min | 149.7 min | 60 | 20 ns of LO and one frozen transient of 256 readings, 20 samples a corner |
+| states | 51.8 min | 113.4 min | 3 | 64 transients of 10.1 ns in eight ngspice sessions of eight codes at a 10 ps largest step, four frozen transients of 64 readings, and the model's block runs, in four workers a corner |
+| startup | 32.5 min | 47.6 min | 3 | one transient of 700 ns at a 10 ps largest step, with a power-down from 400 to 450 ns |
+| sequence | 19.2 min | 37.0 min | 23 | the whole top level through the sequencer for 603 ns with a power-down in mid-test, three corners and 20 samples at slow_cold |
+| settling | 11.2 min | 14.7 min | 3 | one transient of 200 ns at a 10 ps largest step |
+| steps | 1.5 min | 2.9 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
+| weights, bias_start | 2.1 min | 6.4 min | 6 | 64 operating points of the six blocks, and short transients from the zero-current state and through 2.1 us of power-down |
 
-A second CI run, on a clean clone of 44c008e (which changes only documents against e87ecd1), was held to two cores with `taskset -c 0,1`, as on a 2-core CI machine. It gave a values.csv identical to the run of e87ecd1, exited 0 after 85.5 minutes of wall time, inside CI's 120 minutes, and took 167 CPU-minutes in all, of which the benches took 158.7: states 52.6, dnl 53.8, startup 26.5, sequence 15.0, settling 7.8, steps 1.3, weights 0.8 and bias_start 0.8 CPU-minutes. The budget of 150 CPU-minutes is therefore not met on two cores either. In dnl the frozen transient takes 86 % of a sample's time points (9,551 of 11,046 in one sample of the run of e87ecd1), about 37 for each code change, which is where a cut would have to be compared. The power-down added about 14 CPU-minutes, in the startup run's release and the sequence run's restart, and the model's three extra adder runs a corner about 2. The same work costs more CPU time when the machine is full: in the runs of f2463c4 and 64e5b0c the same benches took 173 and 207 CPU-minutes in all. The two largest benches, states and dnl, are held by the specification's rows at three corners and 20 samples, and no cut of either was compared in this work.
-
-Against the CI run of 59e53b9 (244 CPU-minutes), the earlier cuts were these. The steps bench ran two circuits, the whole top level through the sequencer and the blocks below it stepped directly, for 630 ns in each of its 23 runs. The direct stepping now runs alone at the three corners (steps), and the sequencer's runs, which carry the mismatch samples, run the whole top level alone, for 363 ns before the power-down was added (sequence). startup judges its start-up up to 300 ns after its ramp, against its 500 ns limit, because its drift check over the last 100 ns fails a start-up that is still moving. startup and settling run at a 10 ps largest step, which gave the same figures as 5 ps at slow_cold (record of design failures). The merged extractions keep each schematic device as one device, beside the drawn dummies. One state at tt took 16.1 s of ngspice time with the drawn cells merged against 41.2 s with every finger a device (runs outside signoff on 8f592a3).
+One cut was made in this work. The states bench read its frozen levels from an operating point and 2 ns of transient per code, whose every operating point of the whole circuit needed gmin stepping, and now reads them from one transient per divider state as dnl does: one state took 41 s of CPU time against 171 s, with readings closer to those of 120 ns holds (record of design failures). The dnl bench's frozen transient takes 88 % of a sample's time points (11,225 of 12,720 in one sample at tt), about 44 for each code change, and the decoder's cells and ref_weighting's extraction made each time point about twice as costly as in the run of e87ecd1. Walking the codes in Gray order saved 2 % of the time points and was not kept, and leaving out the merged netlists' shorted dummies gave the same readings at the same CPU time (frozen decks outside signoff). dnl and states are held by the specification's rows at three corners and 20 samples, and no further cut of either was compared.
 
 ## Layout of the repository
 
