@@ -114,7 +114,7 @@ walkphase/model.py gives each state's phase and amplitude from the DC weights th
 | ref_weighting_bias_copy_gate_on_drain | XM196's gate drawn on its own drain | LVS of ref_weighting |
 | decoder_sign_from_wrong_quadrant_bit | the I DAC's sign taken from code4 instead of code5 in the decoder's RTL | logic_bench (logic) |
 
-Each was caught in the CI run of 8f592a3. With weighting_bit2_sized_as_bit3 applied to a copy, the states bench at tt gave an RMS phase error of 1.36 deg on the transistors and 1.57 deg on the model, against 0.49 and 0.62 deg without it, and an EVM of -27.9 dB (signoff sim, states, tt, on a clone of 7752fdd with the model files of 657f1e6 and the patch applied).
+Each was caught in the CI run of a24d948. With weighting_bit2_sized_as_bit3 applied to a copy, the states bench at tt gave an RMS phase error of 1.36 deg on the transistors and 1.57 deg on the model, against 0.49 and 0.62 deg without it, and an EVM of -27.9 dB (signoff sim, states, tt, on a clone of 7752fdd with the model files of 657f1e6 and the patch applied).
 
 ### Crossings
 
