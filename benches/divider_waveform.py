@@ -1,8 +1,10 @@
 import argparse
+import json
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,7 +18,12 @@ from walkphase import bench, dcsolve, figures  # noqa: E402
 
 OUTPUTS = {"i_p", "i_n", "q_p", "q_n"}
 TOP_LOADS = re.compile(r"^(cw_[iq]_[pn])\s+(\S+)\s+(\S+)\s+(\S+)f\s*$", re.I)
-CELLS = '["lo_buffer", "divider", "dac", "ref_weighting", "adder", "output_driver", "decoder"]'
+
+# the bench lists every leaf of the main configuration, which a copy here would miss
+def library_cells():
+    with open(ROOT / "signoff" / "walkphase.toml", "rb") as handle:
+        return json.dumps(tomllib.load(handle)["library"]["cells"])
+
 
 # the divider's capacitors removed by groups, to find what shapes its waveform
 GROUPS = {
@@ -206,7 +213,7 @@ def write_config(target, divider, top, schematic=None):
 [[bench]]
 name = "divider_waveform"
 command = "python3 benches/divider_waveform.py measure {top}"
-cell = {CELLS}
+cell = {library_cells()}
 minutes = 180
 """
     target.write_text(text)
