@@ -93,7 +93,7 @@ The table is the CI run of `bash .ci/run` on a clean clone of commit a24d948 wit
 | Adder switched output (drawn adder alone) | at least 500 mV | 834 mV | 955 mV | 692 mV | adder_dc |
 | Driver gain at 800 MHz into 50 ohm (drawn driver alone) | at least 0.58 dB | | 0.99 dB | | driver_gain |
 
-The specification's rows are the monotonic steps, the RMS phase error, the amplitude spread, the smallest carrier, the test-mode prediction, the power, the model's RMS agreement and EVM, the phase DNL, settling, start-up, and the logic and flow rows. The others are the project's own. The driver's limit is its schematic's gain at slow_cold (0.887 dB) less 0.3 dB. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33), the movement of the adder's output common mode over the states (5.9, 8.5 and 5.3 mV), and the phase error's pattern over the half turn in two parts: symmetric between states k and 31 - k, the harmonic turn that the driver's AM-PM gives (0.094, 0.093 and 0.152 deg RMS), and antisymmetric, within reach of the weights (0.116, 0.144 and 0.163 deg). Both parts are under the 0.3 deg goal of the design review's R34 and R38 without a change at the driver or in the weighting law, and the row rms_phase_error_margin holds the RMS phase error at 0.3 deg. The RMS phase error fell from 0.49, 0.38 and 0.58 deg (CI run of 5cffac7) to 0.13, 0.18 and 0.20 deg (CI run of 8f592a3) when the LO buffer, the divider and the driver were first simulated from their layouts together. States runs at tt with one drawn block at a time back on its schematic gave 0.40 deg with the divider's schematic, 0.21 deg with the driver's and 0.14 deg with the LO buffer's, so the fall came mostly from the extracted divider: the capacitance on its four outputs forms a pole with its loads that softens the edges switching the adder's quads (record of design failures). That pole is now partly a drawn element, four MIMs crossed over the output pairs. The RMS phase error was 0.15, 0.17 and 0.22 deg in the CI run of a24d948, against 0.14, 0.17 and 0.19 deg in that of e87ecd1, before the decoder became logic and ref_weighting was drawn.
+The specification's rows are the monotonic steps, the RMS phase error, the amplitude spread, the smallest carrier, the test-mode prediction, the power, the model's RMS agreement and EVM, the phase DNL, settling, start-up, and the logic and flow rows. The others are the project's own. The driver's limit is its schematic's gain at slow_cold (0.887 dB) less 0.3 dB. The states bench also prints the largest frozen test-mode level as a fraction of the driver's full differential swing (0.38, 0.51 and 0.33), the movement of the adder's output common mode over the states (5.9, 8.5 and 5.3 mV), and the phase error's pattern over the half turn in two parts: symmetric between states k and 31 - k, the harmonic turn that the driver's AM-PM gives (0.094, 0.093 and 0.152 deg RMS), and antisymmetric, within reach of the weights (0.116, 0.144 and 0.163 deg). Both parts are under the 0.3 deg goal of the design review's R34 and R38 without a change at the driver or in the weighting law, and the row rms_phase_error_margin holds the RMS phase error at 0.3 deg. The RMS phase error fell from 0.49, 0.38 and 0.58 deg (CI run of 5cffac7) to 0.13, 0.18 and 0.20 deg (CI run of 8f592a3) when the LO buffer, the divider and the driver were first simulated from their layouts together. States runs at tt with one drawn block at a time back on its schematic, every other block extracted (the review of the circuit with five leaves drawn), gave 0.40 deg with the divider's schematic, 0.21 deg with the driver's and 0.14 deg with the LO buffer's, so the fall came mostly from the extracted divider, and runs with its capacitors removed by groups (signoff sim, states, tt, on a5ad676) put it on the capacitance of its four outputs, which forms a pole with its loads that softens the edges switching the adder's quads (record of design failures). That pole is now partly a drawn element, four MIMs crossed over the output pairs. The RMS phase error was 0.15, 0.17 and 0.22 deg in the CI run of a24d948, against 0.14, 0.17 and 0.19 deg in that of e87ecd1, before the decoder became logic and ref_weighting was drawn; which of the changes between the two runs moved it was not separated.
 
 The quadrature skew with mismatch first missed its row on the extracted LO buffer and divider in three recorded attempts (record of design failures). The third found that the extracted clock lines slowed the clock edge, so that each offset of the LO pair and the clock pairs moved it further than on the schematic. The divider's clock tracks were shortened and spaced, the clock pairs and the LO pair widened to W 32 and the LO buffer's tail raised from 2.4 to 3.2 mA at the same swing, which costs 1.3 mW and brought the worst of 20 samples from 0.97, 1.01 and 1.12 deg (CI run of 8f592a3) to 0.757, 0.896 and 0.783 deg, one sample over the limit at each corner (CI run of 64e5b0c). After the power-down change, which added devices to the netlists, the CI run of e87ecd1 gave 0.683, 0.817 and 0.723 deg, over the limit at slow_cold only. Why the samples moved by up to 0.08 deg was not studied. The same change moved the model's state-by-state difference at slow_cold from 0.2967 to 0.3277 deg, over its 0.3 deg. The cause was the model's adder term, whose gain table missed the sharp change of phase at low tail current and whose harmonic blend took both paths near an axis as exactly the sum of each alone. With one more gain level a path and a measured axis end, the difference is about 0.11 deg at every corner (record of design failures). In the CI run of a24d948 the skew row is met, with 0.454, 0.566 and 0.482 deg at worst of 20 samples, and which of the later changes brought it under was not studied.
 
@@ -145,7 +145,7 @@ The CI run of a24d948 took 90.1 minutes of wall time held to five cores and 398 
 | steps | 1.5 min | 2.9 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
 | weights, bias_start | 2.1 min | 6.4 min | 6 | 64 operating points of the six blocks, and short transients from the zero-current state and through 2.1 us of power-down |
 
-One cut was made in this work. The states bench read its frozen levels from an operating point and 2 ns of transient per code, whose every operating point of the whole circuit needed gmin stepping, and now reads them from one transient per divider state as dnl does: one state took 41 s of CPU time against 171 s, with readings closer to those of 120 ns holds (record of design failures). The dnl bench's frozen transient takes 88 % of a sample's time points (11,225 of 12,720 in one sample at tt), about 44 for each code change, and the decoder's cells and ref_weighting's extraction made each time point about twice as costly as in the run of e87ecd1. Walking the codes in Gray order saved 2 % of the time points and was not kept, and leaving out the merged netlists' shorted dummies gave the same readings at the same CPU time (frozen decks outside signoff). dnl and states are held by the specification's rows at three corners and 20 samples, and no further cut of either was compared.
+One cut was made in this work. The states bench read its frozen levels from an operating point and 2 ns of transient per code, whose every operating point of the whole circuit needed gmin stepping, and now reads them from one transient per divider state as dnl does: one state took 41 s of CPU time against 171 s, with readings closer to those of 120 ns holds (record of design failures). The dnl bench's frozen transient takes 88 % of a sample's time points (11,225 of 12,720 in one sample at tt), about 44 for each code change, and each time point cost about twice as much CPU time as in the run of e87ecd1. The decoder's cells, ref_weighting's extraction and the machine's load changed between the two, and their shares were not separated. Walking the codes in Gray order saved 2 % of the time points and was not kept, and leaving out the merged netlists' shorted dummies gave the same readings at the same CPU time (frozen decks outside signoff). dnl and states are held by the specification's rows at three corners and 20 samples, and no further cut of either was compared.
 
 ## Layout of the repository
 

@@ -172,3 +172,8 @@ The settling deck of the refused run was then run to 110 ns outside signoff (tt,
 ## Test-mode levels in the states bench
 
 In the CI run of edfa1c2 the states bench's frozen levels, one operating point and 2 ns of transient per code, took about 300 s of wall time per divider state at tt, about 40 % of the bench, because every operating point of the whole circuit needed gmin stepping. The .ic seed also holds the divider's outputs at its seed during that operating point, so the rest of the circuit was still moving 2 ns after the release. On the final netlist at slow_cold (decks outside signoff, state (+, -)) the readings of that method differed from readings after 120 ns holds by 0.27 mV RMS and 0.55 mV at most, on levels up to 167 mV, whether the LO ran or rested. The states bench now reads the levels as the dnl bench does, from one transient per divider state with the codes stepped 30 ns apart and the LO pins at rest. Its readings differ from those of 120 ns holds by 0.029 mV RMS and 0.099 mV at most, and a state takes 41 s of CPU time against 171 s. The states bench at tt then took 1,314 s of ngspice time in all (signoff sim, states, tt, on 4c7ae00).
+
+## Crossings without the steps post's argument
+
+The first crossings run of this work stopped each process crossing's steps deck with "usage: steps.py direct|sequencer" (make crossings, slow_cold), because the steps bench had been split into a direct and a sequencer post and crossings.py still called its post with no argument. crossings.py now gives each deck the arguments of its post, the direct one for steps, and the run was started again.
+
