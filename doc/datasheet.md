@@ -120,7 +120,7 @@ With pd high every current stops. The master reference is held in its zero-curre
 | LO buffer alone in power-down with the LO running, tm low and high | at most 1 | -0.017 and 0.049 | -0.000 and 0.071 | 0.086 and 0.45 | uA |
 | From the fall of pd to a carrier within 10 % and 2.8 deg of its state before | at most 500 | 137 | 171 | 119 | ns |
 
-The supply current is the current through vss 1 us into power-down, with a static supply and the LO at rest. It leaves out the sequencer's 66 standard cells, which the simulation runs as RTL. The kit's Liberty at ff, 100 C and 1.95 V gives them 0.93 uW of leakage, about 0.5 uA. With the LO running, the LO buffer's reading is resolved to a few tens of nA, the mean of displacement currents of about 1 mA. The release is timed from a power-down of 50 ns after start-up. After a power-down of several microseconds, with the board capacitors charged to vdd, the release took 159 ns at slow_cold against 155 ns (one run outside signoff with its start-up file). The divider may come back in either of its two states, so the carrier's phase after a release is its phase before, or that phase turned by 180 deg, as after any start-up. The figures come from the CI run of e87ecd1, on the schematic of ref_weighting and the extracted LO buffer, divider, DACs, adder and driver, and the LO buffer's own from `signoff run signoff/lo_buffer.toml` after it.
+The supply current is the current through vss 1 us into power-down, with a static supply and the LO at rest. It leaves out the sequencer's 66 standard cells, which the simulation runs as RTL. The kit's Liberty at ff, 100 C and 1.95 V gives them 0.93 uW of leakage, about 0.5 uA. With the LO running, the LO buffer's reading is resolved to a few tens of nA, the mean of displacement currents of about 1 mA. The release is timed from a power-down of 50 ns after start-up. After a power-down of several microseconds, with the board capacitors charged to vdd, the release took 159 ns at slow_cold against 155 ns (one run outside signoff with its start-up file). The divider may come back in either of its two states, so the carrier's phase after a release is its phase before, or that phase turned by 180 deg, as after any start-up. The figures come from the CI run of a24d948, with every leaf from its layout, the LO buffer's own from its configuration in the same run. The sentences above on a long power-down and its release come from a run outside signoff on an earlier circuit, before ref_weighting was drawn.
 
 A power-down ends a test. pd clears the sequencer as tm low does, because the divider loses its state. After the fall of pd with tm high, the sequencer starts a new test from code 0 with two release edges, as after the rise of tm. The divider's state is lost, and only the first step toggle decides it, so reading 0 of the new test is not valid and the readings are good from reading 1. The sequence bench's restart after a 30 ns power-down missed no step from the second toggle on at any corner, nor in 20 mismatch samples at slow_cold.
 
