@@ -265,7 +265,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - serious
      - Port buffers and timing repair would take the decoder far past the transistor decoder it replaces, and every bench with it.
      - DONT_BUFFER_PORTS, one NAND and inverter before every output, cells of drive 1 and 2 but inv_4 on the five heaviest outputs, and no repair after placement: 82 cells and 388 transistors, with the row decoder_transistors (at most 400). The 1 ns budget is missed by 0.673 ns after three recorded attempts and listed.
-     - One states run at tt took 727 s of ngspice time before the decoder and ref_weighting's extraction joined the benches and 1,315 s after (signoff sim, states, tt, two workers each, run side by side on 436c7f0 and c28b414). The CI run of a24d948 took 398 CPU-minutes held to five cores, over the 150 budget, which is listed in signoff/pending, and no run held to two cores was made.
+     - One states run at tt took 727 s of ngspice time before the decoder and ref_weighting's extraction joined the benches and 1,315 s after (signoff sim, states, tt, two workers each, run side by side on 436c7f0 and c28b414). The CI run of a24d948 took 398 CPU-minutes held to five cores and the CI run of 9610c4c 304 CPU-minutes on all eight, over the 150 budget, which is listed in signoff/pending, and no run held to two cores was made.
    * - R47
      - serious
      - A 0.3 deg row on the whole test-mode prediction fails at fast_hot whatever the test-mode gain.

@@ -133,17 +133,17 @@ A duty error of 2 % skews the quadrature, which raises the RMS phase error from 
 
 ### Simulation cost
 
-The CI run of a24d948 took 90.1 minutes of wall time held to five cores and 398 CPU-minutes in all, builds included (user and system time from `/usr/bin/time` around `.ci/run`), against 192 CPU-minutes for the CI run of e87ecd1 before the decoder became logic and ref_weighting was drawn. The budget of 150 CPU-minutes is not met, and it is listed in signoff/pending. signoff ran more simulations at once than the five cores held, and runs outside CI shared the machine early on, so each run's CPU time was inflated: one dnl sample at tt took 210 s in the CI run against 139 s in a run outside it on the same netlist at lighter load (signoff sim, dnl, tt, two samples). No run held to two cores was made in this work. At the benches' CPU time below, such a run would take more than two hours and would not end within CI's 120 minutes. Every ngspice run is single-threaded. CPU time of each bench, summed over its corners and samples, from ngspice's own totals, or for the command benches from the CPU time of their ngspice children:
+The CI run of a24d948 took 90.1 minutes of wall time held to five cores and 398 CPU-minutes in all, builds included (user and system time from `/usr/bin/time` around `.ci/run`), against 192 CPU-minutes for the CI run of e87ecd1 before the decoder became logic and ref_weighting was drawn. The budget of 150 CPU-minutes is not met, and it is listed in signoff/pending. signoff ran more simulations at once than the five cores held, and runs outside CI shared the machine early on, so each run's CPU time was inflated: one dnl sample at tt took 210 s in the CI run against 139 s in a run outside it on the same netlist at lighter load (signoff sim, dnl, tt, two samples). A second CI run, on a clean clone of 9610c4c with an empty HOME and all eight cores free of other work, exited 0 after 45.5 minutes of wall time and 304 CPU-minutes, with a load near eight throughout its simulations and every figure of the table above the same to the digits it gives; one dnl sample at tt took 131 s. That is the cost of CI without oversubscription, still twice the budget. No run held to two cores was made in this work. At 286 CPU-minutes of simulation such a run would take more than two hours and would not end within CI's 120 minutes. Every ngspice run is single-threaded. CPU time of each bench, summed over its corners and samples, from ngspice's own totals, or for the command benches from the CPU time of their ngspice children:
 
-| Bench | CPU time, e87ecd1 | CPU time, a24d948 | Runs | Content |
-| --- | --- | --- | --- | --- |
-| dnl | 64.2 min | 149.7 min | 60 | 20 ns of LO and one frozen transient of 256 readings, 20 samples a corner |
-| states | 51.8 min | 113.4 min | 3 | 64 transients of 10.1 ns in eight ngspice sessions of eight codes at a 10 ps largest step, four frozen transients of 64 readings, and the model's block runs, in four workers a corner |
-| startup | 32.5 min | 47.6 min | 3 | one transient of 700 ns at a 10 ps largest step, with a power-down from 400 to 450 ns |
-| sequence | 19.2 min | 37.0 min | 23 | the whole top level through the sequencer for 603 ns with a power-down in mid-test, three corners and 20 samples at slow_cold |
-| settling | 11.2 min | 14.7 min | 3 | one transient of 200 ns at a 10 ps largest step |
-| steps | 1.5 min | 2.9 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
-| weights, bias_start | 2.1 min | 6.4 min | 6 | 64 operating points of the six blocks, and short transients from the zero-current state and through 2.1 us of power-down |
+| Bench | CPU time, e87ecd1 | CPU time, a24d948 | CPU time, 9610c4c | Runs | Content |
+| --- | --- | --- | --- | --- | --- |
+| dnl | 64.2 min | 149.7 min | 123.2 min | 60 | 20 ns of LO and one frozen transient of 256 readings, 20 samples a corner |
+| states | 51.8 min | 113.4 min | 72.5 min | 3 | 64 transients of 10.1 ns in eight ngspice sessions of eight codes at a 10 ps largest step, four frozen transients of 64 readings, and the model's block runs, in four workers a corner |
+| startup | 32.5 min | 47.6 min | 42.2 min | 3 | one transient of 700 ns at a 10 ps largest step, with a power-down from 400 to 450 ns |
+| sequence | 19.2 min | 37.0 min | 27.4 min | 23 | the whole top level through the sequencer for 603 ns with a power-down in mid-test, three corners and 20 samples at slow_cold |
+| settling | 11.2 min | 14.7 min | 12.9 min | 3 | one transient of 200 ns at a 10 ps largest step |
+| steps | 1.5 min | 2.9 min | 2.4 min | 3 | the blocks below the sequencer stepped directly for 630 ns |
+| weights, bias_start | 2.1 min | 6.4 min | 5.1 min | 6 | 64 operating points of the six blocks, and short transients from the zero-current state and through 2.1 us of power-down |
 
 One cut was made in this work. The states bench read its frozen levels from an operating point and 2 ns of transient per code, whose every operating point of the whole circuit needed gmin stepping, and now reads them from one transient per divider state as dnl does: one state took 41 s of CPU time against 171 s, with readings closer to those of 120 ns holds (record of design failures). The dnl bench's frozen transient takes 88 % of a sample's time points (11,225 of 12,720 in one sample at tt), about 44 for each code change, and each time point cost about twice as much CPU time as in the run of e87ecd1. The decoder's cells, ref_weighting's extraction and the machine's load changed between the two, and their shares were not separated. Walking the codes in Gray order saved 2 % of the time points and was not kept, and leaving out the merged netlists' shorted dummies gave the same readings at the same CPU time (frozen decks outside signoff). dnl and states are held by the specification's rows at three corners and 20 samples, and no further cut of either was compared.
 
