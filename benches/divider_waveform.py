@@ -19,12 +19,6 @@ from walkphase import bench, dcsolve, figures  # noqa: E402
 OUTPUTS = {"i_p", "i_n", "q_p", "q_n"}
 TOP_LOADS = re.compile(r"^(cw_[iq]_[pn])\s+(\S+)\s+(\S+)\s+(\S+)f\s*$", re.I)
 
-# the bench lists every leaf of the main configuration, which a copy here would miss
-def library_cells():
-    with open(ROOT / "signoff" / "walkphase.toml", "rb") as handle:
-        return json.dumps(tomllib.load(handle)["library"]["cells"])
-
-
 # the divider's capacitors removed by groups, to find what shapes its waveform
 GROUPS = {
     "all": {"clk_p", "clk_n", "ibias", "l1_tail", "l2_tail", "l1_track", "l1_hold",
@@ -203,6 +197,8 @@ def write_schematic(target, series):
 
 def write_config(target, divider, top, schematic=None):
     text = (ROOT / "signoff" / "walkphase.toml").read_text()
+    # the bench lists every leaf of the main configuration, which a copy here would miss
+    cells = json.dumps(tomllib.loads(text)["library"]["cells"])
     extracted = f'extracted = "{divider}"'
     if schematic:
         extracted += f'\nschematic = "{schematic}"'
@@ -213,7 +209,7 @@ def write_config(target, divider, top, schematic=None):
 [[bench]]
 name = "divider_waveform"
 command = "python3 benches/divider_waveform.py measure {top}"
-cell = {library_cells()}
+cell = {cells}
 minutes = 180
 """
     target.write_text(text)
