@@ -171,7 +171,7 @@ ngspice has no periodic noise analysis, and its devices make no noise in a trans
 
 ## Plots
 
-Each plot is written by doc/plots.py from the run folders of a `signoff run` of the main configuration, and its footnote names the run and the netlists. The plots below come from the CI run of a24d948, as their footnotes say, with the LO buffer, the divider, the DAC, the adder and the output driver from their merged extractions and ref_weighting from its schematic.
+Each plot is written by doc/plots.py from the run folders of a `signoff run` of the main configuration, and its footnote names the run and the netlists. The plots below come from the CI run of a24d948, as their footnotes say, with the LO buffer, the divider, the DAC, the adder, the output driver and ref_weighting from their merged extractions and the decoder from signoff's extraction of the flow's GDS.
 
 ![phase error and amplitude](states_phase.png)
 
