@@ -133,7 +133,7 @@ A duty error of 2 % skews the quadrature, which raises the RMS phase error from 
 
 ### Simulation cost
 
-The CI run of a24d948 took 90.1 minutes of wall time held to five cores and 398 CPU-minutes in all, builds included (user and system time from `/usr/bin/time` around `.ci/run`), against 192 CPU-minutes for the CI run of e87ecd1 before the decoder became logic and ref_weighting was drawn. The budget of 150 CPU-minutes is not met, and it is listed in signoff/pending. signoff ran more simulations at once than the five cores held, and runs outside CI shared the machine early on, so each run's CPU time was inflated: one dnl sample at tt took 210 s in the CI run against 139 s in a run outside it on the same netlist at lighter load (signoff sim, dnl, tt, two samples). A second CI run, on a clean clone of 9610c4c with an empty HOME and all eight cores free of other work, exited 0 after 45.5 minutes of wall time and 304 CPU-minutes, with a load near eight throughout its simulations and every figure of the table above the same to the digits it gives; one dnl sample at tt took 131 s. Its benches and netlists are those of a24d948, so the fall from 398 CPU-minutes comes from the run's conditions (five held cores shared with runs outside CI, against eight free ones), whose parts were not separated; 304 CPU-minutes is still twice the budget. No run held to two cores was made in this work. At 286 CPU-minutes of simulation such a run would take more than two hours and would not end within CI's 120 minutes. Every ngspice run is single-threaded. CPU time of each bench, summed over its corners and samples, from ngspice's own totals, or for the command benches from the CPU time of their ngspice children:
+The CI run of a24d948 took 90.1 minutes of wall time held to five cores and 398 CPU-minutes in all, builds included (user and system time from `/usr/bin/time` around `.ci/run`), against 192 CPU-minutes for the CI run of e87ecd1 before the decoder became logic and ref_weighting was drawn. The budget of 150 CPU-minutes is not met, and it is listed in signoff/pending. signoff ran more simulations at once than the five cores held, and runs outside CI shared the machine early on, so each run's CPU time was inflated: one dnl sample at tt took 210 s in the CI run against 139 s in a run outside it on the same netlist at lighter load (signoff sim, dnl, tt, two samples). A second CI run, on a clean clone of 9610c4c with an empty HOME and all eight cores free of other work, exited 0 after 45.5 minutes of wall time and 304 CPU-minutes, with a load near eight throughout its simulations and every figure of the table above the same to the digits it gives; one dnl sample at tt took 131 s. Its benches and netlists are those of a24d948, so the fall from 398 CPU-minutes comes from the run's conditions (five held cores shared with runs outside CI, against eight free ones), whose parts were not separated; 304 CPU-minutes is still twice the budget. A third CI run, on a clean clone of 77df23a (which changes no bench), gave a values.csv identical to the run of 9610c4c and exited 0 after 52.0 minutes and 354 CPU-minutes, with a load of 11 to 15 on the eight cores for part of its simulations, so the same tree's CPU time moved by 16 % between two runs on this machine. No run held to two cores was made in this work. At 286 CPU-minutes of simulation such a run would take more than two hours and would not end within CI's 120 minutes. Every ngspice run is single-threaded. CPU time of each bench, summed over its corners and samples, from ngspice's own totals, or for the command benches from the CPU time of their ngspice children:
 
 | Bench | CPU time, e87ecd1 | CPU time, a24d948 | CPU time, 9610c4c | Runs | Content |
 | --- | --- | --- | --- | --- | --- |
