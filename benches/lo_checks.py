@@ -32,7 +32,7 @@ def lock(folder):
     corner = KitCorner.locked(folder, "slow_cold")
     for amplitude in AMPLITUDES:
         reason = refused(corner, folder, {"amplitude": amplitude})
-        print(f"slow_cold, LO {amplitude * 1e3:g} mV peak differential: "
+        print(f"slow_cold, LO {amplitude * 1e3:g} mV peak differential open circuit: "
               f"{'refused: ' + reason if reason else 'divides'}")
         if reason:
             return "divider" in reason or "edges" in reason

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and each finding below was recomputed before its fix went into the plan. R10 to R14 came from a second reading of the plan, in which nothing was simulated, and R15 to R18 from a reading of the plan after those fixes. R19 to R24 came from a review of the first circuit, in which its runs were repeated, R25 to R30 from a reading of the changed plan against the first circuit's netlists and figures, R31 to R36 from a review of the circuit that met the specification, R37 to R41 from a reading of the plan beyond the specification, P1 to P5 from the review of the power-down change, in which its runs were read and repeated, R42 to R44 from a review of the circuit with five leaves drawn, in which its runs were repeated, and R45 to R51 from a reading of the plan for the macro. A run marked open has not been built yet and is listed in signoff/pending.
+The plan was reviewed before any design work, and each finding below was recomputed before its fix went into the plan. R10 to R14 came from a second reading of the plan, in which nothing was simulated, and R15 to R18 from a reading of the plan after those fixes. R19 to R24 came from a review of the first circuit, in which its runs were repeated, R25 to R30 from a reading of the changed plan against the first circuit's netlists and figures, R31 to R36 from a review of the circuit that met the specification, R37 to R41 from a reading of the plan beyond the specification, P1 to P5 from the review of the power-down change, in which its runs were read and repeated, R42 to R44 from a review of the circuit with five leaves drawn, in which its runs were repeated, R45 to R51 from a reading of the plan for the macro, and R52 from a filed report on the datasheet's LO amplitude. A run marked open has not been built yet and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - minor
      - A phase taken against the divider's own output hides a divider that does not run at half the LO.
      - Every RF run checks that each divider period spans two LO periods within 1 % over its window.
-     - A pytest case with a divider at 0.93 of half the LO, and ``make check-lo-lock``, state 5 at slow_cold with the LO lowered from 500 mV. The bench measured the state at 500, 350 and 250 mV and refused it at 200 mV, where one divider period in the window spanned 1.628 LO periods (schematic).
+     - A pytest case with a divider at 0.93 of half the LO, and ``make check-lo-lock``, state 5 at slow_cold with the LO lowered from 500 mV open circuit. The bench measured the state at 500, 350 and 250 mV and refused it at 200 mV (open circuit, about twice the pins'), where one divider period in the window spanned 1.628 LO periods (schematic).
    * - R6
      - minor
      - The adder's tail total moves by 35 % over the states, so its output common mode moves by about 80 mV.
@@ -255,7 +255,7 @@ The plan was reviewed before any design work, and each finding below was recompu
      - moderate
      - The crossings and the LO conditions came from c3c6632, and the README said the blocks were unchanged since.
      - The crossings run again on the final circuit.
-     - make crossings on the circuit of a24d948, every leaf from its layout: every process crossing met every row it ran (RMS phase error 0.155 to 0.188 deg), 48 and 52 % duty gave 1.16 and 1.11 deg at tt, and the divider divided at slow_cold down to 0.1 V of LO. The README and the datasheet take their LO limits from this run.
+     - make crossings on the circuit of a24d948, every leaf from its layout: every process crossing met every row it ran (RMS phase error 0.155 to 0.188 deg), 48 and 52 % duty gave 1.16 and 1.11 deg at tt, and a seeded divider kept dividing at slow_cold down to 0.05 V of LO at the pins. The README and the datasheet take their duty-cycle limits from this run.
    * - R45
      - serious
      - The routed decoder's cell-call netlist has no capacitance and no junction areas.
@@ -286,3 +286,8 @@ The plan was reviewed before any design work, and each finding below was recompu
      - The flow timed the sequencer at ss_100C_1v60, faster than slow_cold at -40 C.
      - The flow bench times the sequencer and the decoder at ss_n40C_1v60 as well.
      - sequencer_cold_setup_slack 0.619 ns and decoder_slack -0.673 ns (flow, CI run of a24d948).
+   * - R52
+     - serious
+     - The 0.15 V LO minimum came from a seeded divider at slow_cold, at open-circuit amplitude; at fast_hot the divider does not start at 0.15 V.
+     - The minimum is withdrawn; 0.5 V stands.
+     - Documents only, no run.

@@ -129,7 +129,7 @@ The crossings of the corners ran outside CI on the circuit of commit a24d948, wi
 | tt, LO duty cycle 48 % | | | 1.155 deg | 0.497 dB | 288.3 mV | 43.4 mW |
 | tt, LO duty cycle 52 % | | | 1.110 deg | 0.475 dB | 288.7 mV | 43.4 mW |
 
-A duty error of 2 % skews the quadrature, which raises the RMS phase error from 0.15 deg to about 1.1 deg, inside the specification's 3.0 deg and its 1.5 deg stretch. At slow_cold the divider divides with every LO amplitude from 0.5 V down to 100 mV peak differential at the pins, and state 5 gave 268.2, 264.6, 261.1 and 253.7 mV of carrier at 0.5 V, 200 mV, 150 mV and 100 mV, its phase moving from 348.8 to 357.5 deg, a shift that every state shares. At 50 mV the states bench refused the run, with divider periods of 0.83 to 0.94 LO periods. The datasheet's LO amplitude (0.15 to 0.5 V) and duty cycle (48 to 52 %) come from these runs.
+A duty error of 2 % skews the quadrature, which raises the RMS phase error from 0.15 deg to about 1.1 deg, inside the specification's 3.0 deg and its 1.5 deg stretch. check-lo-lock runs at slow_cold alone and seeds the divider by .nodeset, so it shows how far a running divider keeps dividing, not whether the divider starts. It prints the open-circuit amplitude that it sets, and the pins see about half of it, since the source's 50 ohm and the on-chip termination share the swing. The divider kept dividing with every LO amplitude from 250 mV down to 50 mV peak differential at the pins, and state 5 gave 268.2, 264.6, 261.1 and 253.7 mV of carrier at about 250, 100, 75 and 50 mV at the pins, its phase moving from 348.8 to 357.5 deg, a shift that every state shares. At 25 mV at the pins the states bench refused the run, with divider periods of 0.83 to 0.94 LO periods. Later runs outside CI, with every leaf from its layout, found that at fast_hot the divider fails to start after a pd release with 0.15 V at the pins, and that at ff, 1.62 V, 105 C a divider that is already running stops dividing at 0.15 V. The datasheet therefore gives the LO amplitude as 0.5 V at the pins, the level at which every characteristic was simulated, with no minimum. Its duty cycle (48 to 52 %) comes from these runs.
 
 ### Simulation cost
 
