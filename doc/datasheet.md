@@ -39,7 +39,7 @@ The sequencer passes the code pins through in functional mode and owns the code 
 | Code rate | | | 100 | MS/s |
 | Output load per side, to vdd | | 50 ohm and 0.3 pF | | |
 
-Every characteristic below was simulated with a 0.5 V LO (peak differential at the pins) of 50 % duty cycle, 50 ps edges and 50 ohm per side, through 20 pF coupling capacitors. The LO amplitude has no stated minimum, because no run has started the divider below 0.5 V at every corner and crossing. The limits of duty cycle and the LO figures of this paragraph come from runs outside CI on the circuit of commit a24d948, with every leaf from its layout. At slow_cold a divider seeded into a dividing state keeps dividing from 0.25 V down to 0.05 V at the pins (state 5 gave 261 mV of carrier at 0.075 V and 254 mV at 0.05 V) and stops dividing by exactly two at 0.025 V; these amplitudes at the pins are about half the open-circuit amplitudes that the run sets, since the source's 50 ohm and the on-chip termination share the swing. Later runs outside CI, with every leaf from its layout, found that at fast_hot the divider fails to start, after a pd release, with 0.15 V at the pins, and that at ff, 1.62 V, 105 C a divider that is already running stops dividing when the LO falls to 0.15 V at the pins. At 48 % and 52 % duty cycle the RMS phase error rises to 1.16 and 1.11 deg at tt, because the duty error skews the quadrature. Code, tm and tck were driven through 100 ohm with 200 ps edges.
+Every characteristic below was simulated with a 0.5 V LO (peak differential at the pins) of 50 % duty cycle, 50 ps edges and 50 ohm per side, through 20 pF coupling capacitors. The LO amplitude has no stated minimum, because no run has started the divider below 0.5 V at every corner and crossing. The limits of duty cycle and the slow_cold LO figures that follow come from runs outside CI on the circuit of commit a24d948, with every leaf from its layout. At slow_cold a divider seeded into a dividing state keeps dividing from 0.25 V down to 0.05 V at the pins (state 5 gave 261 mV of carrier at 0.075 V and 254 mV at 0.05 V) and stops dividing by exactly two at 0.025 V; these amplitudes at the pins are about half the open-circuit amplitudes that the run sets, since the source's 50 ohm and the on-chip termination share the swing. Later runs outside CI, with every leaf from its layout, found that at fast_hot the divider fails to start, after a pd release, with 0.15 V at the pins, and that at ff, 1.62 V, 105 C a divider that is already running stops dividing when the LO falls to 0.15 V at the pins. At 48 % and 52 % duty cycle the RMS phase error rises to 1.16 and 1.11 deg at tt, because the duty error skews the quadrature. Code, tm and tck were driven through 100 ohm with 200 ps edges.
 
 ## Electrical characteristics
 
